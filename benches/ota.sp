@@ -1,0 +1,161 @@
+balf_ota open-loop offset and trim DAC step
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../cells/balf_trimdac.spice
+.include ../cells/balf_ota.spice
+.include ../cells/balf_cmfb.spice
+
+.param vdd=1.8
+.param tclk={1/32768}
+
+* supplies and references
+Vdd vdd 0 {vdd}
+Vcm vcm 0 {vdd/2}
+Vcmi vcmi 0 0.2
+
+* bias currents as balf_bias delivers them
+Ibp ibp 0 1u
+Ibn vdd ibn 1u
+
+* CMFB phases through kit buffers, 5 ns edges, 100 ns gaps
+Vq1 q1s 0 PULSE(0 {vdd} 100n 5n 5n {tclk/2-200n} {tclk})
+Vq2 q2s 0 PULSE(0 {vdd} {tclk/2+100n} 5n 5n {tclk/2-200n} {tclk})
+Xbq1 q1s 0 0 vdd vdd q1 sky130_fd_sc_hd__buf_2
+Xbq2 q2s 0 0 vdd vdd q2 sky130_fd_sc_hd__buf_2
+Xiq1 q1 0 0 vdd vdd q1b sky130_fd_sc_hd__inv_1
+Xiq2 q2 0 0 vdd vdd q2b sky130_fd_sc_hd__inv_1
+
+* trim code through kit buffers, set from the control block
+Vsign sgns 0 0
+Vm5 m5s 0 0
+Vm4 m4s 0 0
+Vm3 m3s 0 0
+Vm2 m2s 0 0
+Vm1 m1s 0 0
+Vm0 m0s 0 0
+Vhalf hs 0 0
+Xbs sgns 0 0 vdd vdd sign sky130_fd_sc_hd__buf_2
+Xb5 m5s 0 0 vdd vdd mag5 sky130_fd_sc_hd__buf_2
+Xb4 m4s 0 0 vdd vdd mag4 sky130_fd_sc_hd__buf_2
+Xb3 m3s 0 0 vdd vdd mag3 sky130_fd_sc_hd__buf_2
+Xb2 m2s 0 0 vdd vdd mag2 sky130_fd_sc_hd__buf_2
+Xb1 m1s 0 0 vdd vdd mag1 sky130_fd_sc_hd__buf_2
+Xb0 m0s 0 0 vdd vdd mag0 sky130_fd_sc_hd__buf_2
+Xbh hs 0 0 vdd vdd half sky130_fd_sc_hd__buf_2
+
+* differential input: centre + span * triangle, 10 kOhm a side
+* The triangle rests at -1 while the CMFB settles, then rises and falls,
+* so the two crossings straddle the output lag and their mean cancels it.
+Vcentre centre 0 0
+Vspan span 0 8m
+Vtri tri 0 PWL(0 -1 0.2m -1 0.8m 1 1.4m -1)
+Bip inps 0 V = v(vcmi) + (v(centre) + v(span)*v(tri))/2
+Bin inns 0 V = v(vcmi) - (v(centre) + v(span)*v(tri))/2
+Rip inps inp 10k
+Rin inns inn 10k
+
+* device under test and its CMFB
+XO vdd 0 inp inn outp outn cmc cmref ibp ibn sign mag5 mag4 mag3 mag2 mag1 mag0 half balf_ota
+XF vdd 0 outp outn vcm cmref cmc q1 q1b q2 q2b balf_cmfb
+
+* next stage: C4 at 40 Hz, 8 units a side
+XLP outp 0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=8 mult=8
+XLN outn 0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=8 mult=8
+.ic v(cmc)=0.6
+
+.control
+set num_threads=1
+save v(inp) v(inn) v(outp) v(outn)
+let vhigh = @vdd[dc]
+set lsbguess = 0.1m
+set fullguess = 6.5m
+
+* code 0, wide window
+tran 2u 1.4m 0.2m
+let od = v(outp) - v(outn)
+let id = v(inp) - v(inn)
+meas tran tup when od=0 rise=1
+meas tran tdn when od=0 fall=1
+meas tran xup find id at=tup
+meas tran xdn find id at=tdn
+let xm = (xup + xdn)/2
+set x0 = "$&xm"
+destroy all
+
+* +1 LSB (sign 0 moves outp - outn up, so the null moves down)
+alter vm0 dc = vhigh
+alter vcentre dc = $x0 - $lsbguess
+alter vspan dc = 1.5m
+tran 2u 1.4m 0.2m
+let od = v(outp) - v(outn)
+let id = v(inp) - v(inn)
+meas tran tup when od=0 rise=1
+meas tran tdn when od=0 fall=1
+meas tran xup find id at=tup
+meas tran xdn find id at=tdn
+let xm = (xup + xdn)/2
+set xp1 = "$&xm"
+destroy all
+
+* -1 LSB
+alter vsign dc = vhigh
+alter vcentre dc = $x0 + $lsbguess
+tran 2u 1.4m 0.2m
+let od = v(outp) - v(outn)
+let id = v(inp) - v(inn)
+meas tran tup when od=0 rise=1
+meas tran tdn when od=0 fall=1
+meas tran xup find id at=tup
+meas tran xdn find id at=tdn
+let xm = (xup + xdn)/2
+set xm1 = "$&xm"
+destroy all
+
+* -63 LSB
+alter vm5 dc = vhigh
+alter vm4 dc = vhigh
+alter vm3 dc = vhigh
+alter vm2 dc = vhigh
+alter vm1 dc = vhigh
+alter vcentre dc = $x0 + $fullguess
+alter vspan dc = 3m
+tran 2u 1.4m 0.2m
+let od = v(outp) - v(outn)
+let id = v(inp) - v(inn)
+meas tran tup when od=0 rise=1
+meas tran tdn when od=0 fall=1
+meas tran xup find id at=tup
+meas tran xdn find id at=tdn
+let xm = (xup + xdn)/2
+set xm63 = "$&xm"
+destroy all
+
+* +63 LSB
+alter vsign dc = 0
+alter vcentre dc = $x0 - $fullguess
+tran 2u 1.4m 0.2m
+let od = v(outp) - v(outn)
+let id = v(inp) - v(inn)
+meas tran tup when od=0 rise=1
+meas tran tdn when od=0 fall=1
+meas tran xup find id at=tup
+meas tran xdn find id at=tdn
+let xm = (xup + xdn)/2
+set xp63 = "$&xm"
+
+* The offset is the voltage the OTA adds in series with inp, so the
+* output nulls at an input of minus the offset.
+let offset_mv = -1e3*$x0
+let dac_lsb_uv = 1e6*($xm1 - $xp1)/2
+let rangep = 1e3*($x0 - $xp63)
+let rangen = 1e3*($xm63 - $x0)
+let dac_range_mv = rangep
+if rangen < rangep
+  let dac_range_mv = rangen
+end
+echo "offset_mv = $&offset_mv"
+echo "dac_lsb_uv = $&dac_lsb_uv"
+echo "dac_range_mv = $&dac_range_mv"
+.endc
+
+.end

@@ -1,0 +1,69 @@
+* balf_ota: folded-cascode OTA, PMOS pair at vcmi, with its trim DAC
+.subckt balf_ota vdd vss inp inn outp outn cmc cmref ibp ibn sign mag5 mag4 mag3 mag2 mag1 mag0 half
+
+* bias diodes, 1 uA each from balf_bias
+XBP ibp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBN ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* tail, 8 uA, eight units of the ibp diode
+* One instance with m=8 costs one device in the whole-circuit transient. Its
+* mismatch only scales the pair current, so the shared draw does no harm.
+XT cs ibp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 mult=8
+
+* input pair in its own well, body on the common source
+* W/L 80/2 puts 4 uA near weak inversion (gm about 68 uS at tt) and keeps
+* the pair's share of the offset near 0.7 mV sigma
+XPA fa inp cs cs sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XPB fb inn cs cs sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+
+* folding sinks, 5 uA, five units of the ibn diode each, long so that
+* their mismatch stays small against the pair
+XNA1 fa ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNA2 fa ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNA3 fa ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNA4 fa ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNA5 fa ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNB1 fb ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNB2 fb ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNB3 fb ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNB4 fb ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNB5 fb ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* NMOS cascodes, 1 uA
+XCA outn vcasn fa vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCB outp vcasn fb vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* PMOS cascodes, wide so that their Vsg leaves vcasp above the XBD1 sink's
+* Vdsat at ss (about 1.2 V at 8/2)
+XQA outn vcasp pa vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XQB outp vcasp pb vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+* output sources, the ibp diode's size, driven by the CMFB
+XSA pa cmc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSB pb cmc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* NMOS cascode bias, 0.5 uA. The triode device under the diode sets the
+* folding-node level (0.29 to 0.33 V), which keeps the sinks and the DAC
+* saturated and leaves the NMOS cascode room for 0.4 V of swing a side.
+XBC1 vcasn ibp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBC2 vcasn vcasn xn vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBC3 xn vcasn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=14 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* PMOS cascode bias, 0.5 uA, same scheme from vdd. XBD3 puts the output
+* sources about 0.1 V above Vdsat, the rest of the headroom going to vcasp.
+XBD1 vcasp ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBD2 vcasp vcasp xp vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XBD3 xp vcasp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* CMFB reference, one NMOS unit into one PMOS unit, the output source's twin
+XBR1 cmref ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBR2 cmref cmref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* output compensation, 12 units a side. In hold, integrator 1's summing node
+* floats, so without it the common-mode loop runs near 12 MHz with 47 deg.
+XKP outp vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=12 mult=12
+XKN outn vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=12 mult=12
+
+* trim DAC on the folding nodes (fb feeds outp)
+XDAC vdd vss ibn vcasn fb fa sign mag5 mag4 mag3 mag2 mag1 mag0 half balf_trimdac
+.ends balf_ota

@@ -1,0 +1,81 @@
+* balf_trimdac: sign-magnitude offset trim, M-2M current divider
+.subckt balf_trimdac vdd vss vbn vcasn foldp foldn sign mag5 mag4 mag3 mag2 mag1 mag0 half
+
+* The reference is divided, not copied. Every ladder unit sits on vbn, so the
+* whole ladder carries the current of one 2/16.8 unit against the 2/8 diode,
+* about 0.45 uA, which puts the LSB at 102.7 uV at tt. It then splits into
+* Iref/2 ... Iref/64 for mag5..mag0, Iref/128 for half and Iref/128 of
+* termination. All 22 units are equal, so the ratios hold to their own
+* matching and not to a 7 nA copy of a 1 uA mirror. The lower unit of each
+* stage runs in triode, and the split still holds because every gate and
+* bulk is shared.
+
+* ladder, stage 5 (Iref/2)
+XU5a b5 vbn m5 vss sky130_fd_pr__nfet_01v8 w=2 l=16.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU5b m5 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=16.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR1 n1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=16.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* stage 4
+XU4a b4 vbn m4 vss sky130_fd_pr__nfet_01v8 w=2 l=16.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU4b m4 vbn n1 vss sky130_fd_pr__nfet_01v8 w=2 l=16.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR2 n2 vbn n1 vss sky130_fd_pr__nfet_01v8 w=2 l=16.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* stage 3
+XU3a b3 vbn m3 vss sky130_fd_pr__nfet_01v8 w=2 l=16.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU3b m3 vbn n2 vss sky130_fd_pr__nfet_01v8 w=2 l=16.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR3 n3 vbn n2 vss sky130_fd_pr__nfet_01v8 w=2 l=16.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* stage 2
+XU2a b2 vbn m2 vss sky130_fd_pr__nfet_01v8 w=2 l=16.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU2b m2 vbn n3 vss sky130_fd_pr__nfet_01v8 w=2 l=16.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR4 n4 vbn n3 vss sky130_fd_pr__nfet_01v8 w=2 l=16.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* stage 1
+XU1a b1 vbn m1 vss sky130_fd_pr__nfet_01v8 w=2 l=16.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU1b m1 vbn n4 vss sky130_fd_pr__nfet_01v8 w=2 l=16.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR5 n5 vbn n4 vss sky130_fd_pr__nfet_01v8 w=2 l=16.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* stage 0 (LSB)
+XU0a b0 vbn m0 vss sky130_fd_pr__nfet_01v8 w=2 l=16.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU0b m0 vbn n5 vss sky130_fd_pr__nfet_01v8 w=2 l=16.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR6 n6 vbn n5 vss sky130_fd_pr__nfet_01v8 w=2 l=16.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* half LSB and termination
+XUha bh vbn mh vss sky130_fd_pr__nfet_01v8 w=2 l=16.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XUhb mh vbn n6 vss sky130_fd_pr__nfet_01v8 w=2 l=16.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XUta dump vbn mt vss sky130_fd_pr__nfet_01v8 w=2 l=16.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XUtb mt vbn n6 vss sky130_fd_pr__nfet_01v8 w=2 l=16.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* dump held near the folding-node level, so on and off branches see the same drain
+XD vdd vcasn dump vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* bit complements
+XI5 mag5 vss vss vdd vdd mag5b sky130_fd_sc_hd__inv_1
+XI4 mag4 vss vss vdd vdd mag4b sky130_fd_sc_hd__inv_1
+XI3 mag3 vss vss vdd vdd mag3b sky130_fd_sc_hd__inv_1
+XI2 mag2 vss vss vdd vdd mag2b sky130_fd_sc_hd__inv_1
+XI1 mag1 vss vss vdd vdd mag1b sky130_fd_sc_hd__inv_1
+XI0 mag0 vss vss vdd vdd mag0b sky130_fd_sc_hd__inv_1
+XIh half vss vss vdd vdd halfb sky130_fd_sc_hd__inv_1
+XIs sign vss vss vdd vdd signb sky130_fd_sc_hd__inv_1
+
+* branch steering, long switches for low leakage against the 7 nA LSB
+XS5 b5 mag5 dacout vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XS5b b5 mag5b dump vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XS4 b4 mag4 dacout vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XS4b b4 mag4b dump vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XS3 b3 mag3 dacout vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XS3b b3 mag3b dump vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XS2 b2 mag2 dacout vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XS2b b2 mag2b dump vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XS1 b1 mag1 dacout vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XS1b b1 mag1b dump vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XS0 b0 mag0 dacout vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XS0b b0 mag0b dump vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XSh bh half dacout vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XShb bh halfb dump vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* sign: sink from the folding node that feeds outp (sign 1) or outn (sign 0)
+XSP foldp sign dacout vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSN foldn signb dacout vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends balf_trimdac

@@ -1,0 +1,122 @@
+BALF design review
+==================
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked
+concrete cases through it by hand and reported only faults they could show. The table keeps
+each case, what was changed, and the bench or recorded run that covers it. A second review of
+the plan (cases S1 to S4) came later and was taken along with the first transistor build.
+Files under ``runs/`` hold the recorded runs with the command that made each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - R1
+     - A PMOS input pair at an input common mode of VDD/4 leaves the tail about 50 mV at
+       ss, 0 C, 1.62 V, because pfet_01v8 needs about 1.17 V of Vsg there. Gain, gm, the DAC
+       step and the calibration gain collapse.
+     - serious
+     - Input common mode vcmi near 0.2 V, the pair in its own n-well tied to its source,
+       low-voltage cascode biasing, gm/ID taken from the real operating point.
+     - ``ota`` at every corner; ``runs/r1_ota_headroom.txt`` lists Vds - Vdsat of every tail,
+       cascode and bias device at ss 0 C and ss 70 C, 1.62 V. Status: STATUS_R1
+   * - R2
+     - CA and CB start empty at power-up, so the summing nodes follow the outputs to VDD/2 and
+       the PMOS pairs stay off for tens of cycles. A reset that shorts CA or CB repeats it.
+     - serious
+     - The reset state is the calibration configuration (summing nodes on vcmi, outputs
+       shorted), held while ``rst_n`` is low and for 34 cycles after it rises. CA and CB are
+       never shorted. The start-up figure also needs both summing-node common modes within
+       20 mV of vcmi.
+     - ``whole`` prints ``startup_us`` at every corner; ``runs/r2_startup.txt`` records the
+       summing-node common modes from the ramp and through the reset after calibration at tt
+       and ss_cold. Status: STATUS_R2
+   * - R3
+     - The offset budget at ff_hot summed to 203 to 235 uV against 200 uV once the comparator
+       term was doubled like every OTA1 term and the LSB was taken at 70 C.
+     - serious
+     - Comparator offset sigma at most 4 mV, DAC step error 0.1 LSB sigma near the null, tt LSB
+       101 to 103 uV. Budget 161 uV (150 Hz) and 176 uV (40 Hz).
+     - ``whole`` at ff_hot over five mismatch samples, printing both codes; ``ota`` at every
+       corner for ``dac_lsb_uv``. Status: STATUS_R3
+   * - R4
+     - Charge injected by integrator 1's summing-node switches is not seen by calibration and
+       becomes an input offset of delta-q over C5. With C5 = 4 units at 40 Hz it reached
+       62 uV sigma.
+     - serious
+     - At 40 Hz integrator 1 doubles CA and keeps C1 = C5 = 8 units; minimum OTA-side switches
+       shared by C1 and C5; every bank unit has its own range switches; delta-q budget 5 aC
+       sigma between the sides.
+     - ``whole`` measures both ranges and prints the larger offset; ``benches/inject.sp`` over
+       mismatch, recorded in ``runs/r4_injection.txt``. Status: STATUS_R4
+   * - R5
+     - OTA2's wideband output noise in hold, which the ADC samples, is about gamma kT/C with
+       only 3.4 pF on the output, 40 to 51 uVrms alone. The total was 66 to 75 uVrms against
+       60.
+     - serious
+     - Co of 500 units (about 20 pF) on each output; the noise estimate adds the held-output
+       term and uses the corner's unit capacitance.
+     - Co is in ``balf_sc``. The ``noise`` bench is not built yet and is listed as pending.
+   * - R6
+     - A 50 ns gap built from kit delay cells needs about 180 cells switching every cycle,
+       85 to 110 CPU-minutes for one ``whole`` run.
+     - serious
+     - Gap of at least 10 ns at ss_cold from one RC stage per delay, fewer than 20 kit cells
+       switching per edge; ``whole`` length set after a measured short run.
+     - ``runs/r6_cpu.txt`` (short ``whole`` runs with their CPU time) and
+       ``runs/r6_clkgen_gap.txt`` (gap and lead at every corner). Status: STATUS_R6
+   * - R7
+     - A DAC step that follows 1/gm leaves no margin between the range at tt and the step
+       window at ff_hot.
+     - moderate
+     - Locked step window 80 to 125 uV, tt target 101 to 103 uV.
+     - ``ota`` at every corner (``dac_lsb_uv``) and at tt (``dac_range_mv``); 30 mismatch
+       samples for the offset spread. The reference does not track gm yet. Status: STATUS_R7
+   * - R8
+     - The LMS step adds one LSB at magnitude 63 and wraps, leaving 12 mV at the filter
+       input.
+     - moderate
+     - The magnitude saturates at 63.
+     - ``logic`` bench: offsets of +6.5 mV and -6.5 mV at an LSB of 91 uV must give codes of
+       +63 and -63. Status: met.
+   * - R9
+     - BALF samples its input, so a tone near a multiple of 32.768 kHz folds into the band and
+       pickup at 32.768 kHz becomes an offset that calibration never sees.
+     - moderate
+     - The datasheet states the attenuation the instrumentation amplifier must give near
+       multiples of fs.
+     - A ``model`` run with a tone at 32.818 kHz, pending with the model.
+   * - S1
+     - OTA1's flicker noise seen during a 244 us decision is frozen into the trim code, so a
+       calibrated part keeps it as offset (about 90 uV at 3 sigma at the input) and repeated
+       calibrations differ. ngspice devices are silent in transient, so ``whole`` can't show
+       it.
+     - serious
+     - Decision noise from ``.noise`` goes into the offset budget at 3 sigma, and OTA1's
+       flicker limit follows from the margin left.
+     - Still open: needs the ``noise`` bench; listed as pending.
+   * - S2
+     - A host that raises ``cal_req`` right after reset gets a sign decision before the OTAs
+       and the CMFB have settled, and the search can end near code 0.
+     - serious
+     - ``balf_cal`` holds the reset state for 34 cycles after ``rst_n`` rises and serves a
+       request that arrives meanwhile when the hold ends (118 cycles to ``done``).
+     - ``logic`` bench (request at reset release, 118 cycles); STATUS_S2
+   * - S3
+     - The OTAs are compensated by their load, and ``loop`` measured only the integrating
+       phase, so the lighter load of the hold phase was not checked.
+     - serious
+     - ``loop`` runs both clock phases and both ranges and prints the lowest margin of each
+       OTA and each common-mode loop.
+     - ``loop`` at every corner. Status: STATUS_S3
+   * - S4
+     - ``done`` stayed high through a second calibration, so a host would take ADC data while
+       the filter is stopped.
+     - moderate
+     - ``done`` falls when a request is accepted and rises when that calibration ends.
+     - ``logic`` bench (second request). Status: met.

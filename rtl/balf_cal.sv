@@ -1,0 +1,216 @@
+// Offset calibration of both BALF OTAs.
+//
+// A rising edge on cal_req puts the filter into its calibration configuration
+// and runs eight 10-cycle decisions on both OTAs at once (sign at code 0, six
+// SAR bits MSB first, one sign-sign LMS step against the half-LSB cell that
+// saturates at 63), so done rises 84 cycles after the request. The reset
+// state is the calibration configuration, held for 34 cycles after reset
+// release; a request made meanwhile is served when the hold ends.
+
+`timescale 1ns / 1ps
+
+module balf_cal (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       cal_req,
+    input  logic       range_sel,
+    input  logic       cmp1,
+    input  logic       cmp2,
+    output logic [6:0] code1,
+    output logic [6:0] code2,
+    output logic       half1,
+    output logic       half2,
+    output logic       cal,
+    output logic       orst,
+    output logic       strobe1,
+    output logic       strobe2,
+    output logic       done,
+    output logic       rng
+);
+
+  localparam int HOLD_CYCLES = 34;
+  localparam int DECISION_CYCLES = 10;
+  localparam int LMS_STEP = 7;
+
+  localparam logic [2:0] HOLD = 3'd0;
+  localparam logic [2:0] IDLE = 3'd1;
+  localparam logic [2:0] SETTLE = 3'd2;
+  localparam logic [2:0] DECIDE = 3'd3;
+  localparam logic [2:0] FINISH = 3'd4;
+
+  logic [2:0] state;
+  logic [5:0] count;
+  logic [2:0] step;
+  logic       pending;
+  logic       in_cal;
+
+  // Reset synchroniser
+  logic reset_meta, reset_sync_n;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      reset_meta   <= 1'b0;
+      reset_sync_n <= 1'b0;
+    end else begin
+      reset_meta   <= 1'b1;
+      reset_sync_n <= reset_meta;
+    end
+
+  // Request and range synchronisers
+  logic request_meta, request_sync, request_last;
+  logic range_meta, range_sync;
+  logic request;
+
+  always_ff @(posedge clk or negedge reset_sync_n)
+    if (!reset_sync_n) begin
+      request_meta <= 1'b0;
+      request_sync <= 1'b0;
+      request_last <= 1'b0;
+      range_meta   <= 1'b1;
+      range_sync   <= 1'b1;
+    end else begin
+      request_meta <= cal_req;
+      request_sync <= request_meta;
+      request_last <= request_sync;
+      range_meta   <= range_sel;
+      range_sync   <= range_meta;
+    end
+
+  assign request = request_sync & ~request_last;
+
+  // Sequencer and code registers
+  logic       cmp1_keep, cmp2_keep;
+  logic [5:0] bit_mask;
+  logic [5:0] mag1_kept, mag2_kept;
+
+  assign cmp1_keep = (cmp1 == code1[6]);
+  assign cmp2_keep = (cmp2 == code2[6]);
+
+  // Magnitude bit under trial in steps 1 to 6 (step 1 is the MSB)
+  assign bit_mask  = 6'b100000 >> (step - 3'd1);
+  assign mag1_kept = cmp1_keep ? code1[5:0] : (code1[5:0] & ~bit_mask);
+  assign mag2_kept = cmp2_keep ? code2[5:0] : (code2[5:0] & ~bit_mask);
+
+  always_ff @(posedge clk or negedge reset_sync_n)
+    if (!reset_sync_n) begin
+      state   <= HOLD;
+      count   <= '0;
+      step    <= '0;
+      pending <= 1'b0;
+      in_cal  <= 1'b1;
+      code1   <= '0;
+      code2   <= '0;
+      half1   <= 1'b0;
+      half2   <= 1'b0;
+      orst    <= 1'b1;
+      strobe1 <= 1'b0;
+      strobe2 <= 1'b0;
+      done    <= 1'b0;
+      rng     <= 1'b1;
+    end else begin
+      case (state)
+
+        // Start-up hold in the calibration configuration
+        HOLD: begin
+          pending <= pending | request;
+          if (count == 6'(HOLD_CYCLES)) begin
+            count   <= '0;
+            pending <= 1'b0;
+            if (pending | request) begin
+              state <= SETTLE;
+            end else begin
+              state  <= IDLE;
+              in_cal <= 1'b0;
+            end
+          end else begin
+            count <= count + 6'd1;
+          end
+        end
+
+        // The output short ends here, half a cycle after cal has fallen. Released
+        // before cal, the OTAs would integrate their own offset onto CA with the
+        // summing nodes still on vcmi and start filtering from tens of mV.
+        IDLE: begin
+          orst <= 1'b0;
+          if (request) begin
+            state  <= SETTLE;
+            in_cal <= 1'b1;
+            done   <= 1'b0;
+            rng    <= 1'b1;
+          end else begin
+            rng <= range_sync;
+          end
+        end
+
+        // One cycle for the CMFB with the summing nodes on vcmi. The codes
+        // are cleared and the outputs shorted only here, after cal has risen
+        // on the falling edge, so neither happens while the filter runs.
+        SETTLE: begin
+          state <= DECIDE;
+          count <= '0;
+          step  <= '0;
+          orst <= 1'b1;
+          code1 <= '0;
+          code2 <= '0;
+        end
+
+        DECIDE: begin
+          if (count != 6'(DECISION_CYCLES - 1)) begin
+            count   <= count + 6'd1;
+            orst    <= 1'b0;
+            strobe1 <= (count == 6'(DECISION_CYCLES - 2));
+            strobe2 <= (count == 6'(DECISION_CYCLES - 2));
+          end else begin
+            count   <= '0;
+            step    <= step + 3'd1;
+            orst    <= 1'b1;
+            strobe1 <= 1'b0;
+            strobe2 <= 1'b0;
+
+            if (step == 3'd0) begin
+              // Sign decision, then trial of the MSB
+              code1 <= {cmp1, 6'b100000};
+              code2 <= {cmp2, 6'b100000};
+            end else if (step != 3'(LMS_STEP)) begin
+              // Keep the trial bit while the residual keeps its sign
+              code1[5:0] <= mag1_kept | (bit_mask >> 1);
+              code2[5:0] <= mag2_kept | (bit_mask >> 1);
+              if (step == 3'd6) begin
+                half1 <= 1'b1;
+                half2 <= 1'b1;
+              end
+            end else begin
+              // Sign-sign LMS step, saturating at 63
+              half1 <= 1'b0;
+              half2 <= 1'b0;
+              if (cmp1_keep && code1[5:0] != 6'd63) code1[5:0] <= code1[5:0] + 6'd1;
+              if (cmp2_keep && code2[5:0] != 6'd63) code2[5:0] <= code2[5:0] + 6'd1;
+              state <= FINISH;
+            end
+          end
+        end
+
+        // Integrator reset in the calibration configuration, then back to
+        // filtering. rng follows range_sel again only from the next cycle,
+        // after cal has fallen, so rng is 1 whenever cal is 1.
+        FINISH: begin
+          state  <= IDLE;
+          in_cal <= 1'b0;
+          done   <= 1'b1;
+        end
+
+        default: begin
+          state  <= IDLE;
+          in_cal <= 1'b0;
+          orst <= 1'b0;
+        end
+      endcase
+    end
+
+  // cal moves on the falling edge so that the clock generator can gate the
+  // filter phases in the middle of p2 without a runt pulse.
+  always_ff @(negedge clk or negedge reset_sync_n)
+    if (!reset_sync_n) cal <= 1'b1;
+    else cal <= in_cal;
+
+endmodule

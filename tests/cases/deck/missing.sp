@@ -1,0 +1,4 @@
+deck test: missing include
+.include sub/chip.spice
+.include cells/nowhere.spice
+.end

@@ -1,0 +1,406 @@
+// Self-checking testbench of balf_cal around two modelled OTAs
+
+`timescale 1ns / 1ps
+
+module balf_cal_tb;
+
+  localparam real PERIOD_NS = 1.0e9 / 32768.0;
+  localparam int CAL_CYCLES = 84;
+  localparam int RESET_CAL_CYCLES = 118;
+  localparam int TIMEOUT_CYCLES = 400;
+
+  logic clk, rst_n, cal_req, range_sel, cmp1, cmp2;
+  logic [6:0] code1, code2;
+  logic half1, half2, cal, orst, strobe1, strobe2, done, rng;
+
+  logic [6:0] model_code1, model_code2;
+  logic model_half1, model_half2, model_cal, model_orst, model_strobe1, model_strobe2;
+
+  balf_cal dut (.*);
+
+  // Models see the outputs only when they are known, so an unknown output
+  // during the reset test does not turn the models' state into X.
+  assign model_code1   = $isunknown(code1) ? 7'd0 : code1;
+  assign model_code2   = $isunknown(code2) ? 7'd0 : code2;
+  assign model_half1   = (half1 === 1'b1);
+  assign model_half2   = (half2 === 1'b1);
+  assign model_cal     = (cal === 1'b1);
+  assign model_orst    = (orst === 1'b1);
+  assign model_strobe1 = (strobe1 === 1'b1);
+  assign model_strobe2 = (strobe2 === 1'b1);
+
+  logic q1, q2;
+  logic drive_comparators = 1'b1;
+  logic cmp1_force, cmp2_force;
+
+  ota_model ota1 (.clk(clk), .cal(model_cal), .orst(model_orst), .strobe(model_strobe1),
+                  .code(model_code1), .half(model_half1), .q(q1));
+  ota_model ota2 (.clk(clk), .cal(model_cal), .orst(model_orst), .strobe(model_strobe2),
+                  .code(model_code2), .half(model_half2), .q(q2));
+
+  assign cmp1 = drive_comparators ? q1 : cmp1_force;
+  assign cmp2 = drive_comparators ? q2 : cmp2_force;
+
+  int failures = 0;
+
+  task automatic fail(input string message);
+    failures++;
+    $display("FAIL at %0.3f us: %s", $realtime / 1000.0, message);
+  endtask
+
+  // Clock and edge count
+  logic clock_run = 1'b0;
+  int edge_count = 0;
+  realtime last_rise = -1.0, last_fall = -1.0;
+
+  initial clk = 1'bx;
+
+  always begin
+    wait (clock_run);
+    #(PERIOD_NS / 2) clk = 1'b1;
+    #(PERIOD_NS / 2) clk = 1'b0;
+  end
+
+  always @(posedge clk) begin
+    edge_count = edge_count + 1;
+    last_rise  = $realtime;
+  end
+
+  always @(negedge clk) last_fall = $realtime;
+
+  task automatic wait_rises(input int count);
+    repeat (count) @(posedge clk);
+  endtask
+
+  // Drive inputs mid-cycle, as an asynchronous host would
+  task automatic at_fall();
+    @(negedge clk);
+    #1;
+  endtask
+
+  // Monitors
+  logic checking = 1'b0;
+  realtime reset_time = -1.0;
+
+  always @(negedge rst_n) reset_time = $realtime;
+
+  // Codes change only in calibration and on reset
+  always @(code1 or code2)
+    if (checking && rst_n === 1'b1 && cal !== 1'b1)
+      fail($sformatf("codes changed to %b %b with cal low", code1, code2));
+
+  // cal changes after a falling edge, every other output after a rising one
+  always @(cal)
+    if (checking && $realtime != reset_time && $realtime != last_fall)
+      fail("cal changed away from a falling clock edge");
+
+  always @(code1 or code2 or half1 or half2 or orst or strobe1 or strobe2 or done or rng)
+    if (checking && $realtime != reset_time && $realtime != last_rise)
+      fail("an output changed away from a rising clock edge");
+
+  // Leaving the calibration configuration, the output short must not end before cal
+  // (released while cal is high, it must be for a decision, so cal stays high past the next falling edge)
+  always @(negedge orst)
+    if (checking && rst_n === 1'b1) begin
+      #0;
+      if (cal === 1'b1) begin
+        @(negedge clk);
+        #1;
+        if (cal !== 1'b1) fail("orst released half a cycle before cal, with the summing nodes still on vcmi");
+      end
+    end
+
+  // rng is 1 whenever cal is
+  always @(cal or rng)
+    if (checking) begin
+      #0;
+      if (cal === 1'b1 && rng !== 1'b1) fail("rng low during calibration");
+    end
+
+  // Decision sequence: one orst cycle, eight amplifying cycles, one strobe
+  // cycle, seen on every rising edge
+  int since_orst = 0, strobe_count = 0, half_cycles = 0;
+
+  always @(posedge clk) begin
+    #1;
+    if (checking && rst_n === 1'b1) begin
+      if (strobe1 !== strobe2) fail("strobe1 and strobe2 differ");
+      if (half1 !== half2) fail("half1 and half2 differ");
+      if (orst === 1'b1) begin
+        if (strobe1 === 1'b1) fail("strobe with the outputs shorted");
+        since_orst = 0;
+      end else begin
+        since_orst++;
+      end
+      if (strobe1 === 1'b1) begin
+        strobe_count++;
+        if (since_orst != 9) fail($sformatf("strobe %0d cycles after orst fell, expected 9", since_orst));
+        if (cal !== 1'b1) fail("strobe outside calibration");
+      end
+      if (half1 === 1'b1) half_cycles++;
+      if (cal !== 1'b1 && orst === 1'b1) fail("orst high outside calibration");
+    end
+  end
+
+  // Request handling
+  int request_edge, done_edge;
+
+  task automatic request_pulse(input int width_cycles);
+    at_fall();
+    cal_req = 1'b1;
+    request_edge = edge_count + 1;
+    repeat (width_cycles) @(negedge clk);
+    #1 cal_req = 1'b0;
+  endtask
+
+  // Wait for done to rise; returns the cycles from request_edge
+  task automatic wait_done(output int cycles);
+    int waited;
+    waited = 0;
+    while (done !== 1'b1 && waited < TIMEOUT_CYCLES) begin
+      @(posedge clk or posedge done);
+      if (done !== 1'b1) waited++;
+    end
+    if (done !== 1'b1) begin
+      fail("done never rose");
+      cycles = -1;
+    end else begin
+      done_edge = edge_count;
+      cycles = done_edge - request_edge;
+    end
+  endtask
+
+  // Expected code: the nearest step, saturated at 63
+  function automatic int nearest(input real offset, input real lsb);
+    int magnitude;
+    magnitude = $rtoi((offset < 0 ? -offset : offset) / lsb + 0.5);
+    if (magnitude > 63) magnitude = 63;
+    return offset < 0 ? -magnitude : magnitude;
+  endfunction
+
+  // Offset in LSBs that a code cancels (sign 1 moves the output negative)
+  function automatic int cancels(input logic [6:0] code);
+    return code[6] ? int'(code[5:0]) : -int'(code[5:0]);
+  endfunction
+
+  task automatic calibrate_and_check(input real offset1, input real offset2, input real lsb,
+                                     input real gain, input real cmp_offset1,
+                                     input real cmp_offset2);
+    int cycles, expect1, expect2;
+    ota1.offset = offset1;
+    ota2.offset = offset2;
+    ota1.lsb = lsb;
+    ota2.lsb = lsb;
+    ota1.gain = gain;
+    ota2.gain = gain;
+    ota1.cmp_offset = cmp_offset1;
+    ota2.cmp_offset = cmp_offset2;
+    strobe_count = 0;
+    half_cycles = 0;
+
+    request_pulse(3);
+    wait_done(cycles);
+    if (cycles != CAL_CYCLES) fail($sformatf("done after %0d cycles, expected %0d", cycles, CAL_CYCLES));
+    if (strobe_count != 8) fail($sformatf("%0d strobes in a calibration, expected 8", strobe_count));
+    if (half_cycles != 10) fail($sformatf("half high for %0d cycles, expected 10", half_cycles));
+
+    expect1 = nearest(offset1, lsb);
+    expect2 = nearest(offset2, lsb);
+    if (cancels(code1) != expect1)
+      fail($sformatf("OTA1 offset %0.1f uV, LSB %0.1f uV: code cancels %0d, expected %0d",
+                     offset1 * 1e6, lsb * 1e6, cancels(code1), expect1));
+    if (cancels(code2) != expect2)
+      fail($sformatf("OTA2 offset %0.1f uV, LSB %0.1f uV: code cancels %0d, expected %0d",
+                     offset2 * 1e6, lsb * 1e6, cancels(code2), expect2));
+    wait_rises(3);
+  endtask
+
+  task automatic check_reset_state(input string when);
+    if (code1 !== 7'd0 || code2 !== 7'd0) fail({when, ": codes not cleared"});
+    if (cal !== 1'b1 || orst !== 1'b1) fail({when, ": not in the calibration configuration"});
+    if (half1 !== 1'b0 || half2 !== 1'b0 || strobe1 !== 1'b0 || strobe2 !== 1'b0)
+      fail({when, ": half or strobe high"});
+    if (done !== 1'b0) fail({when, ": done high"});
+    if (rng !== 1'b1) fail({when, ": rng low"});
+  endtask
+
+  // Reset test: count output bits that are ever unknown
+  logic [21:0] unknown_bits = '0;
+
+  task automatic sample_unknowns();
+    logic [21:0] outputs;
+    outputs = {code1, code2, half1, half2, cal, orst, strobe1, strobe2, done, rng};
+    for (int i = 0; i < 22; i++)
+      if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown_bits[i] = 1'b1;
+  endtask
+
+  int cycles;
+  int reset_edge;
+
+  initial begin
+    // Reset with every input unknown, then with the clock running
+    rst_n = 1'bx;
+    cal_req = 1'bx;
+    range_sel = 1'bx;
+    drive_comparators = 1'b0;
+    cmp1_force = 1'bx;
+    cmp2_force = 1'bx;
+    #100 rst_n = 1'b0;
+    #10 sample_unknowns();
+    check_reset_state("reset, clock unknown");
+    clock_run = 1'b1;
+    repeat (5) begin
+      @(posedge clk) #1 sample_unknowns();
+    end
+    check_reset_state("reset, clock running");
+
+    // Release with every other input toggling at random
+    at_fall();
+    rst_n = 1'b1;
+    repeat (200) begin
+      at_fall();
+      {cal_req, range_sel, cmp1_force, cmp2_force} = 4'($urandom);
+      @(posedge clk) #1 sample_unknowns();
+    end
+    $display("reset_unknowns = %0d", $countones(unknown_bits));
+
+    // Clean reset for the functional checks
+    cal_req = 1'b0;
+    range_sel = 1'b1;
+    drive_comparators = 1'b1;
+    at_fall();
+    rst_n = 1'b0;
+    wait_rises(3);
+    check_reset_state("reset");
+    checking = 1'b1;
+
+    // Start-up hold: cal falls 36 cycles after the release edge
+    at_fall();
+    rst_n = 1'b1;
+    reset_edge = edge_count + 1;
+    wait_rises(20);
+    check_reset_state("start-up hold");
+    @(negedge cal);
+    if (edge_count - reset_edge != 36)
+      fail($sformatf("hold ended %0d cycles after reset release, expected 36", edge_count - reset_edge));
+    wait_rises(5);
+    if (done !== 1'b0 || cal !== 1'b0 || orst !== 1'b0) fail("idle state after the hold");
+
+    // Request together with the reset release
+    at_fall();
+    rst_n = 1'b0;
+    wait_rises(3);
+    ota1.offset = 1.3e-3;
+    ota2.offset = -0.77e-3;
+    at_fall();
+    rst_n = 1'b1;
+    cal_req = 1'b1;
+    request_edge = edge_count + 1;
+    wait_rises(5);
+    at_fall();
+    cal_req = 1'b0;
+    wait_done(cycles);
+    if (cycles != RESET_CAL_CYCLES)
+      fail($sformatf("done %0d cycles after a request at reset, expected %0d", cycles, RESET_CAL_CYCLES));
+    if (cancels(code1) != 13 || cancels(code2) != -8) fail("codes after the request at reset");
+
+    // Offset sweep at the nominal LSB, comparator offsets of both signs
+    for (int k = -63; k <= 63; k += 7) begin
+      calibrate_and_check((k + 0.3) * 100e-6, (-k - 0.4) * 100e-6, 100e-6, 790.0, 4e-3, -4e-3);
+      calibrate_and_check((k - 0.35) * 100e-6, (k + 0.6) * 100e-6, 100e-6, 760.0, -4e-3, 4e-3);
+    end
+
+    // LMS rounding near the middle of a step, both sides
+    calibrate_and_check(20.4 * 100e-6, 20.6 * 100e-6, 100e-6, 820.0, 0.0, 0.0);
+    calibrate_and_check(-20.6 * 100e-6, -20.4 * 100e-6, 100e-6, 820.0, 0.0, 0.0);
+    calibrate_and_check(0.2 * 100e-6, -0.2 * 100e-6, 100e-6, 790.0, 0.0, 0.0);
+    calibrate_and_check(0.7 * 100e-6, -0.7 * 100e-6, 100e-6, 790.0, 0.0, 0.0);
+
+    // Saturation at full scale: no wrap past 63
+    calibrate_and_check(6.5e-3, -6.5e-3, 91e-6, 790.0, 0.0, 0.0);
+    if (code1 !== 7'b1111111 || code2 !== 7'b0111111) fail("codes at +-6.5 mV, LSB 91 uV");
+    calibrate_and_check(-6.5e-3, 6.5e-3, 91e-6, 790.0, 4e-3, -4e-3);
+    calibrate_and_check(62.7 * 91e-6, -62.7 * 91e-6, 91e-6, 790.0, 0.0, 0.0);
+
+    // done falls at a second request, and a request in calibration is ignored
+    ota1.offset = 2.2e-3;
+    ota2.offset = -3.3e-3;
+    request_pulse(2);
+    wait_rises(1);
+    #1 if (done !== 1'b0) fail("done still high after a second request was accepted");
+    wait_rises(37);
+    request_pulse(2);
+    request_edge = request_edge - 40;
+    wait_done(cycles);
+    if (cycles != CAL_CYCLES) fail($sformatf("done after %0d cycles with a request in calibration", cycles));
+    wait_rises(200);
+    if (done !== 1'b1 || cal !== 1'b0) fail("a request in calibration started another one");
+
+    // A request held high starts one calibration only
+    at_fall();
+    cal_req = 1'b1;
+    request_edge = edge_count + 1;
+    wait_rises(4);
+    wait_done(cycles);
+    if (cycles != CAL_CYCLES) fail($sformatf("done after %0d cycles with the request held", cycles));
+    wait_rises(100);
+    if (done !== 1'b1 || cal !== 1'b0) fail("a request held high started another calibration");
+    at_fall();
+    cal_req = 1'b0;
+
+    // rng follows range_sel through two synchronising flops and its own
+    at_fall();
+    range_sel = 1'b0;
+    wait_rises(2);
+    #1 if (rng !== 1'b1) fail("rng follows range_sel too early");
+    wait_rises(1);
+    #1 if (rng !== 1'b0) fail("rng does not follow range_sel");
+    request_pulse(2);
+    wait_rises(2);
+    #1 if (rng !== 1'b1) fail("rng not forced to 1 in calibration");
+    wait_done(cycles);
+    wait_rises(1);
+    #1 if (rng !== 1'b0) fail("rng not back to range_sel after calibration");
+    at_fall();
+    range_sel = 1'b1;
+    wait_rises(3);
+    #1 if (rng !== 1'b1) fail("rng does not follow range_sel back to 1");
+
+    // Reset in the middle of a calibration clears the codes
+    ota1.offset = 4.4e-3;
+    ota2.offset = 4.4e-3;
+    request_pulse(2);
+    wait_rises(50);
+    at_fall();
+    rst_n = 1'b0;
+    #1 check_reset_state("reset in calibration");
+    wait_rises(3);
+    at_fall();
+    rst_n = 1'b1;
+    wait_rises(60);
+    if (done !== 1'b0 || cal !== 1'b0 || code1 !== 7'd0) fail("state after a reset in calibration");
+
+    // Comparator stuck: codes saturate, no hang
+    drive_comparators = 1'b0;
+    cmp1_force = 1'b1;
+    cmp2_force = 1'b0;
+    request_pulse(2);
+    wait_done(cycles);
+    if (cycles != CAL_CYCLES || code1 !== 7'b1111111 || code2 !== 7'b0111111)
+      fail("calibration with stuck comparators");
+    drive_comparators = 1'b1;
+
+    wait_rises(10);
+    $display("bench_failures = %0d", failures);
+    $finish;
+  end
+
+  // Whole-run guard
+  initial begin
+    #(PERIOD_NS * 20000);
+    fail("testbench did not finish");
+    $display("bench_failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
