@@ -45,6 +45,14 @@ They are grouped by block and kept in the order they were found.
   0.7 ns steps. About 0.1 pF of MIM on each StrongARM output stretches the decision to a few ns,
   far inside the 1 us budget, and 50 fF on q and qb stops a glitch from a ringing strobe.
 
+## Calibration logic
+
+- **The filter restarted 13 to 40 mV away from zero after calibration.** The logic released the
+  output short a cycle before `cal` fell, so both OTAs integrated their own offsets onto CA and
+  CB with the summing nodes still on vcmi. The short is now released in IDLE, half a cycle after
+  `cal` has fallen, and the logic testbench fails if `orst` falls while `cal` is high unless a
+  decision follows.
+
 ## Whole-circuit bench
 
 - **ngspice stopped with "timestep too small" at 55 ns.** The bench's 1 uA bias source pushed into
