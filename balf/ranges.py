@@ -1,4 +1,4 @@
-"""Step rise times of both ranges from the ranges bench's two runs (ranges150.txt, ranges40.txt)."""
+"""Step rise times of both ranges from the ranges bench (ranges.txt)."""
 
 import os
 import sys
@@ -8,7 +8,9 @@ import numpy as np
 from balf import filter as biquad
 from balf import measure, waves
 
-COLUMNS = ["clk", "range_sel", "inp", "inn", "outp", "outn"]
+# The input is read on the source side of the 10 kOhm resistors: the DUT pins carry
+# the switched-capacitor sampling kickback, which crosses the mid level at ff_hot.
+COLUMNS = ["clk", "rst_n", "range_sel", "inp0", "inn0", "outp", "outn"]
 
 # the settled level is fitted to the filter's own free response; the fit must hold to
 # this share of the step (the OTAs' finite gain and swing bend a large step slightly)
@@ -34,27 +36,62 @@ def step_response(held_time, held, input_time, vin, start, stop, period, poles):
     return rise / period, input_step, output_step
 
 
+def source_input(wave):
+    return wave["inp0"] - wave["inn0"]
+
+
+def logic_level(wave):
+    return float(np.max(wave["clk"])) / 2
+
+
+def measured_step(wave, range_hz, start, stop):
+    """Rise time in cycles, input step and output step of the step at start, up to stop."""
+    time = wave.time
+    logic = logic_level(wave)
+    selected = np.interp(start, time, wave["range_sel"]) >= logic
+    if selected != (range_hz == 150):
+        raise measure.MeasureError(f"the {range_hz} Hz step at t = {start:.6g} s was taken with range_sel "
+                                   f"{'high' if selected else 'low'}")
+
+    period = measure.clock_period(time, wave["clk"], logic)
+    held_time, held = measure.held_samples(time, wave["clk"], wave["outp"] - wave["outn"], logic)
+    return step_response(held_time, held, time, source_input(wave), start, stop, period,
+                         biquad.poles(range_hz))
+
+
 def single_step(wave, range_hz):
     """Rise time in cycles, input step and output step of the one input step of a run in one range."""
-    time = wave.time
-    clk = wave["clk"]
-    logic = float(np.max(clk)) / 2
-    period = measure.clock_period(time, clk, logic)
-    vin = wave["inp"] - wave["inn"]
-    held_time, held = measure.held_samples(time, clk, wave["outp"] - wave["outn"], logic)
-    steps = measure.edges(time, vin, (np.max(vin) + np.min(vin)) / 2, "both")
+    vin = source_input(wave)
+    steps = measure.edges(wave.time, vin, (np.max(vin) + np.min(vin)) / 2, "both")
     if steps.size != 1:
         raise measure.MeasureError(f"expected one input step, found {steps.size}")
-    selected = np.interp(steps[0], time, wave["range_sel"]) >= logic
-    if selected != (range_hz == 150):
-        raise measure.MeasureError(f"the step of the {range_hz} Hz run was taken with range_sel "
-                                   f"{'high' if selected else 'low'}")
-    return step_response(held_time, held, time, vin, steps[0], time[-1], period, biquad.poles(range_hz))
+    return measured_step(wave, range_hz, steps[0], wave.time[-1])
 
 
-def analyse(wave_150, wave_40):
-    rise_150, input_step, output_step = single_step(wave_150, 150)
-    rise_40 = single_step(wave_40, 40)[0]
+def analyse(wave):
+    time = wave.time
+    logic = logic_level(wave)
+
+    # input edges: rise, fall during the reset, rise
+    vin = source_input(wave)
+    middle = (np.max(vin) + np.min(vin)) / 2
+    rises = measure.edges(time, vin, middle, "rise")
+    falls = measure.edges(time, vin, middle, "fall")
+    if rises.size != 2 or falls.size != 1:
+        raise measure.MeasureError(f"expected two input rises and one fall, found {rises.size} and {falls.size}")
+
+    # reset between the steps
+    clears = measure.edges(time, wave["rst_n"], logic, "fall")
+    clears = clears[(clears > rises[0]) & (clears < rises[-1])]
+    if clears.size != 1:
+        raise measure.MeasureError(f"expected one rst_n fall between the input steps at t = {rises[0]:.6g} s "
+                                   f"and {rises[-1]:.6g} s, found {clears.size}")
+    for start in rises:
+        if np.interp(start, time, wave["rst_n"]) < logic:
+            raise measure.MeasureError(f"rst_n is low at the input step at t = {start:.6g} s")
+
+    rise_150, input_step, output_step = measured_step(wave, 150, rises[0], clears[0])
+    rise_40 = measured_step(wave, 40, rises[-1], time[-1])[0]
     return {
         "rise_150_cycles": rise_150,
         "rise_40_cycles": rise_40,
@@ -65,15 +102,15 @@ def analyse(wave_150, wave_40):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) == 2:
-        paths = argv
+    if len(argv) == 1:
+        path = argv[0]
     elif not argv and os.environ.get("SIGNOFF_DIR"):
-        paths = [os.path.join(os.environ["SIGNOFF_DIR"], name) for name in ("ranges150.txt", "ranges40.txt")]
+        path = os.path.join(os.environ["SIGNOFF_DIR"], "ranges.txt")
     else:
-        print("ranges: give the paths of ranges150.txt and ranges40.txt, or set SIGNOFF_DIR", file=sys.stderr)
+        print("ranges: give the path of ranges.txt, or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
-        figures = analyse(*(waves.read(path, COLUMNS) for path in paths))
+        figures = analyse(waves.read(path, COLUMNS))
     except (waves.WaveError, measure.MeasureError) as error:
         print(f"ranges: {error}", file=sys.stderr)
         return 1

@@ -8,7 +8,7 @@ from pathlib import Path
 from balf import deck, measure, ranges, waves
 
 DECK = deck.ROOT / "benches" / "step.sp"
-COLUMNS = ["clk", "range_sel", "inp", "inn", "outp", "outn"]
+COLUMNS = ["clk", "range_sel", "inp0", "inn0", "outp", "outn"]
 
 
 def analyse(wave):

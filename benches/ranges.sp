@@ -1,12 +1,13 @@
-BALF ranges: an input step in the 150 Hz range, then a second run with one in the 40 Hz range
+BALF ranges: a step in the 150 Hz range, a reset, then a step in the 40 Hz range
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include balf_chip.spice
 
 .param vdd=1.8
 .param per={1/32768}
-* schedule in clock cycles; the second run, at 40 Hz, lasts 460 cycles
-.param t_rst={3.3*per} t_step={45.3*per} t_end={200*per}
+* schedule in clock cycles
+.param t_rst={3.3*per} t_step={45.3*per}
+.param t_clear={200*per} t_range={201.3*per} t_rst2={203.3*per} t_step2={245.3*per} t_end={660.3*per}
 
 * supply
 Vdd vdd 0 pwl(0 0 20u {vdd})
@@ -16,16 +17,20 @@ Ibias 0 ibias pwl(0 0 20u 1u)
 * clock and controls through kit buffers, 5 ns edges
 Vclk clk0 0 pulse(0 {vdd} {per/2} 5n 5n {per/2-5n} {per})
 Xbclk clk0 vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
-Vrst rst0 0 pwl(0 0 {t_rst} 0 {t_rst+5n} {vdd})
+* Reset again instead of running a second tran, since the d_cosim logic can't be rerun in one
+* session. The reset state shorts the OTA outputs, which clears the 150 Hz step.
+Vrst rst0 0 pwl(0 0 {t_rst} 0 {t_rst+5n} {vdd} {t_clear} {vdd} {t_clear+5n} 0 {t_rst2} 0 {t_rst2+5n} {vdd})
 Xbrst rst0 vss vss vdd vdd rst_n sky130_fd_sc_hd__buf_2
 Vreq req0 0 0
 Xbreq req0 vss vss vdd vdd cal_req sky130_fd_sc_hd__buf_2
-Vrange range0 0 {vdd}
+Vrange range0 0 pwl(0 {vdd} {t_range} {vdd} {t_range+5n} 0)
 Xbrange range0 vss vss vdd vdd range_sel sky130_fd_sc_hd__buf_2
 
-* 0.2 V differential step with 100 ns edges, from 10 kOhm a side
-Vinp inp0 0 pwl(0 {vdd/2} {t_step} {vdd/2} {t_step+100n} {vdd/2+0.1})
-Vinn inn0 0 pwl(0 {vdd/2} {t_step} {vdd/2} {t_step+100n} {vdd/2-0.1})
+* two 0.2 V differential steps with 100 ns edges, from 10 kOhm a side
+Vinp inp0 0 pwl(0 {vdd/2} {t_step} {vdd/2} {t_step+100n} {vdd/2+0.1}
++ {t_range} {vdd/2+0.1} {t_range+100n} {vdd/2} {t_step2} {vdd/2} {t_step2+100n} {vdd/2+0.1})
+Vinn inn0 0 pwl(0 {vdd/2} {t_step} {vdd/2} {t_step+100n} {vdd/2-0.1}
++ {t_range} {vdd/2-0.1} {t_range+100n} {vdd/2} {t_step2} {vdd/2} {t_step2+100n} {vdd/2-0.1})
 Rinp inp0 inp 10k
 Rinn inn0 inn 10k
 
@@ -40,17 +45,10 @@ XCadcn outn vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 .control
 set num_threads=1
-save clk range_sel inp inn outp outn
+save clk rst_n range_sel inp0 inn0 inp inn outp outn
+run
 set wr_singlescale
 set wr_vecnames
-
-* 150 Hz run
-run
-wrdata ranges150.txt clk range_sel inp inn outp outn
-
-* 40 Hz run, from power-up again
-alter vrange dc = 0
-tran 1u 14.04m
-wrdata ranges40.txt clk range_sel inp inn outp outn
+wrdata ranges.txt clk rst_n range_sel inp0 inn0 inp inn outp outn
 .endc
 .end

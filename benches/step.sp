@@ -40,10 +40,10 @@ XCadcn outn vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 .control
 set num_threads=1
-save clk range_sel inp inn outp outn
+save clk range_sel inp0 inn0 inp inn outp outn
 run
 set wr_singlescale
 set wr_vecnames
-wrdata step.txt clk range_sel inp inn outp outn
+wrdata step.txt clk range_sel inp0 inn0 inp inn outp outn
 .endc
 .end

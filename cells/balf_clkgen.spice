@@ -51,6 +51,17 @@ XIM an anb vdd vss balf_clkgen_inv wn=0.5 wp=1
 XIB anb pb vdd vss balf_clkgen_inv wn=2 wp=4
 .ends balf_clkgen_drive
 
+* Early-phase driver for the OTA-side switches. Its fall is a slow ramp, so
+* those switches turn off with little channel charge left to split and their
+* threshold mismatch moves less charge onto the summing nodes.
+.subckt balf_clkgen_ramp an p pb vdd vss
+XMP p an vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN p an vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 6 ns to 0.5 V at tt, half the lead
+XC p vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ sets the ramp, so the wire load hardly moves it
+XIM an anb vdd vss balf_clkgen_inv wn=0.5 wp=1
+XIB anb pb vdd vss balf_clkgen_inv wn=1 wp=2
+.ends balf_clkgen_ramp
+
 .subckt balf_clkgen vdd vss clk cal p1 p1b p2 p2b p1e p1eb p2e p2eb q1 q1b q2 q2b
 
 * non-overlap loop
@@ -66,10 +77,13 @@ XGAP2 m2 d2 vdd vss balf_clkgen_fall_delay rlen=200
 
 * calibration gating
 * cal moves a few ns after the falling clk edge, while m1 is still high. p1
-* takes it through a latch open only in m2, so p1 stops and restarts whole.
-* p2 takes cal at once on the way in, since p2 rises a lead plus a gap after
-* that edge. On the way out it waits for a second latch open only in m1, so
-* the first filter phase after calibration is p1. Both latches are static
+* takes it through a latch open only in m2 and is held high while the latch
+* holds cal, so every sampling capacitor stays on vcm, vcmi or its input.
+* Left floating through the 34-cycle hold, the OTA-side plates drifted to
+* 0.38 V at ff_hot and threw vcmi up by 20 mV when p1 restarted. p2 takes
+* cal at once on the way in, since p2 rises a lead plus a gap after that
+* edge. On the way out it waits for a second latch open only in m1, so the
+* first full filter phase after calibration is p1. Both latches are static
 * NAND set-reset latches on non-overlapping enables, so no edge can race
 * through both. Each latch node carries a small capacitor, so the loop's time
 * constant stays near a simulator step and a long step cannot land a latch in
@@ -89,14 +103,14 @@ XCG2 gate2 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCH2 hold2b vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * filter phases
-XNP1 m1 run1 p1n vdd vss balf_clkgen_nand2
-XNP1E e1 run1 p1en vdd vss balf_clkgen_nand2
+XNP1 m1 gate1 p1n vdd vss balf_clkgen_nor2
+XNP1E e1 gate1 p1en vdd vss balf_clkgen_nor2
 XNP2 m2 calb hold2b p2n vdd vss balf_clkgen_nand3
 XNP2E e2 calb hold2b p2en vdd vss balf_clkgen_nand3
 XDP1 p1n p1 p1b vdd vss balf_clkgen_drive
-XDP1E p1en p1e p1eb vdd vss balf_clkgen_drive
+XDP1E p1en p1e p1eb vdd vss balf_clkgen_ramp
 XDP2 p2n p2 p2b vdd vss balf_clkgen_drive
-XDP2E p2en p2e p2eb vdd vss balf_clkgen_drive
+XDP2E p2en p2e p2eb vdd vss balf_clkgen_ramp
 
 * CMFB phases, never gated
 XIQ1N m1 q1n vdd vss balf_clkgen_inv wn=0.42 wp=0.84

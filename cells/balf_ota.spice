@@ -55,8 +55,16 @@ XBD1 vcasp ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 
 XBD2 vcasp vcasp xp vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XBD3 xp vcasp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* CMFB reference, one NMOS unit into one PMOS unit, the output source's twin
+* CMFB reference: a replica of one output branch's current sum. Four tail
+* units source and five sink units draw, so the twin of the output source
+* carries 5 In - 4 Ip, as XSA does, and the bias diodes' own errors, which
+* that difference multiplies by four and five, move cmref with the need.
 XBR1 cmref ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBR3 cmref ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBR4 cmref ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBR5 cmref ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBR6 cmref ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBR7 cmref ibp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4
 XBR2 cmref cmref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * output compensation, 12 units a side. In hold, integrator 1's summing node

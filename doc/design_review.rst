@@ -1,11 +1,11 @@
 BALF design review
 ==================
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked
-concrete cases through it by hand and reported only faults they could show. The table keeps
-each case, what was changed, and the bench or recorded run that covers it. A second review of
-the plan (cases S1 to S4) came later and was taken along with the first transistor build.
-Files under ``runs/`` hold the recorded runs with the command that made each one.
+The plan's design review found the faults R1 to R9 by working concrete cases through the plan
+by hand; a second review of the plan (cases S1 to S4) came later and was taken along with the
+first transistor build. The table keeps each case, what was changed, and the bench or recorded
+run that covers it. Files under ``runs/`` hold the recorded runs with the command that made each
+one; a status names the sign-off run it was read from.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +24,10 @@ Files under ``runs/`` hold the recorded runs with the command that made each one
      - Input common mode vcmi near 0.2 V, the pair in its own n-well tied to its source,
        low-voltage cascode biasing, gm/ID taken from the real operating point.
      - ``ota`` at every corner; ``runs/r1_ota_headroom.txt`` lists Vds - Vdsat of every tail,
-       cascode and bias device at ss 0 C and ss 70 C, 1.62 V. Status: STATUS_R1
+       cascode and bias device at ss 0 C and ss 70 C, 1.62 V. Status: met in the first-cut
+       OTA (at least 108 mV above Vdsat at both temperatures); the run predates the CMFB
+       reference replica, which adds bias devices but leaves the signal path as it was.
+       ``ota`` met at every corner in the sign-off run of 24 December 2026.
    * - R2
      - CA and CB start empty at power-up, so the summing nodes follow the outputs to VDD/2 and
        the PMOS pairs stay off for tens of cycles. A reset that shorts CA or CB repeats it.
@@ -35,7 +38,9 @@ Files under ``runs/`` hold the recorded runs with the command that made each one
        20 mV of vcmi.
      - ``whole`` prints ``startup_us`` at every corner; ``runs/r2_startup.txt`` records the
        summing-node common modes from the ramp and through the reset after calibration at tt
-       and ss_cold. Status: STATUS_R2
+       and ss_cold. Status: met, 303 to 456 us at the three corners (sign-off run of 24
+       December 2026). The first ff_hot runs took 1240 us because the sampling capacitors
+       floated through the reset hold; see the failure notes.
    * - R3
      - The offset budget at ff_hot summed to 203 to 235 uV against 200 uV once the comparator
        term was doubled like every OTA1 term and the LSB was taken at 70 C.
@@ -43,7 +48,8 @@ Files under ``runs/`` hold the recorded runs with the command that made each one
      - Comparator offset sigma at most 4 mV, DAC step error 0.1 LSB sigma near the null, tt LSB
        101 to 103 uV. Budget 161 uV (150 Hz) and 176 uV (40 Hz).
      - ``whole`` at ff_hot over five mismatch samples, printing both codes; ``ota`` at every
-       corner for ``dac_lsb_uv``. Status: STATUS_R3
+       corner for ``dac_lsb_uv``. Status: met, offsets at ff_hot 18.8 to 76.0 uV and
+       ``dac_lsb_uv`` 96.3 to 111.9 uV (sign-off run of 24 December 2026).
    * - R4
      - Charge injected by integrator 1's summing-node switches is not seen by calibration and
        becomes an input offset of delta-q over C5. With C5 = 4 units at 40 Hz it reached
@@ -52,8 +58,14 @@ Files under ``runs/`` hold the recorded runs with the command that made each one
      - At 40 Hz integrator 1 doubles CA and keeps C1 = C5 = 8 units; minimum OTA-side switches
        shared by C1 and C5; every bank unit has its own range switches; delta-q budget 5 aC
        sigma between the sides.
-     - ``whole`` measures both ranges and prints the larger offset; ``benches/inject.sp`` over
-       mismatch, recorded in ``runs/r4_injection.txt``. Status: STATUS_R4
+     - ``whole`` measures both ranges and prints the larger offset over five mismatch samples;
+       ``runs/r4_switch_mismatch.txt`` gives the threshold spread and gate charge of the
+       candidate switch sizes, from which the delta-q of each size follows. Status: met,
+       offsets 13.9 to 109.1 uV over both ranges and all corners (sign-off run of 24 December
+       2026) after the early phases got slow turn-off drivers. With abrupt edges each minimum
+       switch leaves about 20 aC sigma against the 5 aC budget, and tt sample 5 reached 273.6
+       uV. A short integrator-1 bench that isolates the injected charge is not built; its
+       first version was removed as unreliable.
    * - R5
      - OTA2's wideband output noise in hold, which the ADC samples, is about gamma kT/C with
        only 3.4 pF on the output, 40 to 51 uVrms alone. The total was 66 to 75 uVrms against
@@ -69,14 +81,17 @@ Files under ``runs/`` hold the recorded runs with the command that made each one
      - Gap of at least 10 ns at ss_cold from one RC stage per delay, fewer than 20 kit cells
        switching per edge; ``whole`` length set after a measured short run.
      - ``runs/r6_cpu.txt`` (short ``whole`` runs with their CPU time) and
-       ``runs/r6_clkgen_gap.txt`` (gap and lead at every corner). Status: STATUS_R6
+       ``runs/r6_clkgen_gap.txt`` (gap and lead at every corner). Status: met, gap at least
+       12.3 ns at ff_hot and 20.5 ns at ss_cold in the sign-off run of 24 December 2026.
+       ``runs/r6_clkgen_gap.txt`` was made before the early phases got their ramp drivers.
    * - R7
      - A DAC step that follows 1/gm leaves no margin between the range at tt and the step
        window at ff_hot.
      - moderate
      - Locked step window 80 to 125 uV, tt target 101 to 103 uV.
      - ``ota`` at every corner (``dac_lsb_uv``) and at tt (``dac_range_mv``); 30 mismatch
-       samples for the offset spread. The reference does not track gm yet. Status: STATUS_R7
+       samples for the offset spread. The reference does not track gm yet. Status: met,
+       offset sigma 0.82 mV and range 6.42 mV at tt (sign-off run of 24 December 2026).
    * - R8
      - The LMS step adds one LSB at magnitude 63 and wraps, leaving 12 mV at the filter
        input.
@@ -106,14 +121,17 @@ Files under ``runs/`` hold the recorded runs with the command that made each one
      - serious
      - ``balf_cal`` holds the reset state for 34 cycles after ``rst_n`` rises and serves a
        request that arrives meanwhile when the hold ends (118 cycles to ``done``).
-     - ``logic`` bench (request at reset release, 118 cycles); STATUS_S2
+     - ``logic`` bench (request at reset release, 118 cycles) and the ``early`` transistor bench.
+       Status: fixed. ``early`` (request at reset release) gives 118 cycles and 26 to 91 uV
+       at tt, with the same codes as ``whole`` (``runs/s2_early_request.txt``).
    * - S3
      - The OTAs are compensated by their load, and ``loop`` measured only the integrating
        phase, so the lighter load of the hold phase was not checked.
      - serious
      - ``loop`` runs both clock phases and both ranges and prints the lowest margin of each
        OTA and each common-mode loop.
-     - ``loop`` at every corner. Status: STATUS_S3
+     - ``loop`` at every corner. Status: fixed, lowest margins 69.6 deg (OTA1), 88.5 deg (OTA2),
+       77.9 and 89.7 deg (common-mode loops), all at ff_hot (sign-off run of 24 December 2026).
    * - S4
      - ``done`` stayed high through a second calibration, so a host would take ADC data while
        the filter is stopped.

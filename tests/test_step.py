@@ -16,7 +16,8 @@ VDD = 1.8
 CASES = deck.ROOT / "tests" / "cases" / "deck"
 
 
-def synthetic(gain=0.9, step_volts=0.2, start=45.3, cycles=200, swap=False, second_step=None, made_by=150):
+def synthetic(gain=0.9, step_volts=0.2, start=45.3, cycles=200, swap=False, second_step=None, made_by=150,
+              kickback=0.0):
     """A held step through the biquad of made_by, the output moving only at falling clk edges."""
     numerator, denominator = biquad.transfer(made_by)
     response = signal.lfilter(numerator, denominator, np.ones(cycles))
@@ -29,11 +30,18 @@ def synthetic(gain=0.9, step_volts=0.2, start=45.3, cycles=200, swap=False, seco
     if second_step is not None:
         vin = np.where(cycle >= second_step, 0.0, vin)
     sign = -1 if swap else 1
+    clk_high = cycle % 1.0 < 0.5
+
+    # pins: the source with a glitch at every clk edge, one way at rising edges and the other at falling
+    edge = np.diff(clk_high.astype(float), prepend=float(clk_high[0]))
+    glitch = kickback * np.convolve(edge, np.ones(3), mode="same")
     return time, {
-        "clk": np.where(cycle % 1.0 < 0.5, VDD, 0.0),
+        "clk": np.where(clk_high, VDD, 0.0),
         "range_sel": np.full_like(time, VDD),
-        "inp": VDD / 2 + vin / 2,
-        "inn": VDD / 2 - vin / 2,
+        "inp0": VDD / 2 + vin / 2,
+        "inn0": VDD / 2 - vin / 2,
+        "inp": VDD / 2 + vin / 2 - glitch,
+        "inn": VDD / 2 - vin / 2 + glitch,
         "outp": VDD / 2 + sign * vout / 2,
         "outn": VDD / 2 - sign * vout / 2,
     }
@@ -49,8 +57,9 @@ def rise_150():
 
 
 def write(path, time, columns):
-    data = np.column_stack([time] + [columns[name] for name in step.COLUMNS])
-    np.savetxt(path, data, header=" ".join(["time"] + step.COLUMNS), comments=" ", fmt="%.9e")
+    names = step.COLUMNS + ["inp", "inn"]
+    data = np.column_stack([time] + [columns[name] for name in names])
+    np.savetxt(path, data, header=" ".join(["time"] + names), comments=" ", fmt="%.9e")
     return path
 
 
@@ -62,6 +71,24 @@ def test_known_rise_and_gain(tmp_path):
     figures = analyse(write(tmp_path / "step.txt", *synthetic()))
     assert figures["rise_150_cycles"] == pytest.approx(rise_150(), rel=0.01)
     assert figures["dc_gain_db"] == pytest.approx(20 * np.log10(0.9), abs=0.002)
+
+
+def test_kickback_on_the_pins_is_not_read(tmp_path):
+    time, columns = synthetic(kickback=0.3)
+    assert measure.edges(time, columns["inp"] - columns["inn"], 0.1, "both").size > 100
+    figures = analyse(write(tmp_path / "step.txt", time, columns))
+    assert figures["rise_150_cycles"] == pytest.approx(rise_150(), rel=0.01)
+    assert figures["dc_gain_db"] == pytest.approx(20 * np.log10(0.9), abs=0.002)
+
+
+def test_missing_source_column_fails(tmp_path):
+    time, columns = synthetic()
+    names = [name for name in step.COLUMNS if name != "inn0"] + ["inp", "inn"]
+    path = tmp_path / "step.txt"
+    np.savetxt(path, np.column_stack([time] + [columns[name] for name in names]),
+               header=" ".join(["time"] + names), comments=" ", fmt="%.9e")
+    with pytest.raises(waves.WaveError, match="inn0"):
+        analyse(path)
 
 
 def test_unity_gain(tmp_path):

@@ -28,12 +28,39 @@ current DAC. The residual input offset after calibration is the headline figure.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from transistor netlists (schematic, no layout yet) with the kit's models. The
+sign-off run of 24 December 2026 gave every row except the range ratio and the step gain, which
+come from `signoff sim` runs of the reworked `ranges` (tt) and `step` (ff_hot) benches the same
+day. Offsets are input-referred, the larger of the two ranges, over five fixed-seed mismatch
+samples at each corner (tt 27 C 1.8 V, ss_cold 0 C 1.62 V, ff_hot 70 C 1.98 V).
+
+| Figure | Limit | Result | Worst at |
+|---|---|---|---|
+| Offset after calibration | at most 200 uV | 13.9 to 109.1 uV | tt sample 3 |
+| Offset before calibration | printed | 338 to 2560 uV | tt |
+| Calibration time, request to `done` | at most 128 cycles | 84 cycles | every sample |
+| Start-up, supply ramp to common modes within 20 mV | at most 1000 us | 303 to 456 us | ff_hot sample 1 |
+| Supply current while filtering | at most 60 uA | 37.4 to 39.6 uA | tt sample 5 |
+| Trim code changes outside calibration | 0 | 0 | |
+| OTA1 / OTA2 phase margin, both phases and ranges | at least 55 deg | 69.6 / 88.5 deg | ff_hot |
+| OTA1 / OTA2 common-mode loop margin | at least 45 deg | 77.9 / 89.7 deg | ff_hot |
+| OTA offset at code 0, sigma of 30 samples | at most 1.5 mV | 0.82 mV | tt |
+| Trim DAC step, input-referred | 80 to 125 uV | 96.3 to 111.9 uV | ff_hot |
+| Trim DAC range | at least 6.3 mV | 6.42 mV | tt |
+| Rise time ratio, 40 Hz over 150 Hz | 3.64 to 3.86 | 3.749 | tt |
+| Passband gain from the 150 Hz step | -0.2 to 0.2 dB | -0.0015 to 0.0000 dB | ss_cold |
+| Calibration requested at reset release | at most 162 cycles, 200 uV | 118 cycles, 90.8 uV | tt sample 3 |
+| Non-overlap gap | at least 10 ns | 12.3 ns | ff_hot |
+| Comparator offset sigma / decision time | 4 mV / 1 us | 1.74 mV / 14.2 ns | tt / ss_cold |
+
+The behavioural model, the noise estimate, the drift run, the logic flow and the layout are not
+built yet. Their rows are listed in `signoff/pending` with the reason, so sign-off ends in
+`SIGNOFF OPEN`.
 
 ## Commands
 
 The whole circuit at the typical corner, with its figures printed (five mismatch samples, about
-RUNTIME minutes on five cores):
+10 minutes on five cores):
 
     make whole
 
@@ -73,4 +100,9 @@ ngspice 45 with d_cosim and Icarus Verilog 13 (as installed on the design machin
 SKY130 kit in `$PDK_ROOT`, and Python 3.11 with numpy, scipy, pytest and matplotlib from PyPI
 (`requirements.txt`; CI installs them into `.venv`).
 
-CI_TIME
+## Continuous integration
+
+`.ci/run` installs what it uses, builds the logic, runs `make test` and the whole sign-off,
+then prints `signoff/pending`. On 8 cores the sign-off run of 24 December 2026 took 34 minutes
+of wall time, so CI is above the 30-minute aim; `whole` at three corners and five samples is
+most of it.

@@ -23,6 +23,33 @@ They are grouped by block and kept in the order they were found.
 - **The DAC step was 101.5 uV at tt, leaving almost no margin on the 6.3 mV range.** The ladder
   units went from l=17 to l=16.8, for 102.7 uV and 6.42 mV.
 
+- **OTA1's output common mode sat 16 to 20 mV from vcm in one mismatch sample, so `whole`
+  missed its start-up row (3355 us) once the offset fix below was in.** cmref came from one sink
+  unit into a twin of the output source, while the output source carries five sink units less
+  four tail units. That difference multiplies the bias diodes' errors by four and five. cmref
+  now comes from a replica of the same sum (five sink units and four tail units into the twin);
+  the DC reference error fell from 6.7 to 3.2 mV sigma at tt (`runs/cmfb_reference.txt`), for
+  4 uA more per OTA.
+
+## Offset after calibration
+
+The offset row (200 uV, tt, five mismatch samples) took three attempts:
+
+1. **First cut: 273.6 uV in tt sample 5** (the others 163.5, 147.7, 86.2 and 86.9 uV; full
+   sign-off run of the first cut, whose report was not kept). Cause: the OTA-side switches of
+   integrator 1 turned off in a fraction of a nanosecond, so each split its whole channel charge,
+   and their threshold mismatch left about 20 aC sigma a switch (`runs/r4_switch_mismatch.txt`)
+   against a 5 aC budget. Calibration runs with those switches idle and never sees it.
+2. **Slow turn-off of the early phases: offsets 71.2, 67.0, 43.0, 19.2 and 116.2 uV** (`signoff
+   sim signoff/balf.toml whole --corner tt` on a scratch copy). The early-phase drivers now pull
+   down through a long NMOS into about 0.1 pF of MIM, and reach 0.5 V about 7 ns before the main
+   phase falls at tt (the clkgen rows clk_off_lead1 and clk_off_lead2 hold at least 2 ns); the
+   channel charge drains back to the low-impedance side instead of splitting. The start-up row then failed in sample 5, from the CMFB reference error
+   above.
+3. **Slow turn-off with the replicated CMFB reference: offsets 17.0 to 88.6 uV at tt, start-up
+   349 to 387 us** (same command). The sign-off run of this design gives the figures at every
+   corner in the README.
+
 ## Clock generator
 
 - **A kit flip-flop clocked by a slow RC-restored phase lost its data (race-through),** so p2
@@ -34,6 +61,14 @@ They are grouped by block and kept in the order they were found.
   method at every corner.
 - **The non-overlap gap was 9.4 ns at ff_hot.** The gap stages got a longer resistor (200 um);
   the gap is now 12.4 ns at ff_hot and 20.4 ns at ss_cold.
+
+- **Start-up took 1240 us at ff_hot in every sample, against 1000 us.** Both filter phases were
+  low through the 34-cycle reset hold, so the sampling capacitors floated on both plates. The
+  OTA-side plates drifted from vcmi to 0.38 V, and when p1 restarted they dumped their charge
+  into vcmi, which rose by 21 mV above the summing nodes for a few cycles (ff_hot nominal,
+  ngspice on a 47-cycle cut of `whole`). p1 and p1e are now held high while calibration is
+  latched, so every plate sits on vcm, vcmi or its input; the restart moves the summing nodes
+  by less than 5 mV at ff_hot.
 
 ## Comparator
 
@@ -67,3 +102,13 @@ They are grouped by block and kept in the order they were found.
 - **The step bench would have run at 1.8 V at every corner.** Its deck's own `.param vdd`
   followed the sign-off header's and won. The corner's parameters are now repeated at the end
   of the deck.
+
+## Ranges and step benches
+
+- **The 40 Hz half of `ranges` ran with dead logic.** The bench ran a second `tran` in the same
+  ngspice session, and a d_cosim instance can't be rerun ("This VVP simulation has already run
+  and can not be reused"). The bench is now one transient: a 150 Hz step, a short reset that
+  clears the filter through the output short, then a 40 Hz step.
+- **`step` found 311 input steps at ff_hot.** The step was read at the filter's input pins, after
+  the 10 kOhm source resistors, where the sampling kickback crosses the mid level. Both benches
+  now read the step at the source.
