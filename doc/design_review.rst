@@ -64,8 +64,10 @@ one; a status names the sign-off run it was read from.
        offsets 13.9 to 109.1 uV over both ranges and all corners (sign-off run of 24 December
        2026) after the early phases got slow turn-off drivers. With abrupt edges each minimum
        switch leaves about 20 aC sigma against the 5 aC budget, and tt sample 5 reached 273.6
-       uV. A short integrator-1 bench that isolates the injected charge is not built; its
-       first version was removed as unreliable.
+       uV. A short integrator-1 bench that isolates the injected charge is not built. Holding
+       the summing nodes with voltage sources and integrating their current gave 12 to 43 fC
+       a cycle with no signal (tt, one seed), which the whole circuit's offsets rule out, so
+       that method is not trusted.
    * - R5
      - OTA2's wideband output noise in hold, which the ADC samples, is about gamma kT/C with
        only 3.4 pF on the output, 40 to 51 uVrms alone. The total was 66 to 75 uVrms against

@@ -28,11 +28,10 @@ current DAC. The residual input offset after calibration is the headline figure.
 
 ## Results
 
-All figures are from transistor netlists (schematic, no layout yet) with the kit's models. The
-sign-off run of 24 December 2026 gave every row except the range ratio and the step gain, which
-come from `signoff sim` runs of the reworked `ranges` (tt) and `step` (ff_hot) benches the same
-day. Offsets are input-referred, the larger of the two ranges, over five fixed-seed mismatch
-samples at each corner (tt 27 C 1.8 V, ss_cold 0 C 1.62 V, ff_hot 70 C 1.98 V).
+All figures are from transistor netlists (schematic, no layout yet) with the kit's models, in
+the sign-off run that CI made on a clean clone on 24 December 2026. Offsets are input-referred,
+the larger of the two ranges, over five fixed-seed mismatch samples at each corner (tt 27 C
+1.8 V, ss_cold 0 C 1.62 V, ff_hot 70 C 1.98 V).
 
 | Figure | Limit | Result | Worst at |
 |---|---|---|---|
@@ -48,7 +47,7 @@ samples at each corner (tt 27 C 1.8 V, ss_cold 0 C 1.62 V, ff_hot 70 C 1.98 V).
 | Trim DAC step, input-referred | 80 to 125 uV | 96.3 to 111.9 uV | ff_hot |
 | Trim DAC range | at least 6.3 mV | 6.42 mV | tt |
 | Rise time ratio, 40 Hz over 150 Hz | 3.64 to 3.86 | 3.749 | tt |
-| Passband gain from the 150 Hz step | -0.2 to 0.2 dB | -0.0015 to 0.0000 dB | ss_cold |
+| Passband gain from the 150 Hz step | -0.2 to 0.2 dB | -0.0003 to 0.0000 dB | tt |
 | Calibration requested at reset release | at most 162 cycles, 200 uV | 118 cycles, 90.8 uV | tt sample 3 |
 | Non-overlap gap | at least 10 ns | 12.3 ns | ff_hot |
 | Comparator offset sigma / decision time | 4 mV / 1 us | 1.74 mV / 14.2 ns | tt / ss_cold |
@@ -103,6 +102,6 @@ SKY130 kit in `$PDK_ROOT`, and Python 3.11 with numpy, scipy, pytest and matplot
 ## Continuous integration
 
 `.ci/run` installs what it uses, builds the logic, runs `make test` and the whole sign-off,
-then prints `signoff/pending`. On 8 cores the sign-off run of 24 December 2026 took 34 minutes
-of wall time, so CI is above the 30-minute aim; `whole` at three corners and five samples is
-most of it.
+then prints `signoff/pending`. On 8 cores it took 33 minutes of wall time (1966 s, clean clone,
+24 December 2026), above the 30-minute aim; `whole` at three corners and five samples is most
+of it.
