@@ -1,12 +1,10 @@
 """Figures of the early-request bench (early.txt): calibration requested at reset release."""
 
-import os
 import sys
 
-import numpy as np
 
 from balf import filter as biquad
-from balf import measure, waves
+from balf import measure, post
 from balf.whole import CODE_BITS, final_code, report
 
 COLUMNS = ["vdd", "clk", "rst_n", "cal_req", "outp", "outn", "done", "cal"] + CODE_BITS
@@ -14,10 +12,7 @@ COLUMNS = ["vdd", "clk", "rst_n", "cal_req", "outp", "outn", "done", "cal"] + CO
 
 def analyse(wave):
     time = wave.time
-    supply = float(np.median(wave["vdd"][time >= time[0] + 0.9 * (time[-1] - time[0])]))
-    if supply <= 0:
-        raise measure.MeasureError(f"supply settles at {supply:.3g} V")
-    logic = supply / 2
+    logic = measure.supply_level(time, wave["vdd"]) / 2
     clk = wave["clk"]
 
     reset_release = measure.first_edge(time, wave["rst_n"], logic, what="rst_n rise")
@@ -42,21 +37,7 @@ def analyse(wave):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        path = argv[0]
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "early.txt")
-    else:
-        print("early: give the path of early.txt or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        figures = analyse(waves.read(path, COLUMNS))
-    except (waves.WaveError, measure.MeasureError) as error:
-        print(f"early: {error}", file=sys.stderr)
-        return 1
-    print(report(figures))
-    return 0
+    return post.main("early", "early.txt", COLUMNS, analyse, report, argv)
 
 
 if __name__ == "__main__":

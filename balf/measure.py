@@ -203,3 +203,12 @@ def settled_value(times, values, start, stop, poles, skip=3, tolerance=3e-6):
         raise MeasureError(f"the output from t = {start:.6g} s to {stop:.6g} s does not follow the filter's "
                            f"free response (rms residual {residual * 1e6:.3g} uV)")
     return float(fit[0]), residual
+
+
+def supply_level(time, vdd):
+    """Supply voltage over the last tenth of a run; it must have come up."""
+    time = np.asarray(time, dtype=float)
+    supply = float(np.median(np.asarray(vdd, dtype=float)[time >= time[0] + 0.9 * (time[-1] - time[0])]))
+    if supply <= 0:
+        raise MeasureError(f"supply settles at {supply:.3g} V")
+    return supply

@@ -1,12 +1,11 @@
 """Step rise times of both ranges from the ranges bench (ranges.txt)."""
 
-import os
 import sys
 
 import numpy as np
 
 from balf import filter as biquad
-from balf import measure, waves
+from balf import measure, post
 
 # The input is read on the source side of the 10 kOhm resistors: the DUT pins carry
 # the switched-capacitor sampling kickback, which crosses the mid level at ff_hot.
@@ -100,23 +99,12 @@ def analyse(wave):
     }
 
 
+def report(figures):
+    return "\n".join(f"{name} = {value:.4f}" for name, value in figures.items())
+
+
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) == 1:
-        path = argv[0]
-    elif not argv and os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "ranges.txt")
-    else:
-        print("ranges: give the path of ranges.txt, or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        figures = analyse(waves.read(path, COLUMNS))
-    except (waves.WaveError, measure.MeasureError) as error:
-        print(f"ranges: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return post.main("ranges", "ranges.txt", COLUMNS, analyse, report, argv)
 
 
 if __name__ == "__main__":

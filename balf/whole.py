@@ -1,12 +1,11 @@
 """Figures of the whole-circuit bench from its wrdata file (whole.txt)."""
 
-import os
 import sys
 
 import numpy as np
 
 from balf import filter as biquad
-from balf import measure, waves
+from balf import measure, post
 
 CODE_BITS = [f"code{ota}_{bit}" for ota in (1, 2) for bit in range(7)]
 COLUMNS = ["vdd", "idd", "clk", "rst_n", "cal_req", "range_sel", "inp", "inn", "outp", "outn",
@@ -27,9 +26,7 @@ def final_code(wave, ota, threshold):
 
 def analyse(wave):
     time = wave.time
-    supply = float(np.median(wave["vdd"][time >= time[0] + 0.9 * (time[-1] - time[0])]))
-    if supply <= 0:
-        raise measure.MeasureError(f"supply settles at {supply:.3g} V")
+    supply = measure.supply_level(time, wave["vdd"])
     logic = supply / 2
     clk = wave["clk"]
     period = measure.clock_period(time, clk, logic)
@@ -96,21 +93,7 @@ def report(figures):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        path = argv[0]
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "whole.txt")
-    else:
-        print("whole: give the path of whole.txt or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        figures = analyse(waves.read(path, COLUMNS))
-    except (waves.WaveError, measure.MeasureError) as error:
-        print(f"whole: {error}", file=sys.stderr)
-        return 1
-    print(report(figures))
-    return 0
+    return post.main("whole", "whole.txt", COLUMNS, analyse, report, argv)
 
 
 if __name__ == "__main__":

@@ -40,7 +40,9 @@ one; a status names the sign-off run it was read from.
        summing-node common modes from the ramp and through the reset after calibration at tt
        and ss_cold. Status: met, 303 to 456 us at the three corners (sign-off run of 24
        December 2026). The first ff_hot runs took 1240 us because the sampling capacitors
-       floated through the reset hold; see the failure notes.
+       floated through the reset hold; see the failure notes. The record also shows a short
+       excursion of OTA1's summing nodes while calibrating (s1p to -92 mV for under a quarter
+       cycle), which is not analysed yet.
    * - R3
      - The offset budget at ff_hot summed to 203 to 235 uV against 200 uV once the comparator
        term was doubled like every OTA1 term and the LSB was taken at 70 C.

@@ -42,6 +42,11 @@ def main():
     if run.returncode != 0 or "rror" in run.stdout + run.stderr:
         print(run.stdout[-2000:] + run.stderr[-2000:], file=sys.stderr)
         return 1
+    print("R4: threshold spread and gate charge of single nfet_01v8 switches (made by runs/r4_switch_mismatch.py)")
+    print()
+    print(f"{COUNT} instances a geometry, tt_mm seed 1, gate 1.8 V, source and drain at 0.2 V, body at 0 V.")
+    print("cgg x sigma(vth) bounds the channel-charge mismatch of a switch that turns off abruptly.")
+    print()
     print("| W um | L um | vth mean V | vth sigma mV | cgg fF | cgg x sigma(vth) aC |")
     print("|---|---|---|---|---|---|")
     for index, (width, length) in enumerate(GEOMETRIES):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from balf import early
+from balf import early, waves
 from balf import filter as biquad
 
 PERIOD = 1 / 32768
@@ -51,7 +51,7 @@ def write(path, time, columns, drop=()):
 
 def test_known_figures(tmp_path):
     path = write(tmp_path / "early.txt", *synthetic())
-    figures = early.analyse(early.waves.read(path, early.COLUMNS))
+    figures = early.analyse(waves.read(path, early.COLUMNS))
     assert figures["done_cycles"] == 118
     assert figures["offset_150_uv"] == pytest.approx(-150.0, abs=0.5)
     assert figures["offset_uv"] == pytest.approx(150.0, abs=0.5)

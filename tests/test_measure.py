@@ -174,3 +174,15 @@ def test_settled_value_needs_a_window():
     times = np.arange(20, dtype=float)
     with pytest.raises(measure.MeasureError, match="held samples"):
         measure.settled_value(times, np.zeros(20), 10, 14, biquad.poles(150))
+
+
+def test_supply_level_is_the_settled_supply():
+    time = np.linspace(0, 1e-3, 1001)
+    vdd = np.clip(time / 1e-4, 0, 1) * 1.62
+    assert measure.supply_level(time, vdd) == pytest.approx(1.62)
+
+
+def test_supply_that_never_rises_fails():
+    time = np.linspace(0, 1e-3, 1001)
+    with pytest.raises(measure.MeasureError, match="supply settles"):
+        measure.supply_level(time, np.zeros_like(time))

@@ -3,7 +3,7 @@ import pytest
 from scipy import signal
 
 from balf import filter as biquad
-from balf import ranges
+from balf import ranges, waves
 
 PERIOD = 1 / 32768
 POINTS = 40
@@ -71,7 +71,7 @@ def write(path, time, columns, drop=()):
 
 
 def analyse(path):
-    return ranges.analyse(ranges.waves.read(path, ranges.COLUMNS))
+    return ranges.analyse(waves.read(path, ranges.COLUMNS))
 
 
 def check_known(figures):

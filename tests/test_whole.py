@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from balf import whole
+from balf import waves, whole
 
 PERIOD = 1 / 32768
 POINTS = 100
@@ -73,7 +73,7 @@ def write(path, time, columns, drop=()):
 
 def test_known_figures(tmp_path):
     path = write(tmp_path / "whole.txt", *synthetic())
-    figures = whole.analyse(whole.waves.read(path, whole.COLUMNS))
+    figures = whole.analyse(waves.read(path, whole.COLUMNS))
     assert figures["offset_untrimmed_uv"] == pytest.approx(1000.0, abs=0.01)
     assert figures["offset_150_uv"] == pytest.approx(-40.0, abs=0.01)
     assert figures["offset_40_uv"] == pytest.approx(70.0, abs=0.01)
@@ -88,10 +88,10 @@ def test_known_figures(tmp_path):
 
 def test_offset_picks_worse_range_either_way(tmp_path):
     path = write(tmp_path / "whole.txt", *synthetic(offset_150=90e-6, offset_40=-30e-6))
-    figures = whole.analyse(whole.waves.read(path, whole.COLUMNS))
+    figures = whole.analyse(waves.read(path, whole.COLUMNS))
     assert figures["offset_uv"] == pytest.approx(90.0, abs=0.01)
     path = write(tmp_path / "whole.txt", *synthetic(offset_150=30e-6, offset_40=-90e-6))
-    figures = whole.analyse(whole.waves.read(path, whole.COLUMNS))
+    figures = whole.analyse(waves.read(path, whole.COLUMNS))
     assert figures["offset_uv"] == pytest.approx(90.0, abs=0.01)
 
 

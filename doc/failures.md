@@ -33,22 +33,22 @@ They are grouped by block and kept in the order they were found.
 
 ## Offset after calibration
 
-The offset row (200 uV, tt, five mismatch samples) took three attempts:
+The offset row (200 uV, five mismatch samples a corner) took three attempts at tt:
 
 1. **First cut: 273.6 uV in tt sample 5** (the others 163.5, 147.7, 86.2 and 86.9 uV; full
-   sign-off run of the first cut, whose report was not kept). Cause: the OTA-side switches of
-   integrator 1 turned off in a fraction of a nanosecond, so each split its whole channel charge,
-   and their threshold mismatch left about 20 aC sigma a switch (`runs/r4_switch_mismatch.txt`)
-   against a 5 aC budget. Calibration runs with those switches idle and never sees it.
-2. **Slow turn-off of the early phases: offsets 71.2, 67.0, 43.0, 19.2 and 116.2 uV** (`signoff
-   sim signoff/balf.toml whole --corner tt` on a scratch copy). The early-phase drivers now pull
-   down through a long NMOS into about 0.1 pF of MIM, and reach 0.5 V about 7 ns before the main
-   phase falls at tt (the clkgen rows clk_off_lead1 and clk_off_lead2 hold at least 2 ns); the
-   channel charge drains back to the low-impedance side instead of splitting. The start-up row then failed in sample 5, from the CMFB reference error
-   above.
-3. **Slow turn-off with the replicated CMFB reference: offsets 17.0 to 88.6 uV at tt, start-up
-   349 to 387 us** (same command). The sign-off run of this design gives the figures at every
-   corner in the README.
+   sign-off run of the first cut, whose report was not kept). The OTA-side switches of
+   integrator 1 turned off on a fast inverter edge, so each split its whole channel charge. Gate
+   charge times threshold sigma is about 20 aC a switch (`runs/r4_switch_mismatch.txt`), against
+   a 5 aC budget, and calibration runs with those switches idle, so it never sees that charge.
+2. **Slow turn-off of the early phases: 71.2, 67.0, 43.0, 19.2 and 116.2 uV** (`signoff sim
+   signoff/balf.toml whole --corner tt` on a scratch copy). The early-phase drivers pull down
+   through a long NMOS into about 0.1 pF of MIM. At tt an early phase falls from 1.7 V to 0.5 V
+   in 5.9 ns and reaches 0.5 V 7.3 ns before its main phase falls (the rows clk_off_lead1 and
+   clk_off_lead2 hold at least 2 ns). The start-up row then failed in sample 5, from the CMFB
+   reference error above.
+3. **Slow turn-off with the replicated CMFB reference: 17.0 to 88.6 uV, start-up 349 to
+   387 us** (same command). With p1 also held through calibration (see the clock generator),
+   the CI sign-off run gives 13.9 to 109.1 uV over all three corners.
 
 ## Clock generator
 
