@@ -50,8 +50,8 @@ one; a status names the sign-off run it was read from.
      - Comparator offset sigma at most 4 mV, DAC step error 0.1 LSB sigma near the null, tt LSB
        101 to 103 uV. Budget 161 uV (150 Hz) and 176 uV (40 Hz).
      - ``whole`` at ff_hot over five mismatch samples, printing both codes; ``ota`` at every
-       corner for ``dac_lsb_uv``. Status: met, offsets at ff_hot 18.8 to 76.0 uV and
-       ``dac_lsb_uv`` 96.3 to 111.9 uV (sign-off run of 24 December 2026).
+       corner for ``dac_lsb_uv``. Status: met, offsets at ff_hot 13.9 to 76.0 uV with both
+       codes printed, and ``dac_lsb_uv`` 96.3 to 111.9 uV (sign-off run of 24 December 2026).
    * - R4
      - Charge injected by integrator 1's summing-node switches is not seen by calibration and
        becomes an input offset of delta-q over C5. With C5 = 4 units at 40 Hz it reached
