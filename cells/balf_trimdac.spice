@@ -2,7 +2,7 @@
 .subckt balf_trimdac vdd vss vbn vcasn foldp foldn sign mag5 mag4 mag3 mag2 mag1 mag0 half
 
 * The reference is divided, not copied. Every ladder unit sits on vbn, so the
-* whole ladder carries the current of one 2/15.8 unit against the 2/8 diode,
+* whole ladder carries the current of one 2/15.5 unit against the 2/8 diode,
 * about 0.48 uA. The unit length is set so that the coldest corner still
 * reaches a 6.3 mV range (LSB at least 100.8 uV) while the hottest stays
 * under 125 uV. It then splits into
@@ -13,40 +13,40 @@
 * bulk is shared.
 
 * ladder, stage 5 (Iref/2)
-XU5a b5 vbn m5 vss sky130_fd_pr__nfet_01v8 w=2 l=15.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XU5b m5 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=15.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR1 n1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=15.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU5a b5 vbn m5 vss sky130_fd_pr__nfet_01v8 w=2 l=15.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU5b m5 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=15.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR1 n1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=15.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * stage 4
-XU4a b4 vbn m4 vss sky130_fd_pr__nfet_01v8 w=2 l=15.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XU4b m4 vbn n1 vss sky130_fd_pr__nfet_01v8 w=2 l=15.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR2 n2 vbn n1 vss sky130_fd_pr__nfet_01v8 w=2 l=15.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU4a b4 vbn m4 vss sky130_fd_pr__nfet_01v8 w=2 l=15.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU4b m4 vbn n1 vss sky130_fd_pr__nfet_01v8 w=2 l=15.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR2 n2 vbn n1 vss sky130_fd_pr__nfet_01v8 w=2 l=15.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * stage 3
-XU3a b3 vbn m3 vss sky130_fd_pr__nfet_01v8 w=2 l=15.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XU3b m3 vbn n2 vss sky130_fd_pr__nfet_01v8 w=2 l=15.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR3 n3 vbn n2 vss sky130_fd_pr__nfet_01v8 w=2 l=15.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU3a b3 vbn m3 vss sky130_fd_pr__nfet_01v8 w=2 l=15.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU3b m3 vbn n2 vss sky130_fd_pr__nfet_01v8 w=2 l=15.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR3 n3 vbn n2 vss sky130_fd_pr__nfet_01v8 w=2 l=15.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * stage 2
-XU2a b2 vbn m2 vss sky130_fd_pr__nfet_01v8 w=2 l=15.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XU2b m2 vbn n3 vss sky130_fd_pr__nfet_01v8 w=2 l=15.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR4 n4 vbn n3 vss sky130_fd_pr__nfet_01v8 w=2 l=15.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU2a b2 vbn m2 vss sky130_fd_pr__nfet_01v8 w=2 l=15.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU2b m2 vbn n3 vss sky130_fd_pr__nfet_01v8 w=2 l=15.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR4 n4 vbn n3 vss sky130_fd_pr__nfet_01v8 w=2 l=15.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * stage 1
-XU1a b1 vbn m1 vss sky130_fd_pr__nfet_01v8 w=2 l=15.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XU1b m1 vbn n4 vss sky130_fd_pr__nfet_01v8 w=2 l=15.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR5 n5 vbn n4 vss sky130_fd_pr__nfet_01v8 w=2 l=15.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU1a b1 vbn m1 vss sky130_fd_pr__nfet_01v8 w=2 l=15.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU1b m1 vbn n4 vss sky130_fd_pr__nfet_01v8 w=2 l=15.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR5 n5 vbn n4 vss sky130_fd_pr__nfet_01v8 w=2 l=15.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * stage 0 (LSB)
-XU0a b0 vbn m0 vss sky130_fd_pr__nfet_01v8 w=2 l=15.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XU0b m0 vbn n5 vss sky130_fd_pr__nfet_01v8 w=2 l=15.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR6 n6 vbn n5 vss sky130_fd_pr__nfet_01v8 w=2 l=15.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU0a b0 vbn m0 vss sky130_fd_pr__nfet_01v8 w=2 l=15.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU0b m0 vbn n5 vss sky130_fd_pr__nfet_01v8 w=2 l=15.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR6 n6 vbn n5 vss sky130_fd_pr__nfet_01v8 w=2 l=15.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * half LSB and termination
-XUha bh vbn mh vss sky130_fd_pr__nfet_01v8 w=2 l=15.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XUhb mh vbn n6 vss sky130_fd_pr__nfet_01v8 w=2 l=15.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XUta dump vbn mt vss sky130_fd_pr__nfet_01v8 w=2 l=15.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XUtb mt vbn n6 vss sky130_fd_pr__nfet_01v8 w=2 l=15.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XUha bh vbn mh vss sky130_fd_pr__nfet_01v8 w=2 l=15.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XUhb mh vbn n6 vss sky130_fd_pr__nfet_01v8 w=2 l=15.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XUta dump vbn mt vss sky130_fd_pr__nfet_01v8 w=2 l=15.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XUtb mt vbn n6 vss sky130_fd_pr__nfet_01v8 w=2 l=15.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * dump held near the folding-node level, so on and off branches see the same drain
 XD vdd vcasn dump vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58

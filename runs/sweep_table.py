@@ -1,0 +1,43 @@
+"""Table of the figures that one bench printed in every run folder of a `signoff sim` sweep.
+
+    python3 runs/sweep_table.py build/trim_pvt/spec/ota dac_lsb_uv dac_range_mv offset_mv
+"""
+
+import re
+import sys
+from pathlib import Path
+
+
+def figures(log, names):
+    text = log.read_text(errors="replace")
+    values = []
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+        if not found:
+            raise ValueError(f"{log}: no {name}")
+        values.append(found[-1])
+    return values
+
+
+def main(argv):
+    if len(argv) < 3:
+        print(__doc__.strip(), file=sys.stderr)
+        return 2
+    folder, names = Path(argv[1]), argv[2:]
+    runs = sorted(path for path in folder.iterdir() if (path / "run.log").is_file()) if folder.is_dir() else []
+    if not runs:
+        print(f"sweep_table: no run folders with a run.log under {folder}", file=sys.stderr)
+        return 1
+    print("| run | " + " | ".join(names) + " |")
+    print("|---" * (len(names) + 1) + "|")
+    try:
+        for run in runs:
+            print(f"| {run.name} | " + " | ".join(figures(run / "run.log", names)) + " |")
+    except ValueError as error:
+        print(f"sweep_table: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -22,6 +22,11 @@ They are grouped by block and kept in the order they were found.
   only the tail uses m=8 of the unit geometry, since its own mismatch does not reach the offset.
 - **The DAC step was 101.5 uV at tt, leaving almost no margin on the 6.3 mV range.** The ladder
   units went from l=17 to l=16.8, for 102.7 uV and 6.42 mV.
+- **The trim range fell under 6.3 mV when cold.** The step is a fixed current over the pair's gm,
+  so it follows absolute temperature: 96.3 uV at ss_cold against 102.7 uV at tt with l=16.8, and
+  6.3 mV needs at least 100.8 uV. The ladder units went to l=15.5, which puts the nominal step
+  at 103.6 to 122.2 uV and the range at 6.44 mV or more over 0 to 70 C, 1.62 to 1.98 V and the
+  three process corners (`runs/f3_trim_pvt.txt`). The margins left are about 2% at both ends.
 
 - **OTA1's output common mode sat 16 to 20 mV from vcm in one mismatch sample, so `whole`
   missed its start-up row (3355 us) once the offset fix below was in.** cmref came from one sink
