@@ -4,14 +4,32 @@ PYTHON ?= python3
 CONFIG := signoff/balf.toml
 RTL := rtl/balf_cal.sv rtl/balf_cal_cosim.sv
 
-.PHONY: all test pytest logic whole signoff clean
+.PHONY: all layout layout-picture test pytest logic whole signoff clean
 
-all: build/balf_cal_cosim.vvp
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT ?= klayout
+
+all: build/balf_cal_cosim.vvp layout
 
 # calibration logic for ngspice's d_cosim
 build/balf_cal_cosim.vvp: $(RTL)
 	mkdir -p build
 	iverilog -g2012 -o $@ -s balf_cal_cosim $(RTL)
+
+# OTA with its trim DAC, drawn by Magic from the kit's generators
+layout: build/layout/balf_ota.gds
+
+build/layout/balf_ota.gds: layout/balf_ota.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/balf_ota.tcl > build/layout/balf_ota.log 2>&1 \
+		|| { tail -20 build/layout/balf_ota.log; exit 1; }
+	test -s $@
+
+# picture of the drawn OTA for the docs, committed
+layout-picture: doc/balf_ota_layout.png
+
+doc/balf_ota_layout.png: build/layout/balf_ota.gds layout/plot.py
+	$(KLAYOUT) -zz -r layout/plot.py -rd gds=build/layout/balf_ota.gds -rd png=$@
 
 test: pytest logic
 
