@@ -1,8 +1,4 @@
-# balf_ota with balf_trimdac, drawn from the kit's device generators
-#
-# Each row is a placement list of single-finger devices inside its own tap
-# ring. Every pin drops on metal2 to a metal3 track of its row, and nets
-# that leave a row climb a metal4 riser. All coordinates are in um.
+# balf_ota with balf_trimdac, drawn from the kit's device generators (um)
 
 units internal
 snap internal
@@ -22,11 +18,11 @@ set gate_reach(ph) 0.32
 set track_pitch 0.8
 set diff_gap 0.8
 
-proc i {x} { return [expr {int(round($x * 200.0))}] }
+proc internal {x} { return [expr {int(round($x * 200.0))}] }
 
 proc rect {layer x0 y0 x1 y1} {
-    box values [i [expr {min($x0, $x1)}]] [i [expr {min($y0, $y1)}]] \
-        [i [expr {max($x0, $x1)}]] [i [expr {max($y0, $y1)}]]
+    box values [internal [expr {min($x0, $x1)}]] [internal [expr {min($y0, $y1)}]] \
+        [internal [expr {max($x0, $x1)}]] [internal [expr {max($y0, $y1)}]]
     paint $layer
 }
 
@@ -48,14 +44,17 @@ proc device {name kind w l x y turn} {
         delete
     }
     if {$turn} {
-        getcell $cells($key) 90 child 0 0 parent [i $x] [i $y]
+        getcell $cells($key) 90 child 0 0 parent [internal $x] [internal $y]
     } else {
-        getcell $cells($key) child 0 0 parent [i $x] [i $y]
+        getcell $cells($key) child 0 0 parent [internal $x] [internal $y]
     }
     identify $name
 }
 
 # placement list of one row: {name kind w l gate drain source ?x?}
+# Single-finger devices stand in a row inside their own tap ring. Every pin
+# drops on metal2 to a metal3 track of its row, and a net that leaves the row
+# climbs a metal4 riser.
 proc place_row {row kind y list {turn 0}} {
     global diff_gap gate_reach devices rows pins turned
     set turned($row) $turn
@@ -110,7 +109,7 @@ proc ring {row rail} {
     } else {
         set tap {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
     }
-    box values [i $cx] [i $y] [i $cx] [i $y]
+    box values [internal $cx] [internal $y] [internal $cx] [internal $y]
     sky130::guard_ring $gw $gh [dict merge $::sky130::ruleset $tap {viagt 100 full_metal 1}]
     set x0 [expr {$cx - $gw / 2.0}]
     set x1 [expr {$cx + $gw / 2.0}]
@@ -203,18 +202,18 @@ proc drops {row} {
                     }
                 }
             } else {
-            switch $what {
-                g {
-                    set px $x
-                    set py [expr {$y + $up * ($w / 2.0 + $gate_reach($kind))}]
-                    tile via1 $px $py 0.32 0.26
+                switch $what {
+                    g {
+                        set px $x
+                        set py [expr {$y + $up * $reach}]
+                        tile via1 $px $py 0.32 0.26
+                    }
+                    d - s {
+                        set px [expr {$what eq "d" ? $x - $off : $x + $off}]
+                        set py [expr {$y + $up * ($w / 2.0 - 0.16)}]
+                        tile via1 $px $py 0.26 0.32
+                    }
                 }
-                d - s {
-                    set px [expr {$what eq "d" ? $x - $off : $x + $off}]
-                    set py [expr {$y + $up * ($w / 2.0 - 0.16)}]
-                    tile via1 $px $py 0.26 0.32
-                }
-            }
             }
         }
         rect m2 [expr {$px - 0.08}] $py [expr {$px + 0.08}] $ty
@@ -262,7 +261,7 @@ proc tracks {} {
     }
 }
 
-proc cx {name} {
+proc centre {name} {
     global devices
     return [lindex $devices($name) 0]
 }
@@ -293,7 +292,7 @@ place_row ptop p $y {
     {XBC1 p 8 8 ibp vcasn vdd}
 }
 ring ptop vdd
-lassign [channels ptop {vdd cs pa pb vcasn} {ibp cmc cmref}] ptop_top bottom
+lassign [channels ptop {vdd cs pa pb vcasn} {ibp cmc cmref}] top bottom
 
 # PMOS cascodes in ABBA order round the vcasp diode
 set above {vdd pa pb outn outp xp}
@@ -426,13 +425,13 @@ set above {
 }
 set y [row_y $bottom $above 1 n]
 set list {}
-lappend list [list XSN n 1 0.5 signb fa dacout [expr {[cx XU5a] - 8.0}]]
-lappend list [list XSP n 1 0.5 sign fb dacout [expr {[cx XU5a] - 6.0}]]
-lappend list [list XIsn n 0.65 0.15 sign signb vss [expr {[cx XU5a] - 4.0}]]
+lappend list [list XSN n 1 0.5 signb fa dacout [expr {[centre XU5a] - 8.0}]]
+lappend list [list XSP n 1 0.5 sign fb dacout [expr {[centre XU5a] - 6.0}]]
+lappend list [list XIsn n 0.65 0.15 sign signb vss [expr {[centre XU5a] - 4.0}]]
 foreach {bit unit} {5 XU5a 4 XU4a 3 XU3a 2 XU2a 1 XU1a 0 XU0a h XUha} {
     set name [expr {$bit eq "h" ? "half" : "mag$bit"}]
     set b [expr {$bit eq "h" ? "bh" : "b$bit"}]
-    set x [cx $unit]
+    set x [centre $unit]
     lappend list [list XS$bit n 0.5 0.5 $name $b dacout [expr {$x - 2.0}]]
     lappend list [list XS${bit}b n 0.5 0.5 ${name}b $b dump $x]
     lappend list [list XI${bit}n n 0.65 0.15 $name ${name}b vss [expr {$x + 2.0}]]
@@ -450,7 +449,7 @@ set y [row_y $bottom $above 1 ph]
 set list {}
 foreach bit {s 5 4 3 2 1 0 h} {
     set name [expr {$bit eq "h" ? "half" : ($bit eq "s" ? "sign" : "mag$bit")}]
-    lappend list [list XI${bit}p ph 1 0.15 $name ${name}b vdd [cx XI${bit}n]]
+    lappend list [list XI${bit}p ph 1 0.15 $name ${name}b vdd [centre XI${bit}n]]
 }
 place_row invp ph $y $list
 ring invp vdd
@@ -488,49 +487,49 @@ foreach {net rows_joined} {
 # local risers inside the DAC
 foreach {bit unit} {5 XU5a 4 XU4a 3 XU3a 2 XU2a 1 XU1a 0 XU0a h XUha} {
     set b [expr {$bit eq "h" ? "bh" : "b$bit"}]
-    riser $b [expr {[cx $unit] - 0.34}] {ladder sw}
+    riser $b [expr {[centre $unit] - 0.34}] {ladder sw}
 }
-riser dump [expr {[cx XUta] - 0.34}] {ladder sw}
+riser dump [expr {[centre XUta] - 0.34}] {ladder sw}
 foreach bit {s 5 4 3 2 1 0 h} {
     set name [expr {$bit eq "h" ? "half" : ($bit eq "s" ? "sign" : "mag$bit")}]
-    riser $name [expr {[cx XI${bit}n] + 0.5}] {sw invp}
-    riser ${name}b [expr {[cx XI${bit}n] - 0.9}] {sw invp}
+    riser $name [expr {[centre XI${bit}n] + 0.5}] {sw invp}
+    riser ${name}b [expr {[centre XI${bit}n] - 0.9}] {sw invp}
 }
 
 # ---------------------------------------------------------------- compensation
 
-# 12 MIM units a side in four columns (P N N P), bottom plates on vss
+# 12 MIM units a side in four columns (P N N P) beside the cascodes and the
+# pair. The top plates climb to the cascode row's output tracks, and the
+# bottom plates (vss) drop to a track of their own under the array.
 set mim_pitch_x 7.4
 set mim_pitch_y 6.0
-set mim_x0 4.0
-set mim_y0 [expr {$ptop_top + 1.2 + 3 * $track_pitch + 4.0}]
+set mim_x0 40.0
+lassign [dict get $rows pcas] kind y left right top y0 y1
+set mim_top [expr {$y1 + 1.2 - 0.2 - 1.6 - 2.35}]
+set mim_y0 [expr {$mim_top - 5 * $mim_pitch_y}]
 box values 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 gen_mim w 4.3 l 4.3 nx 1 ny 1
 select cell gen_mim
 set mimcell [instance list celldef]
 delete
-set track_y(mim,b,outp) [expr {$mim_y0 - 4.0}]
-set track_y(mim,b,outn) [expr {$mim_y0 - 4.0 - $track_pitch}]
-set track_y(mim,b,vss) [expr {$mim_y0 - 4.0 - 2 * $track_pitch}]
+set track_y(mim,b,vss) [expr {$mim_y0 - 2.35 - 1.6 - 0.2}]
 set side 0
 foreach net {outp outn outn outp} {
     set x [expr {$mim_x0 + $side * $mim_pitch_x}]
     for {set k 0} {$k < 6} {incr k} {
-        getcell $mimcell child 0 0 parent [i $x] [i [expr {$mim_y0 + $k * $mim_pitch_y}]]
+        getcell $mimcell child 0 0 parent [internal $x] [internal [expr {$mim_y0 + $k * $mim_pitch_y}]]
         identify XK[expr {$net eq "outp" ? "P" : "N"}]$side$k
     }
-    set ytop [expr {$mim_y0 + 5 * $mim_pitch_y}]
-    rect m4 [expr {$x - 1.5}] $track_y(mim,b,$net) [expr {$x - 0.5}] $ytop
-    tile via3 [expr {$x - 1.0}] $track_y(mim,b,$net) 0.4 0.4
-    span mim,b,$net [expr {$x - 1.0}]
-    rect m4 [expr {$x + 2.58}] $track_y(mim,b,vss) [expr {$x + 3.06}] [expr {$ytop + 2.29}]
+    set ty $track_y(pcas,t,$net)
+    rect m4 [expr {$x - 1.5}] $mim_y0 [expr {$x - 0.5}] [expr {$ty + 0.2}]
+    tile via3 [expr {$x - 1.0}] $ty 0.4 0.4
+    span pcas,t,$net [expr {$x - 1.0}]
+    rect m4 [expr {$x + 2.58}] [expr {$track_y(mim,b,vss) - 0.2}] [expr {$x + 3.06}] [expr {$mim_top + 2.29}]
     tile via3 [expr {$x + 2.82}] $track_y(mim,b,vss) 0.4 0.4
     span mim,b,vss [expr {$x + 2.82}]
     incr side
 }
-riser outp -17.0 {mim pcas}
-riser outn -18.0 {mim pcas}
-riser vss -19.0 {mim nsink}
+riser vss [expr {$mim_x0 + 3 * $mim_pitch_x + 4.5}] {mim nsink}
 
 tracks
 
@@ -547,7 +546,7 @@ foreach net {vdd vss inp inn outp outn cmc cmref ibp ibn sign mag5 mag4 mag3 mag
         foreach key [lsort [array names spans *,$net]] {
             lassign $spans($key) a b
             set ty $track_y($key)
-            box values [i [expr {$a - 0.2}]] [i [expr {$ty - 0.2}]] [i [expr {$a + 0.2}]] [i [expr {$ty + 0.2}]]
+            box values [internal [expr {$a - 0.2}]] [internal [expr {$ty - 0.2}]] [internal [expr {$a + 0.2}]] [internal [expr {$ty + 0.2}]]
             label $net c metal3
             break
         }
@@ -557,7 +556,6 @@ foreach net {vdd vss inp inn outp outn cmc cmref ibp ibn sign mag5 mag4 mag3 mag
 
 select top cell
 set out build/layout
-if {[info exists env(LAYOUT_OUT)]} { set out $env(LAYOUT_OUT) }
 file mkdir $out
 gds write $out/balf_ota.gds
 puts "wrote $out/balf_ota.gds"

@@ -19,4 +19,6 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image(png, 1400, 700)
+box = view.cellview(0).layout().top_cell().dbbox()
+width = 900
+view.save_image(png, width, int(width * box.height() / box.width()))

@@ -31,6 +31,19 @@ They are grouped by block and kept in the order they were found.
   the DC reference error fell from 6.7 to 3.2 mV sigma at tt (`runs/cmfb_reference.txt`), for
   4 uA more per OTA.
 
+- **The first drawn OTA shorted every trim bit to its complement (LVS).** The layout script kept
+  one track for each net in a row, and mag5b to halfb have tracks on both sides of the switch
+  row, so the second overwrote the first and the inverter drains dropped onto the gate side,
+  across their own gate vias. Tracks are now kept by row, side and net, and a net with a track
+  on each side takes its gates below and its drains above.
+- **The drawn MIM array failed DRC (capm.2b, capm.11).** The units stood 0.9 um apart and 1.15 um
+  from the output tracks. The kit wants 1.2 um between bottom plates and 1.34 um from capm to any
+  other metal3, so the units went to a 7.4 by 6.0 um pitch with every track at least 1.6 um away.
+- **The inverters' 0.15 um gate contacts failed metal1's minimum area (m1.6).** Their contact
+  metal is 0.067 um2 against 0.083 um2. Each short gate's contacts get a 0.5 by 0.26 um patch.
+- **Turned dummies failed metal2 spacing (m2.2).** A dummy's gate and drain land on the same vss
+  track 0.115 um apart. Landings of one net closer than 0.8 um are joined on metal2.
+
 ## Offset after calibration
 
 The offset row (200 uV, five mismatch samples a corner) took three attempts at tt:
