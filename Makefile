@@ -21,9 +21,10 @@ layout: build/layout/balf_ota.gds
 
 build/layout/balf_ota.gds: layout/balf_ota.tcl
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/balf_ota.tcl > build/layout/balf_ota.log 2>&1 \
-		|| { tail -20 build/layout/balf_ota.log; exit 1; }
-	test -s $@
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/balf_ota.tcl < /dev/null > build/layout/balf_ota.log 2>&1
+	@# Magic exits 0 after an error in its script, so the GDS itself is the check
+	test -s $@ || { tail -5 build/layout/balf_ota.log; exit 1; }
 
 # picture of the drawn OTA for the docs, committed
 layout-picture: doc/balf_ota_layout.png
