@@ -67,6 +67,16 @@ crossings: all
 		signoff sim runs/crossings/crossings.toml $$bench --samples 0 -j 2 \
 			--out build/crossings/$$bench > build/crossings_$$bench.log || exit 1; \
 	done
+	{ echo "Crossed corners: each block's shortest bench on the schematic, no mismatch (make crossings)"; \
+	  echo "ff_hot_low is ff, 70 C, 1.62 V, low R and C; ss_cold_lowrc is ss, 0 C, 1.62 V, low R and C;"; \
+	  echo "ff_hot_highrc is ff, 70 C, 1.98 V, high R and C."; \
+	  echo; $(PYTHON) runs/sweep_table.py build/crossings/ota/spec/ota dac_lsb_uv dac_range_mv offset_mv; \
+	  echo; $(PYTHON) runs/sweep_table.py build/crossings/loop/spec/loop pm1_deg pm2_deg cmpm1_deg cmpm2_deg; \
+	  echo; $(PYTHON) runs/sweep_table.py build/crossings/clkgen/spec/clkgen gap_ns gap_fall_ns off_lead1_ns off_lead2_ns; \
+	  echo; $(PYTHON) runs/sweep_table.py build/crossings/comparator/spec/comparator offset_mv decision_ns; \
+	  echo; $(PYTHON) runs/sweep_table.py build/crossings/step/spec/step rise_150_cycles dc_gain_db; \
+	  echo; $(PYTHON) runs/cpu_table.py $(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench)); \
+	} > runs/crossings/crossings.txt
 
 clean:
 	rm -rf build

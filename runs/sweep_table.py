@@ -15,7 +15,7 @@ def figures(log, names):
         found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
         if not found:
             raise ValueError(f"{log}: no {name}")
-        values.append(found[-1])
+        values.append(f"{float(found[-1]):.5g}")
     return values
 
 
@@ -24,15 +24,15 @@ def main(argv):
         print(__doc__.strip(), file=sys.stderr)
         return 2
     folder, names = Path(argv[1]), argv[2:]
-    runs = sorted(path for path in folder.iterdir() if (path / "run.log").is_file()) if folder.is_dir() else []
-    if not runs:
-        print(f"sweep_table: no run folders with a run.log under {folder}", file=sys.stderr)
+    logs = sorted([*folder.glob("*/run.log"), *folder.glob("*/command.log")]) if folder.is_dir() else []
+    if not logs:
+        print(f"sweep_table: no run folders with a run.log or command.log under {folder}", file=sys.stderr)
         return 1
     print("| run | " + " | ".join(names) + " |")
     print("|---" * (len(names) + 1) + "|")
     try:
-        for run in runs:
-            print(f"| {run.name} | " + " | ".join(figures(run / "run.log", names)) + " |")
+        for log in logs:
+            print(f"| {log.parent.name} | " + " | ".join(figures(log, names)) + " |")
     except ValueError as error:
         print(f"sweep_table: {error}", file=sys.stderr)
         return 1
