@@ -77,7 +77,15 @@ one; a status names the sign-off run it was read from.
      - serious
      - Co of 500 units (about 20 pF) on each output; the noise estimate adds the held-output
        term and uses the corner's unit capacitance.
-     - Co is in ``balf_sc``. The ``noise`` bench is not built yet and is listed as pending.
+     - ``noise`` at every corner prints the held-output term apart (``noise_held_uvrms``), from
+       ``.noise`` of OTA2 in hold to 100 MHz, and takes the unit capacitance at the corner from
+       the kit. Status: missed at ff_hot. The estimate is 54.9 uVrms at tt, 51.5 at ss_cold and
+       62.3 at ff_hot against 60 (``signoff sim signoff/balf.toml noise --corner CORNER --samples
+       0`` at each corner, 24 December 2026; terms in the noise estimate below). The held term
+       is 30.6, 27.2 and 35.6 uVrms, not the 20 uVrms of the plan, because OTA2's output noise in
+       hold is about 2.5 times the kT/C of its load. A scratch copy of the netlist with Co at
+       1000 units gave 57.5 uVrms at ff_hot (held term 27.0); OTA2's settling and margin with
+       that load were not run.
    * - R6
      - A 50 ns gap built from kit delay cells needs about 180 cells switching every cycle,
        85 to 110 CPU-minutes for one ``whole`` run.
@@ -118,7 +126,14 @@ one; a status names the sign-off run it was read from.
      - serious
      - Decision noise from ``.noise`` goes into the offset budget at 3 sigma, and OTA1's
        flicker limit follows from the margin left.
-     - Still open: needs the ``noise`` bench; listed as pending.
+     - ``noise`` prints ``decision_noise1_uv`` and ``decision_noise2_uv``: each OTA's own input
+       noise from ``.noise``, weighted by |sinc|^2 over the eight-cycle window, with everything
+       below 0.05 Hz left to calibration as offset. At 3 sigma OTA1 gives 31.1, 29.8 and 32.8 uV
+       at tt, ss_cold and ff_hot, so 62.2, 59.6 and 65.6 uV at the filter input, close to
+       OTA2's. OTA1's input flicker from 0.05 to 150 Hz is 8.3 uVrms at tt and 8.8 at ff_hot,
+       inside the plan's 15 uVrms. Status: open. With the term added, the ff_hot offset budget
+       is 196 uV at 150 Hz and 205 uV at 40 Hz (see the offset budget below), so the 40 Hz
+       range no longer fits 200 uV.
    * - S2
      - A host that raises ``cal_req`` right after reset gets a sign decision before the OTAs
        and the CMFB have settled, and the search can end near code 0.
@@ -142,3 +157,117 @@ one; a status names the sign-off run it was read from.
      - moderate
      - ``done`` falls when a request is accepted and rises when that calibration ends.
      - ``logic`` bench (second request). Status: met.
+   * - F5
+     - Flicker noise seen by one 244 us decision is frozen into the trim code, and its variance
+       falls only logarithmically with a longer decision, so repeats or longer decisions do not
+       fit the 128-cycle row.
+     - serious
+     - A larger input pair, or the OTA input chopped between two half-decisions, if the budget
+       needs it. Neither is built.
+     - The ``noise`` bench's decision term (case S1). Status: open. The term is 65.6 uV at the
+       filter input at ff_hot, which breaks the 40 Hz budget by 5 uV; the 150 Hz range keeps
+       4 uV of margin.
+
+Noise estimate
+--------------
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise
+figure is an estimate from ``.noise`` plus sampled kT/C. The ``noise`` bench holds the switches
+of the whole 150 Hz network at their p1 or p2 levels, as the loop bench does, with the bias
+block, both CMFBs, the comparators, Co and the ADC's 2 pF in place. A 0 V source in series with
+each OTA's input is the ``.noise`` input, so ngspice gives the OTA's own input-referred spectrum
+and its closed-loop gain. Only the OTA's own transistors (with its DAC) are summed for the OTA
+terms, since the switches' noise is the kT/C term.
+
+Each wideband term is taken as sampled: the variance that ``.noise`` gives over the whole
+closed-loop bandwidth (to 100 MHz) becomes white noise over 0 to fs/2. OTA1's noise in p1
+leaves no charge behind, so OTA1 counts in p2 only. OTA2's output in hold is seen by the ADC
+and by C5 and C6. Flicker in band is a slow input error. Every term is shaped by the biquad's
+difference equations from its own injection point (OTA1's input error has a gain of 2 at DC,
+OTA2's is removed at DC and passes above the band) and integrated from 0.05 Hz to fs/2. Each of
+C1, C5, C4 and C6 adds 4 kT/C a cycle (both sides and both phases) with the unit capacitance
+measured at the corner.
+
+Figures from ``signoff sim signoff/balf.toml noise --corner CORNER --samples 0``, 24 December
+2026, in uVrms at the output:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Sampled kT/C of C1, C5, C4 and C6 (``noise_ktc_uvrms``)
+     - 33.9
+     - 30.0
+     - 39.2
+   * - OTA2's output in hold, sampled (``noise_held_uvrms``)
+     - 30.6
+     - 27.2
+     - 35.6
+   * - OTA1 wideband, sampled (``noise_ota1_thermal_uvrms``)
+     - 19.9
+     - 23.0
+     - 21.7
+   * - OTA2 wideband, sampled (``noise_ota2_thermal_uvrms``)
+     - 8.2
+     - 7.2
+     - 9.5
+   * - OTA1 flicker in band (``noise_ota1_flicker_uvrms``)
+     - 17.3
+     - 16.6
+     - 18.2
+   * - OTA2 flicker in band (``noise_ota2_flicker_uvrms``)
+     - 13.1
+     - 12.6
+     - 13.7
+   * - Total (specification: 60)
+     - 54.9
+     - 51.5
+     - 62.3
+   * - Unit capacitor at the corner (fF)
+     - 39.6
+     - 46.1
+     - 33.8
+   * - CPU time of the bench (s)
+     - 16.9
+     - 17.6
+     - 17.7
+
+The poly resistors of the bias divider make their full thermal noise in ``.noise`` (157.7
+nV/rtHz at vcm, the same as ideal resistors of the same value), but no flicker noise
+(``runs/bias_divider_noise.txt``). Their noise is common to both sides and does not reach the
+differential figure.
+
+Offset budget with the decision noise
+-------------------------------------
+
+The R3 budget at ff_hot, in uV at the filter input, with OTA1's decision noise from the
+``noise`` bench added. The rounding term is a worst case; the others are 3 sigma in
+quadrature. The terms other than the decision noise are the plan's allocations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - 150 Hz
+     - 40 Hz
+   * - 2 x OTA1 rounding residual (LSB/2)
+     - 116
+     - 116
+   * - 2 x DAC step error near the null
+     - 23
+     - 23
+   * - Summing-node injection
+     - 25
+     - 47
+   * - 2 x comparator offset over the decision gain
+     - 30
+     - 30
+   * - 2 x OTA1 decision noise (``decision_noise1_input_uv``)
+     - 65.6
+     - 65.6
+   * - Total (specification: 200)
+     - 195.7
+     - 205.1
