@@ -83,9 +83,10 @@ one; a status names the sign-off run it was read from.
        62.3 at ff_hot against 60 (``signoff sim signoff/balf.toml noise --corner CORNER --samples
        0`` at each corner, 24 December 2026; terms in the noise estimate below). The held term
        is 30.6, 27.2 and 35.6 uVrms, not the 20 uVrms of the plan, because OTA2's output noise in
-       hold is about 2.5 times the kT/C of its load. A scratch copy of the netlist with Co at
-       1000 units gave 57.5 uVrms at ff_hot (held term 27.0); OTA2's settling and margin with
-       that load were not run.
+       hold is about 2.5 times the kT/C of its load, and the folding sinks make 68% of it at
+       tt. A hand run of the bench's ff_hot deck on a scratch copy of the netlist with Co at 1000
+       units gave 57.5 uVrms (held term 27.0); OTA2's settling and margin with that load were
+       not run.
    * - R6
      - A 50 ns gap built from kit delay cells needs about 180 cells switching every cycle,
        85 to 110 CPU-minutes for one ``whole`` run.

@@ -118,15 +118,16 @@ The offset row (200 uV, five mismatch samples a corner) took three attempts at t
 - **The noise estimate is 62.3 uVrms at ff_hot against 60 uVrms** (54.9 at tt, 51.5 at
   ss_cold). The largest terms are the sampled kT/C (39.2 uVrms, as planned) and OTA2's output
   noise in hold as the ADC samples it (35.6 uVrms, where the plan allowed 20). OTA2's output
-  noise in hold is about 2.5 times the kT/C of its load, because the folding sinks and the
-  output sources add their noise to the pair's. Not fixed yet. A scratch copy of the netlist
-  with Co at 1000 units a side gave 57.5 uVrms at ff_hot; lowering the gm of the sinks and
-  output sources against the pair's is the other way.
+  noise in hold is about 2.5 times the kT/C of its load. Summed by device from the tt run's
+  spectra, the folding sinks make 68% of its variance, the input pair 26% and the output
+  sources 6%. Not fixed yet. A hand run of the ff_hot deck on a scratch copy of the netlist with
+  Co at 1000 units a side gave 57.5 uVrms. Lowering the sinks' gm against the pair's (a larger
+  overdrive at the same current) is the other way.
 - **The noise bench's operating point failed at ff_hot under the sign-off settings.** With the
   HSPICE-compatible behaviour that signoff sets, every gmin and source step failed, ngspice fell
   back to a transient operating point, and each `.noise` run took about four minutes. A
-  `.nodeset` on the divider's outputs fixed it (about 18 CPU seconds for the whole bench), and the bench now fails
-  when the log shows a transient operating point.
+  `.nodeset` on the divider's outputs fixed it (about 18 CPU seconds for the whole bench), and
+  the bench now fails when the log shows a transient operating point.
 - **OTA1's decision noise breaks the 40 Hz offset budget.** The input noise that one 244 us
   decision sees is 32.8 uV at 3 sigma at ff_hot (65.6 uV at the filter input), which brings the
   ff_hot budget to 205 uV at 40 Hz (195.7 uV at 150 Hz). Not fixed yet; a larger input pair or
