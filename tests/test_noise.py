@@ -94,19 +94,19 @@ def test_decision_leaves_out_slow_error():
 
 
 def test_read_raw_known_case():
-    raw = noise.read_raw(CASES / "spectrum.raw")
+    raw = noise.read_raw(CASES / "spectrum.txt")
     assert list(raw["frequency"]) == [1.0, 10.0, 100.0]
     assert raw["onoise_spectrum"][1] == pytest.approx(4e-7)
 
 
-@pytest.mark.parametrize("name", ["garbled.raw", "short.raw", "missing.raw"])
+@pytest.mark.parametrize("name", ["garbled.txt", "short.txt", "missing.txt"])
 def test_read_raw_bad_files(name):
     with pytest.raises(noise.NoiseError):
         noise.read_raw(CASES / name)
 
 
 def test_spectrum_gain_and_missing_vector():
-    raw = noise.read_raw(CASES / "spectrum.raw")
+    raw = noise.read_raw(CASES / "spectrum.txt")
     raw["onoise.m.xp1.x1.xpa.msky130_fd_pr__pfet_01v8.1overf"] = raw["onoise.m.xp1.x1.xpa.msky130_fd_pr__pfet_01v8"] / 2
     devices = [("xpa", "sky130_fd_pr__pfet_01v8")]
     spectrum = noise.Spectrum(raw, 1, 1, devices)
