@@ -115,7 +115,7 @@ XK2n s2n cal vcmi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 XO1 v1p v1n orst orstb vdd vss balf_sc_tgw
 XO2 outp outn orst orstb vdd vss balf_sc_tgw
 
-* output load Co, 500 units a side (R5)
-XCop outp vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=500 mult=500
-XCon outn vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=500 mult=500
+* output load Co, 1000 units a side: it sets the held output noise that the ADC samples (R5)
+XCop outp vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=1000 mult=1000
+XCon outn vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=1000 mult=1000
 .ends balf_sc
