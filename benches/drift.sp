@@ -51,7 +51,7 @@ Xbh hs 0 0 vdd vdd half sky130_fd_sc_hd__buf_2
 * differential input: centre + span * triangle, 10 kOhm a side
 Vcentre centre 0 0
 Vspan span 0 8m
-Vtri tri 0 PWL(0 -1 0.2m -1 0.8m 1 1.4m -1)
+Vtri tri 0 PWL(0 -1 0.15m -1 0.6m 1 1.05m -1)
 Bip inps 0 V = v(vcmi) + (v(centre) + v(span)*v(tri))/2
 Bin inns 0 V = v(vcmi) - (v(centre) + v(span)*v(tri))/2
 Rip inps inp 10k
@@ -74,7 +74,7 @@ set lsbguess = 0.1m
 option temp=27
 
 * null at code 0
-tran 2u 1.4m 0.2m
+tran 2u 1.05m 0.15m
 let od = v(outp) - v(outn)
 let id = v(inp) - v(inn)
 meas tran tup when od=0 rise=1
@@ -89,7 +89,7 @@ destroy all
 alter vm0 dc = vhigh
 alter vcentre dc = $x0 - $lsbguess
 alter vspan dc = 1.5m
-tran 2u 1.4m 0.2m
+tran 2u 1.05m 0.15m
 let od = v(outp) - v(outn)
 let id = v(inp) - v(inn)
 meas tran tup when od=0 rise=1
@@ -103,7 +103,7 @@ destroy all
 * null at -1 LSB
 alter vsign dc = vhigh
 alter vcentre dc = $x0 + $lsbguess
-tran 2u 1.4m 0.2m
+tran 2u 1.05m 0.15m
 let od = v(outp) - v(outn)
 let id = v(inp) - v(inn)
 meas tran tup when od=0 rise=1
@@ -150,7 +150,7 @@ alter vspan dc = 3m
 destroy all
 
 * trimmed null at 27 C
-tran 2u 1.4m 0.2m
+tran 2u 1.05m 0.15m
 let od = v(outp) - v(outn)
 let id = v(inp) - v(inn)
 meas tran tup when od=0 rise=1
@@ -196,7 +196,7 @@ alter vm2 dc = bit2*vhigh
 alter vm1 dc = bit1*vhigh
 alter vm0 dc = bit0*vhigh
 alter vcentre dc = centre
-tran 2u 1.4m 0.2m
+tran 2u 1.05m 0.15m
 let od = v(outp) - v(outn)
 let id = v(inp) - v(inn)
 meas tran tup when od=0 rise=1
@@ -210,7 +210,7 @@ destroy all
 * the same code at 0 C
 option temp=0
 alter vcentre dc = $x27
-tran 2u 1.4m 0.2m
+tran 2u 1.05m 0.15m
 let od = v(outp) - v(outn)
 let id = v(inp) - v(inn)
 meas tran tup when od=0 rise=1
@@ -223,7 +223,7 @@ destroy all
 
 * and at 70 C
 option temp=70
-tran 2u 1.4m 0.2m
+tran 2u 1.05m 0.15m
 let od = v(outp) - v(outn)
 let id = v(inp) - v(inn)
 meas tran tup when od=0 rise=1

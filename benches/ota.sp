@@ -48,7 +48,7 @@ Xbh hs 0 0 vdd vdd half sky130_fd_sc_hd__buf_2
 * so the two crossings straddle the output lag and their mean cancels it.
 Vcentre centre 0 0
 Vspan span 0 8m
-Vtri tri 0 PWL(0 -1 0.2m -1 0.8m 1 1.4m -1)
+Vtri tri 0 PWL(0 -1 0.15m -1 0.6m 1 1.05m -1)
 Bip inps 0 V = v(vcmi) + (v(centre) + v(span)*v(tri))/2
 Bin inns 0 V = v(vcmi) - (v(centre) + v(span)*v(tri))/2
 Rip inps inp 10k
@@ -71,7 +71,7 @@ set lsbguess = 0.1m
 set fullguess = 6.5m
 
 * code 0, wide window
-tran 2u 1.4m 0.2m
+tran 2u 1.05m 0.15m
 let od = v(outp) - v(outn)
 let id = v(inp) - v(inn)
 meas tran tup when od=0 rise=1
@@ -86,7 +86,7 @@ destroy all
 alter vm0 dc = vhigh
 alter vcentre dc = $x0 - $lsbguess
 alter vspan dc = 1.5m
-tran 2u 1.4m 0.2m
+tran 2u 1.05m 0.15m
 let od = v(outp) - v(outn)
 let id = v(inp) - v(inn)
 meas tran tup when od=0 rise=1
@@ -100,7 +100,7 @@ destroy all
 * -1 LSB
 alter vsign dc = vhigh
 alter vcentre dc = $x0 + $lsbguess
-tran 2u 1.4m 0.2m
+tran 2u 1.05m 0.15m
 let od = v(outp) - v(outn)
 let id = v(inp) - v(inn)
 meas tran tup when od=0 rise=1
@@ -119,7 +119,7 @@ alter vm2 dc = vhigh
 alter vm1 dc = vhigh
 alter vcentre dc = $x0 + $fullguess
 alter vspan dc = 3m
-tran 2u 1.4m 0.2m
+tran 2u 1.05m 0.15m
 let od = v(outp) - v(outn)
 let id = v(inp) - v(inn)
 meas tran tup when od=0 rise=1
@@ -133,7 +133,7 @@ destroy all
 * +63 LSB
 alter vsign dc = 0
 alter vcentre dc = $x0 - $fullguess
-tran 2u 1.4m 0.2m
+tran 2u 1.05m 0.15m
 let od = v(outp) - v(outn)
 let id = v(inp) - v(inn)
 meas tran tup when od=0 rise=1

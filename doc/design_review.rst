@@ -168,6 +168,22 @@ one; a status names the sign-off run it was read from.
      - The ``noise`` bench's decision term (case S1). Status: open. The term is 65.6 uV at the
        filter input at ff_hot, which breaks the 40 Hz budget by 5 uV; the 150 Hz range keeps
        4 uV of margin.
+   * - F3
+     - The trim step is a fixed current over the input pair's gm, so it follows absolute
+       temperature. With the ladder units at l=16.8 it was 96.3 uV at ss_cold, under the
+       100.8 uV that a 6.3 mV range needs, and a code of 24 drifts by 10 to 15 uV/C at the
+       filter input.
+     - moderate
+     - Ladder units at l=15.5, about 8% more reference current, which centres the step in
+       the space between the range at 0 C and the 125 uV bound at 70 C. A reference that
+       tracks the pair's gm is not built, so the drift stays.
+     - ``make trim-pvt`` (``runs/f3_trim_pvt.txt``): the nominal step is 103.6 to 122.2 uV
+       and the range at least 6.44 mV over 0, 27 and 70 C, 1.62, 1.8 and 1.98 V and the three
+       process corners, about 2% of margin at both ends. The ``drift`` bench (code set at
+       27 C, null read again at 0 C and 70 C, box method, twice OTA1's null) prints the
+       stretch row. Status: step and range met; drift unmet, 1.1 to 7.9 uV/C over four tt
+       samples on the schematic (``signoff sim signoff/balf.toml drift --corner tt
+       --samples 4``, 24 December 2026) against the specification's 2 uV/C stretch row.
 
 Noise estimate
 --------------
