@@ -129,12 +129,16 @@ one; a status names the sign-off run it was read from.
        flicker limit follows from the margin left.
      - ``noise`` prints ``decision_noise1_uv`` and ``decision_noise2_uv``: each OTA's own input
        noise from ``.noise``, weighted by |sinc|^2 over the eight-cycle window, with everything
-       below 0.05 Hz left to calibration as offset. At 3 sigma OTA1 gives 31.1, 29.8 and 32.8 uV
-       at tt, ss_cold and ff_hot, so 62.2, 59.6 and 65.6 uV at the filter input, close to
-       OTA2's. OTA1's input flicker from 0.05 to 150 Hz is 8.3 uVrms at tt and 8.8 at ff_hot,
-       inside the plan's 15 uVrms. Status: open. With the term added, the ff_hot offset budget
-       is 196 uV at 150 Hz and 205 uV at 40 Hz (see the offset budget below), so the 40 Hz
-       range no longer fits 200 uV.
+       below 0.05 Hz left to calibration as offset. The folding sinks and the input pair made
+       64% and 32% of that noise at ff_hot (``runs/decision_noise_shares.txt``), almost all of
+       it flicker. The sinks are now ten 2/16 units a side instead of five 2/8, and the pair is
+       120/3 instead of 80/2, with the bias currents and the trim step where they were. At
+       3 sigma OTA1 gives 19.5, 18.5 and 20.9 uV at tt, ss_cold and ff_hot (31.0, 29.8 and
+       32.7 uV before), so 39.0, 37.1 and 41.8 uV at the filter input, the same as OTA2's.
+       OTA1's input flicker from 0.05 to 150 Hz is 5.2 uVrms at tt and 5.6 at ff_hot, inside
+       the plan's 15 uVrms (``signoff sim signoff/balf.toml noise --corner C --samples 0`` on
+       the extracted OTA, 24 December 2026). Status: met. With the term added, the ff_hot
+       offset budget is 183.0 uV at 150 Hz and 194.7 uV at 40 Hz (see the offset budget below).
    * - S2
      - A host that raises ``cal_req`` right after reset gets a sign decision before the OTAs
        and the CMFB have settled, and the search can end near code 0.
@@ -163,11 +167,11 @@ one; a status names the sign-off run it was read from.
        falls only logarithmically with a longer decision, so repeats or longer decisions do not
        fit the 128-cycle row.
      - serious
-     - A larger input pair, or the OTA input chopped between two half-decisions, if the budget
-       needs it. Neither is built.
-     - The ``noise`` bench's decision term (case S1). Status: open. The term is 65.6 uV at the
-       filter input at ff_hot, which breaks the 40 Hz budget by 5 uV; the 150 Hz range keeps
-       4 uV of margin.
+     - Four times the gate area in the folding sinks and 2.25 times in the input pair, at the
+       same W/L. Chopping the OTA input between two half-decisions is not built.
+     - The ``noise`` bench's decision term (case S1). Status: met. The term is 41.8 uV at the
+       filter input at ff_hot (65.5 uV before), which leaves 5 uV of margin in the 40 Hz budget
+       and 17 uV in the 150 Hz one.
 
 Noise estimate
 --------------
@@ -246,7 +250,10 @@ Offset budget with the decision noise
 
 The R3 budget at ff_hot, in uV at the filter input, with OTA1's decision noise from the
 ``noise`` bench added. The rounding term is a worst case; the others are 3 sigma in
-quadrature. The terms other than the decision noise are the plan's allocations.
+quadrature. The rounding term is the drawn OTA's trim step at ff_hot (121.4 uV in
+``signoff run signoff/balf_ota.toml``), the decision noise is from ``signoff sim
+signoff/balf.toml noise --corner ff_hot --samples 0`` (24 December 2026), and the other terms
+are the plan's allocations.
 
 .. list-table::
    :header-rows: 1
@@ -255,8 +262,8 @@ quadrature. The terms other than the decision noise are the plan's allocations.
      - 150 Hz
      - 40 Hz
    * - 2 x OTA1 rounding residual (LSB/2)
-     - 116
-     - 116
+     - 121.4
+     - 121.4
    * - 2 x DAC step error near the null
      - 23
      - 23
@@ -267,8 +274,8 @@ quadrature. The terms other than the decision noise are the plan's allocations.
      - 30
      - 30
    * - 2 x OTA1 decision noise (``decision_noise1_input_uv``)
-     - 65.6
-     - 65.6
+     - 41.8
+     - 41.8
    * - Total (specification: 200)
-     - 195.7
-     - 205.1
+     - 183.0
+     - 194.7

@@ -310,46 +310,68 @@ place_row pcas p $y {
 ring pcas vdd
 lassign [channels pcas $above {vcasp}] top bottom
 
-# input pair in its own well on cs, ABBA ABBA between dummies
+# input pair in its own well on cs, six 20/3 fingers a side in ABBA order
+# between dummies. Wider fingers would leave their middle too far from the
+# ring's taps (LU.3).
 set above {cs fa fb}
 set y [row_y $bottom $above 20 p]
 place_row pair p $y {
-    {XDP0 p 20 2 cs cs cs}
-    {XPA1 p 20 2 inp fa cs}
-    {XPB1 p 20 2 inn fb cs}
-    {XPB2 p 20 2 inn fb cs}
-    {XPA2 p 20 2 inp fa cs}
-    {XPA3 p 20 2 inp fa cs}
-    {XPB3 p 20 2 inn fb cs}
-    {XPB4 p 20 2 inn fb cs}
-    {XPA4 p 20 2 inp fa cs}
-    {XDP1 p 20 2 cs cs cs}
+    {XDP0 p 20 3 cs cs cs}
+    {XPA1 p 20 3 inp fa cs}
+    {XPB1 p 20 3 inn fb cs}
+    {XPB2 p 20 3 inn fb cs}
+    {XPA2 p 20 3 inp fa cs}
+    {XPA3 p 20 3 inp fa cs}
+    {XPB3 p 20 3 inn fb cs}
+    {XPB4 p 20 3 inn fb cs}
+    {XPA4 p 20 3 inp fa cs}
+    {XPA5 p 20 3 inp fa cs}
+    {XPB5 p 20 3 inn fb cs}
+    {XPB6 p 20 3 inn fb cs}
+    {XPA6 p 20 3 inp fa cs}
+    {XDP1 p 20 3 cs cs cs}
 }
 ring pair cs
 lassign [channels pair $above {inp inn}] top bottom
 
-# folding sinks, CMFB reference sinks and the ibn diode, all 2/8
+# folding sinks and CMFB reference sinks, all 2/16, in mirror order round
+# the 2/8 ibn diode
 set above {vss fa fb cmref vcasp}
 set y [expr {[row_y $bottom $above 0 n] - 8.35}]
 place_row nsink n $y {
-    {XDN0 n 2 8 vss vss vss}
-    {XBR1 n 2 8 ibn cmref vss}
-    {XNB1 n 2 8 ibn fb vss}
-    {XNA1 n 2 8 ibn fa vss}
-    {XBR3 n 2 8 ibn cmref vss}
-    {XNA2 n 2 8 ibn fa vss}
-    {XNB2 n 2 8 ibn fb vss}
-    {XNA3 n 2 8 ibn fa vss}
+    {XDN0 n 2 16 vss vss vss}
+    {XBR1a n 2 16 ibn cmref vss}
+    {XNB1 n 2 16 ibn fb vss}
+    {XNA1 n 2 16 ibn fa vss}
+    {XBR1b n 2 16 ibn cmref vss}
+    {XNA2 n 2 16 ibn fa vss}
+    {XNB2 n 2 16 ibn fb vss}
+    {XBR3a n 2 16 ibn cmref vss}
+    {XNB3 n 2 16 ibn fb vss}
+    {XNA3 n 2 16 ibn fa vss}
+    {XBR3b n 2 16 ibn cmref vss}
+    {XNA4 n 2 16 ibn fa vss}
+    {XNB4 n 2 16 ibn fb vss}
+    {XBR4a n 2 16 ibn cmref vss}
+    {XNB5 n 2 16 ibn fb vss}
+    {XNA5 n 2 16 ibn fa vss}
     {XBN n 2 8 ibn ibn vss}
-    {XNB3 n 2 8 ibn fb vss}
-    {XBR4 n 2 8 ibn cmref vss}
-    {XNB4 n 2 8 ibn fb vss}
-    {XNA4 n 2 8 ibn fa vss}
-    {XBR5 n 2 8 ibn cmref vss}
-    {XNB5 n 2 8 ibn fb vss}
-    {XNA5 n 2 8 ibn fa vss}
-    {XBR6 n 2 8 ibn cmref vss}
-    {XDN1 n 2 8 vss vss vss}
+    {XNA6 n 2 16 ibn fa vss}
+    {XNB6 n 2 16 ibn fb vss}
+    {XBR4b n 2 16 ibn cmref vss}
+    {XNB7 n 2 16 ibn fb vss}
+    {XNA7 n 2 16 ibn fa vss}
+    {XBR5a n 2 16 ibn cmref vss}
+    {XNA8 n 2 16 ibn fa vss}
+    {XNB8 n 2 16 ibn fb vss}
+    {XBR5b n 2 16 ibn cmref vss}
+    {XNB9 n 2 16 ibn fb vss}
+    {XNA9 n 2 16 ibn fa vss}
+    {XBR6a n 2 16 ibn cmref vss}
+    {XNA10 n 2 16 ibn fa vss}
+    {XNB10 n 2 16 ibn fb vss}
+    {XBR6b n 2 16 ibn cmref vss}
+    {XDN1 n 2 16 vss vss vss}
     {XBD1 n 2 16 ibn vcasp vss}
 } 1
 ring nsink vss
@@ -503,7 +525,7 @@ foreach bit {s 5 4 3 2 1 0 h} {
 # bottom plates (vss) drop to a track of their own under the array.
 set mim_pitch_x 7.4
 set mim_pitch_y 6.0
-set mim_x0 40.0
+set mim_x0 68.0
 lassign [dict get $rows pcas] kind y left right top y0 y1
 set mim_top [expr {$y1 + 1.2 - 0.2 - 1.6 - 2.35}]
 set mim_y0 [expr {$mim_top - 5 * $mim_pitch_y}]

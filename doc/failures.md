@@ -48,6 +48,17 @@ They are grouped by block and kept in the order they were found.
   metal is 0.067 um2 against 0.083 um2. Each short gate's contacts get a 0.5 by 0.26 um patch.
 - **Turned dummies failed metal2 spacing (m2.2).** A dummy's gate and drain land on the same vss
   track 0.115 um apart. Landings of one net closer than 0.8 um are joined on metal2.
+- **OTA1's flicker noise, frozen into the trim code by one decision, broke the 40 Hz offset
+  budget.** One 244 us decision saw 32.7 uV at 3 sigma at ff_hot. Of that noise the folding
+  sinks made 64% and the input pair 32% (`runs/decision_noise_shares.txt`), nearly all flicker.
+  Each sink side went from five 2/8 units to ten 2/16 units, the same total W/L at four times
+  the gate area, and the pair from 80/2 to 120/3. The CMFB reference sinks followed, so cmref
+  still replicates the output branch. A 4/16 unit was considered and dropped, because on the
+  2/8 diode it carries 7 to 12% more than two 2/16 units (narrow-width effect,
+  `runs/sink_unit_mirror.txt`). The decision noise is now 19.5 to 20.9 uV over tt, ss_cold and
+  ff_hot, the trim step at tt moved from 111.1 to 111.3 uV and the offset sigma fell from 0.82
+  to 0.70 mV. Pair fingers of 30/3 failed LU.3 (diffusion more than 15 um from the ring's taps),
+  so the pair is drawn as six 20/3 fingers a side, and the MIM array moved right by 28 um.
 
 ## Offset after calibration
 
@@ -146,7 +157,8 @@ The offset row (200 uV, five mismatch samples a corner) took three attempts at t
   back to a transient operating point, and each `.noise` run took about four minutes. A
   `.nodeset` on the divider's outputs fixed it (about 18 CPU seconds for the whole bench), and
   the bench now fails when the log shows a transient operating point.
-- **OTA1's decision noise breaks the 40 Hz offset budget.** The input noise that one 244 us
-  decision sees is 32.8 uV at 3 sigma at ff_hot (65.6 uV at the filter input), which brings the
-  ff_hot budget to 205 uV at 40 Hz (195.7 uV at 150 Hz). Not fixed yet; a larger input pair or
-  an input chopped between two half-decisions would lower it.
+- **OTA1's decision noise broke the 40 Hz offset budget.** The input noise that one 244 us
+  decision sees was 32.8 uV at 3 sigma at ff_hot (65.6 uV at the filter input), which brought
+  the ff_hot budget to 205 uV at 40 Hz (195.7 uV at 150 Hz). Larger folding sinks and a larger
+  input pair (see the OTA section) lowered it to 20.9 uV, and the budget to 194.7 uV at 40 Hz
+  with the trim step of the drawn OTA at ff_hot.
