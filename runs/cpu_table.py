@@ -3,7 +3,8 @@
     python3 runs/cpu_table.py build/signoff/balf [build/signoff/balf_ota ...]
 
 A run starts when signoff writes the command line beside its log (run.log.cmd for a deck,
-command.log.cmd for a command bench) and ends with the last write of that log.
+command.log.cmd for a command bench) and ends with the last write of that log or of the
+post script's post.log.
 Every run is one ngspice thread, so on a machine with a core for each run the time of a
 run is its CPU time.
 """
@@ -26,7 +27,9 @@ def runs(top):
             continue
         bench = parts[-2] if parts[0] == "spec" else f"{parts[0]}/{parts[-2]}"
         corner = parts[-1].split("_sample_")[0]
-        found.append((bench, corner, command.stat().st_mtime, log.stat().st_mtime))
+        post = log.with_name("post.log")
+        end = max(log.stat().st_mtime, post.stat().st_mtime if post.is_file() else 0.0)
+        found.append((bench, corner, command.stat().st_mtime, end))
     return found
 
 

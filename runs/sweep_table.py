@@ -8,13 +8,16 @@ import sys
 from pathlib import Path
 
 
-def figures(log, names):
-    text = log.read_text(errors="replace")
+LOGS = ("run.log", "post.log", "command.log")
+
+
+def figures(folder, names):
+    text = "\n".join((folder / log).read_text(errors="replace") for log in LOGS if (folder / log).is_file())
     values = []
     for name in names:
         found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
         if not found:
-            raise ValueError(f"{log}: no {name}")
+            raise ValueError(f"{folder}: no {name}")
         values.append(f"{float(found[-1]):.5g}")
     return values
 
@@ -32,7 +35,7 @@ def main(argv):
     print("|---" * (len(names) + 1) + "|")
     try:
         for log in logs:
-            print(f"| {log.parent.name} | " + " | ".join(figures(log, names)) + " |")
+            print(f"| {log.parent.name} | " + " | ".join(figures(log.parent, names)) + " |")
     except ValueError as error:
         print(f"sweep_table: {error}", file=sys.stderr)
         return 1
