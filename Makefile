@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/balf.toml
 RTL := rtl/balf_cal.sv rtl/balf_cal_cosim.sv
 
-.PHONY: all test pytest logic whole signoff clean
+.PHONY: all test pytest logic whole whole-long signoff clean
 
 all: build/balf_cal_cosim.vvp
 
@@ -24,6 +24,16 @@ logic:
 # whole circuit at the typical corner, figures printed
 whole: all
 	signoff sim $(CONFIG) whole --corner tt
+
+# whole with long windows, outside CI, for the settled values and the settling (records under runs/)
+CORNER ?= tt
+SAMPLES ?= 3
+JOBS ?= 3
+AT ?=
+NAME ?= $(CORNER)
+whole-long: all
+	PYTHONPATH=. $(PYTHON) runs/whole_long.py --corner $(CORNER) --samples $(SAMPLES) --jobs $(JOBS) \
+		$(foreach setting,$(AT),--at $(setting)) --out build/whole_long/$(NAME) --record runs/whole_long_$(NAME).txt
 
 signoff: all
 	signoff run $(CONFIG)

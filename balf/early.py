@@ -4,7 +4,7 @@ import sys
 
 
 from balf import filter as biquad
-from balf import measure, post
+from balf import measure, post, whole
 from balf.whole import CODE_BITS, final_code, report
 
 COLUMNS = ["vdd", "clk", "rst_n", "cal_req", "outp", "outn", "done", "cal"] + CODE_BITS
@@ -24,7 +24,8 @@ def analyse(wave):
 
     # Held output after calibration, input-referred at unity DC gain
     held_time, held = measure.held_samples(time, clk, wave["outp"] - wave["outn"], logic)
-    trimmed, fit = measure.settled_value(held_time, held, start, time[-1], biquad.poles(150))
+    trimmed, fit = measure.settled_value(held_time, held, start, time[-1], biquad.poles(150),
+                                         accuracy=whole.OFFSET_ACCURACY)
 
     return {
         "done_cycles": measure.cycles_between(time, clk, logic, request, done),

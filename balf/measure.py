@@ -177,12 +177,19 @@ def settling_time(time, conditions, start, stop):
     return float(time[window[failing[-1] + 1]])
 
 
-def settled_value(times, values, start, stop, poles, skip=3, tolerance=3e-6):
+def settled_value(times, values, start, stop, poles, skip=3, tolerance=3e-6, pole_error=0.03, accuracy=None,
+                  relative=0.0, spread=False):
     """Final value of a held output that settles with the given poles, from the window (start, stop).
 
     Fits a constant plus the filter's own free response to one sample a cycle, so the
     window need not wait for the transient to end. Returns (value, rms residual);
     a residual above tolerance means the output did not follow the filter's dynamics.
+
+    The circuit's poles are known only to a few percent, and a pole that is off leaves a
+    residual far below tolerance while it moves the value. So the fit is repeated with the
+    poles pole_error off (on the real and on the imaginary part of their logarithms), and a
+    value that moves by more than accuracy (default tolerance), or relative of itself, fails.
+    With spread, the largest move is returned as a third item.
     """
     times = np.asarray(times, dtype=float)
     values = np.asarray(values, dtype=float)
@@ -190,19 +197,35 @@ def settled_value(times, values, start, stop, poles, skip=3, tolerance=3e-6):
     if chosen.size < 12:
         raise MeasureError(f"only {chosen.size} held samples from t = {start:.6g} s to {stop:.6g} s, need 12")
     step = np.arange(chosen.size, dtype=float)
+    samples = values[chosen]
     pole = complex(max(poles, key=lambda p: (p.imag, abs(p))))
-    if abs(pole.imag) > 1e-12:
-        free = pole ** step
-        basis = [np.ones_like(step), free.real, free.imag]
-    else:
-        basis = [np.ones_like(step)] + [np.real(complex(p)) ** step for p in poles]
-    matrix = np.column_stack(basis)
-    fit, *_ = np.linalg.lstsq(matrix, values[chosen], rcond=None)
-    residual = float(np.sqrt(np.mean((matrix @ fit - values[chosen]) ** 2)))
+    oscillating = abs(pole.imag) > 1e-12
+    logarithms = [np.log(pole)] if oscillating else [np.log(complex(p).real) for p in poles]
+
+    def fit(shift):
+        if oscillating:
+            free = np.exp(complex(logarithms[0].real * (1 + shift[0]), logarithms[0].imag * (1 + shift[1])) * step)
+            basis = [np.ones_like(step), free.real, free.imag]
+        else:
+            basis = [np.ones_like(step)] + [np.exp(log * (1 + part) * step) for log, part in zip(logarithms, shift)]
+        matrix = np.column_stack(basis)
+        coefficients, *_ = np.linalg.lstsq(matrix, samples, rcond=None)
+        return float(coefficients[0]), float(np.sqrt(np.mean((matrix @ coefficients - samples) ** 2)))
+
+    count = 2 if oscillating else len(logarithms)
+    value, residual = fit(np.zeros(count))
     if residual > tolerance:
         raise MeasureError(f"the output from t = {start:.6g} s to {stop:.6g} s does not follow the filter's "
                            f"free response (rms residual {residual * 1e6:.3g} uV)")
-    return float(fit[0]), residual
+
+    shifts = [sign * pole_error * np.eye(count)[part] for part in range(count) for sign in (1, -1)]
+    moved = max(abs(fit(shift)[0] - value) for shift in shifts) if pole_error else 0.0
+    allowed = max(tolerance if accuracy is None else accuracy, relative * abs(value))
+    if moved > allowed:
+        raise MeasureError(f"the fit from t = {start:.6g} s to {stop:.6g} s moves by {moved * 1e6:.3g} uV for poles "
+                           f"{pole_error:.0%} off, more than {allowed * 1e6:.3g} uV: the window is too short for "
+                           f"its transient")
+    return (value, residual, moved) if spread else (value, residual)
 
 
 def supply_level(time, vdd):

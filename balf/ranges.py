@@ -14,6 +14,9 @@ COLUMNS = ["clk", "rst_n", "range_sel", "inp0", "inn0", "outp", "outn"]
 # the settled level is fitted to the filter's own free response; the fit must hold to
 # this share of the step (the OTAs' finite gain and swing bend a large step slightly)
 FIT_TOLERANCE = 2e-3
+# A final value that moves by more than this share of the step for poles 3% off fails
+# (0.17 dB of gain; a 0.2 V step moves by 0.75% at 150 Hz and 1% at 40 Hz)
+FIT_ACCURACY = 2e-2
 
 
 def step_response(held_time, held, input_time, vin, start, stop, period, poles):
@@ -28,7 +31,8 @@ def step_response(held_time, held, input_time, vin, start, stop, period, poles):
     input_step = (np.interp(held_time[inside][-1], input_time, vin)
                   - np.interp(held_time[before][-1], input_time, vin))
     final, _ = measure.settled_value(held_time, held, start, stop, poles,
-                                     tolerance=FIT_TOLERANCE * abs(input_step))
+                                     tolerance=FIT_TOLERANCE * abs(input_step),
+                                     accuracy=FIT_ACCURACY * abs(input_step))
     output_step = final - initial
     rise = measure.rise_time(np.append(held_time[before][-1], held_time[inside]),
                              np.append(initial, held[inside]), held_time[before][-1], final)

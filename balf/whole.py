@@ -12,9 +12,15 @@ COLUMNS = ["vdd", "idd", "clk", "rst_n", "cal_req", "range_sel", "inp", "inn", "
            "v1p", "v1n", "s1p", "s1n", "s2p", "s2n", "vcmi", "vcm", "done", "cal"] + CODE_BITS
 
 WINDOW_CYCLES = 16
+# The deck's own schedule (n_untrimmed, n_150, n_40). Each fit ends this many cycles after the
+# event before its window, so a run with longer windows is fitted exactly where CI fits it.
+FIT_CYCLES = {"untrimmed": 107, 150: 150, 40: 140}
 # range_sel is synchronised, so rng moves a few cycles after the pin
 RANGE_SKIP = 5
 COMMON_MODE_TOLERANCE = 20e-3
+UNTRIMMED_ACCURACY = 0.05
+# 5% of the offset row's 200 uV, for poles 3% off
+OFFSET_ACCURACY = 10e-6
 
 
 def final_code(wave, ota, threshold):
@@ -24,33 +30,72 @@ def final_code(wave, ota, threshold):
     return -magnitude if bits[6] else magnitude
 
 
-def analyse(wave):
+def events(wave):
+    """Clock, schedule events and held output of one run."""
     time = wave.time
     supply = measure.supply_level(time, wave["vdd"])
     logic = supply / 2
     clk = wave["clk"]
-    period = measure.clock_period(time, clk, logic)
+    found = {"supply": supply, "logic": logic, "period": measure.clock_period(time, clk, logic)}
 
     # Events of the schedule
-    supply_start = measure.first_edge(time, wave["vdd"], 0.1 * supply, what="supply ramp through 10%")
-    reset_release = measure.first_edge(time, wave["rst_n"], logic, what="rst_n rise")
-    request = measure.first_edge(time, wave["cal_req"], logic, after=reset_release, what="cal_req rise")
-    done = measure.first_edge(time, wave["done"], logic, after=request, what="done rise after cal_req")
-    range_40 = measure.first_edge(time, wave["range_sel"], logic, "fall", after=done,
-                                  what="range_sel fall after done")
-    range_150 = measure.first_edge(time, wave["range_sel"], logic, "rise", after=range_40,
-                                   what="range_sel rise after the 40 Hz window")
+    found["supply_start"] = measure.first_edge(time, wave["vdd"], 0.1 * supply, what="supply ramp through 10%")
+    found["reset_release"] = reset_release = measure.first_edge(time, wave["rst_n"], logic, what="rst_n rise")
+    found["request"] = request = measure.first_edge(time, wave["cal_req"], logic, after=reset_release,
+                                                    what="cal_req rise")
+    found["done"] = done = measure.first_edge(time, wave["done"], logic, after=request, what="done rise after cal_req")
+    found["range_40"] = range_40 = measure.first_edge(time, wave["range_sel"], logic, "fall", after=done,
+                                                      what="range_sel fall after done")
+    found["range_150"] = measure.first_edge(time, wave["range_sel"], logic, "rise", after=range_40,
+                                            what="range_sel rise after the 40 Hz window")
 
     # The filter runs from each fall of cal (end of the reset hold, end of calibration)
-    start_1 = measure.first_edge(time, wave["cal"], logic, "fall", after=reset_release, what="cal fall after reset")
-    start_2 = measure.first_edge(time, wave["cal"], logic, "fall", after=done, what="cal fall after done")
+    found["start_1"] = measure.first_edge(time, wave["cal"], logic, "fall", after=reset_release,
+                                          what="cal fall after reset")
+    found["start_2"] = measure.first_edge(time, wave["cal"], logic, "fall", after=done, what="cal fall after done")
 
-    # Held output, input-referred at unity DC gain, settled value from the filter's own transient
-    held_time, held = measure.held_samples(time, clk, wave["outp"] - wave["outn"], logic)
-    untrimmed, fit_1 = measure.settled_value(held_time, held, start_1, request, biquad.poles(150))
-    trimmed_150, fit_2 = measure.settled_value(held_time, held, start_2, range_40, biquad.poles(150))
-    trimmed_40, fit_3 = measure.settled_value(held_time, held, range_40, range_150, biquad.poles(40),
-                                              skip=RANGE_SKIP)
+    # Held output, input-referred at unity DC gain
+    found["held_time"], found["held"] = measure.held_samples(time, clk, wave["outp"] - wave["outn"], logic)
+    return found
+
+
+def fit_windows(found):
+    """(start, stop) of the three fits: untrimmed, trimmed at 150 Hz, trimmed at 40 Hz."""
+    period = found["period"]
+    return {
+        "untrimmed": (found["start_1"], min(found["request"],
+                                            found["reset_release"] + FIT_CYCLES["untrimmed"] * period)),
+        150: (found["start_2"], min(found["range_40"], found["request"] + FIT_CYCLES[150] * period)),
+        40: (found["range_40"], min(found["range_150"], found["range_40"] + FIT_CYCLES[40] * period)),
+    }
+
+
+def fits(found, spread=False):
+    """Settled value and rms residual (and with spread, the move for poles 3% off) of each window."""
+    windows = fit_windows(found)
+    held_time, held = found["held_time"], found["held"]
+    return {
+        # the untrimmed offset is printed only, and its mV transient leaves it a few percent uncertain
+        "untrimmed": measure.settled_value(held_time, held, *windows["untrimmed"], biquad.poles(150),
+                                           relative=UNTRIMMED_ACCURACY, spread=spread),
+        150: measure.settled_value(held_time, held, *windows[150], biquad.poles(150), accuracy=OFFSET_ACCURACY,
+                                   spread=spread),
+        40: measure.settled_value(held_time, held, *windows[40], biquad.poles(40), skip=RANGE_SKIP,
+                                  accuracy=OFFSET_ACCURACY, spread=spread),
+    }
+
+
+def analyse(wave):
+    time = wave.time
+    found = events(wave)
+    logic, period = found["logic"], found["period"]
+    clk = wave["clk"]
+    supply_start, reset_release, request, done, range_40 = (
+        found[name] for name in ("supply_start", "reset_release", "request", "done", "range_40"))
+    held_time, held = found["held_time"], found["held"]
+
+    fitted = fits(found)
+    (untrimmed, fit_1), (trimmed_150, fit_2), (trimmed_40, fit_3) = fitted["untrimmed"], fitted[150], fitted[40]
 
     # Supply current over the same 16 cycles as the 150 Hz offset
     window_time, _ = measure.last_samples(held_time, held, range_40, WINDOW_CYCLES)

@@ -5,8 +5,12 @@ BALF whole circuit: power-up, untrimmed filtering, calibration, both ranges, ful
 
 .param vdd=1.8
 .param per={1/32768}
-* schedule in clock cycles
-.param t_rst={3.3*per} t_req={110.3*per} t_r40={260.3*per} t_r150={400.3*per} t_end={440*per}
+* schedule in clock cycles: reset release, then the untrimmed, 150 Hz, 40 Hz and full-scale windows
+* (balf/whole.py fits the first n_untrimmed, n_150 and n_40 cycles of its windows, so longer
+* windows set with signoff sim --at leave its figures as they are)
+.param n_rst=3.3 n_untrimmed=107 n_150=150 n_40=140 n_full=39.7
+.param t_rst={n_rst*per} t_req={(n_rst+n_untrimmed)*per} t_r40={(n_rst+n_untrimmed+n_150)*per}
+.param t_r150={(n_rst+n_untrimmed+n_150+n_40)*per} t_end={(n_rst+n_untrimmed+n_150+n_40+n_full)*per}
 
 * supply ramp
 Vdd vdd 0 pwl(0 0 20u {vdd})
@@ -25,9 +29,11 @@ Xbreq req0 vss vss vdd vdd cal_req sky130_fd_sc_hd__buf_2
 Vrange range0 0 pwl(0 {vdd} {t_r40} {vdd} {t_r40+5n} 0 {t_r150} 0 {t_r150+5n} {vdd})
 Xbrange range0 vss vss vdd vdd range_sel sky130_fd_sc_hd__buf_2
 
-* input: zero until the last range change, then 1 Vpp differential at 150 Hz, from 10 kOhm a side
-Vinp inp0 0 dc {vdd/2} sin({vdd/2} 0.25 150 {t_r150} 0 0)
-Vinn inn0 0 dc {vdd/2} sin({vdd/2} -0.25 150 {t_r150} 0 0)
+* input: vin_dc differential (zero here, set with --at for settling runs) until the last range
+* change, then 1 Vpp differential at 150 Hz on top, from 10 kOhm a side
+.param vin_dc=0
+Vinp inp0 0 dc {vdd/2+vin_dc/2} sin({vdd/2+vin_dc/2} 0.25 150 {t_r150} 0 0)
+Vinn inn0 0 dc {vdd/2-vin_dc/2} sin({vdd/2-vin_dc/2} -0.25 150 {t_r150} 0 0)
 Rinp inp0 inp 10k
 Rinn inn0 inn 10k
 

@@ -14,7 +14,7 @@ def level(condition):
     return np.where(condition, VDD, 0.0)
 
 
-def synthetic(offset=-150e-6, request_cycle=3.9, with_done=True):
+def synthetic(offset=-150e-6, request_cycle=3.9, with_done=True, transient=100e-6):
     """An early-request record: done 118 cycles after the request, then a known settling offset."""
     time = np.arange(CYCLES * POINTS + 1) * PERIOD / POINTS
     cycle = time / PERIOD
@@ -28,7 +28,7 @@ def synthetic(offset=-150e-6, request_cycle=3.9, with_done=True):
     # After cal falls: the offset plus the 150 Hz biquad's own free response, sampled a cycle apart
     pole = max(biquad.poles(150), key=lambda p: p.imag)
     steps = np.floor(cycle - 122.5)
-    free = np.where(steps >= 0, 2e-3 * np.real(pole ** np.maximum(steps, 0)), 0.0)
+    free = np.where(steps >= 0, transient * np.real(pole ** np.maximum(steps, 0)), 0.0)
     held = np.where(cycle < 122.5, 0.0, offset + free)
     differential = np.where(clk_high, held, 5e-3)
     columns["outp"] = 0.9 + differential / 2
@@ -57,6 +57,13 @@ def test_known_figures(tmp_path):
     assert figures["offset_uv"] == pytest.approx(150.0, abs=0.5)
     assert figures["code1"] == 2
     assert figures["code2"] == -1
+
+
+def test_large_transient_fails(tmp_path, capsys):
+    # 2 mV of transient over the 64 cycles after done leaves the offset 40 uV uncertain
+    path = write(tmp_path / "early.txt", *synthetic(transient=2e-3))
+    assert early.main([str(path)]) != 0
+    assert "too short for its transient" in capsys.readouterr().err
 
 
 def test_late_request_is_refused(tmp_path, capsys):

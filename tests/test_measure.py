@@ -156,9 +156,14 @@ def test_settled_value_from_transient():
     for range_hz in (150, 40):
         held = _settling(range_hz, 150e-6, -60e-6, 140)
         times = np.arange(held.size, dtype=float)
-        value, residual = measure.settled_value(times, held, -1, held.size, biquad.poles(range_hz))
+        # poles known exactly, so the pole check is off
+        value, residual = measure.settled_value(times, held, -1, held.size, biquad.poles(range_hz), pole_error=0)
         assert value == pytest.approx(-60e-6, abs=0.05e-6)
         assert residual < 1e-9
+        # the 210 uV step moves the 40 Hz fit by 5.6 uV for poles 3% off
+        if range_hz == 40:
+            with pytest.raises(measure.MeasureError, match="too short"):
+                measure.settled_value(times, held, -1, held.size, biquad.poles(range_hz))
 
 
 def test_settled_value_catches_wrong_range():
@@ -167,6 +172,45 @@ def test_settled_value_catches_wrong_range():
     times = np.arange(held.size, dtype=float)
     with pytest.raises(measure.MeasureError, match="free response"):
         measure.settled_value(times, held, -1, held.size, biquad.poles(150))
+
+
+def _free_response(range_hz, final, amplitude, phase, cycles, pole_error):
+    """Constant plus a free response whose poles are pole_error off the design's, both log parts."""
+    from balf import filter as biquad
+    pole = complex(max(biquad.poles(range_hz), key=lambda p: (p.imag, abs(p))))
+    shifted = np.exp(np.log(pole) * (1 + pole_error))
+    return final + amplitude * np.real(np.exp(1j * phase) * shifted ** np.arange(cycles))
+
+
+@pytest.mark.parametrize("range_hz, cycles", [(150, 65), (40, 135)])
+@pytest.mark.parametrize("pole_error", [0.03, -0.03])
+def test_settled_value_with_poles_off(range_hz, cycles, pole_error):
+    # With the design poles held, a pole 3% off moves the value by about 2% of the transient
+    # (6 to 9 uV for 300 uV) and leaves a residual below 0.1 uV, so no residual check sees it,
+    # and a fit of the poles themselves wanders on the circuit's 62-cycle windows. So the fit
+    # must raise where a 3% pole error could move it by more than 3 uV, and otherwise come
+    # within that of the right value. The windows are as long as the whole bench's.
+    from balf import filter as biquad
+    times = np.arange(cycles, dtype=float)
+    for phase in np.linspace(0, 2 * np.pi, 7, endpoint=False):
+        held = _free_response(range_hz, -60e-6, 60e-6, phase, cycles, pole_error)
+        value, residual = measure.settled_value(times, held, -1, cycles, biquad.poles(range_hz))
+        assert value == pytest.approx(-60e-6, abs=3e-6)
+        assert residual < 0.1e-6
+
+        held = _free_response(range_hz, -60e-6, 300e-6, phase, cycles, pole_error)
+        with pytest.raises(measure.MeasureError, match="too short for its transient"):
+            measure.settled_value(times, held, -1, cycles, biquad.poles(range_hz))
+
+
+def test_settled_value_pole_check_scales_with_the_value():
+    # 5% of a 2 mV value allows what 3 uV does not
+    from balf import filter as biquad
+    held = _free_response(150, 2e-3, 300e-6, 1.0, 65, 0.03)
+    value, _ = measure.settled_value(np.arange(65.0), held, -1, 65, biquad.poles(150), relative=0.05)
+    assert value == pytest.approx(2e-3, abs=10e-6)
+    with pytest.raises(measure.MeasureError, match="too short"):
+        measure.settled_value(np.arange(65.0), held, -1, 65, biquad.poles(150), relative=0.001)
 
 
 def test_settled_value_needs_a_window():

@@ -1,7 +1,10 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from balf import waves, whole
+from balf import measure, waves, whole
 
 PERIOD = 1 / 32768
 POINTS = 100
@@ -120,3 +123,25 @@ def test_missing_column_fails(tmp_path, capsys):
 def test_missing_file_fails(tmp_path, capsys):
     assert whole.main([str(tmp_path / "whole.txt")]) != 0
     assert "no such file" in capsys.readouterr().err
+
+
+def test_fit_cycles_are_the_deck_schedule():
+    deck = (Path(__file__).parent.parent / "benches" / "whole.sp").read_text()
+    schedule = dict(re.findall(r"\b(n_\w+)=([\d.]+)", re.search(r"(?m)^\.param n_rst=.*$", deck)[0]))
+    assert float(schedule["n_untrimmed"]) == whole.FIT_CYCLES["untrimmed"]
+    assert float(schedule["n_150"]) == whole.FIT_CYCLES[150]
+    assert float(schedule["n_40"]) == whole.FIT_CYCLES[40]
+
+
+def test_longer_window_keeps_the_fit(tmp_path):
+    # The 150 Hz fit ends 150 cycles after the request (cycle 249.75); what follows is ignored
+    time, columns = synthetic()
+    cycle = time / PERIOD
+    late = (cycle >= 260) & (cycle < 300.25)
+    columns["outp"] = columns["outp"] + np.where(late, 250e-6, 0.0)
+    columns["outn"] = columns["outn"] - np.where(late, 250e-6, 0.0)
+    path = write(tmp_path / "whole.txt", time, columns)
+    figures = whole.analyse(waves.read(path, whole.COLUMNS))
+    assert figures["offset_150_uv"] == pytest.approx(-40.0, abs=0.01)
+    found = whole.events(waves.read(path, whole.COLUMNS))
+    assert measure.offset(found["held_time"], found["held"], found["range_40"]) == pytest.approx(460e-6, abs=1e-9)
