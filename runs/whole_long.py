@@ -21,9 +21,9 @@ from balf import filter as biquad
 from balf import measure, waves, whole
 
 CONFIG = "runs/whole_long.toml"
-# 400 untrimmed cycles, 300 after done at 150 Hz and 800 at 40 Hz: a 3 mV, 100 uV and 50 uV
-# transient is then below 1 uV at the end of its window
-SCHEDULE = {"n_untrimmed": 400, "n_150": 384, "n_40": 800, "n_full": 5}
+# 250 cycles after done at 150 Hz and 700 at 40 Hz, so an 80 uV and a 40 uV transient are below
+# 1 uV at the end of its window; the untrimmed window stays as in CI
+SCHEDULE = {"n_150": 334, "n_40": 700, "n_full": 5}
 SETTLED_CYCLES = 16
 BAND = 10e-6
 
