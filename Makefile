@@ -31,8 +31,9 @@ SAMPLES ?= 3
 JOBS ?= 3
 AT ?=
 NAME ?= $(CORNER)
+LONG_FLAGS ?=
 whole-long: all
-	PYTHONPATH=. $(PYTHON) runs/whole_long.py --corner $(CORNER) --samples $(SAMPLES) --jobs $(JOBS) \
+	PYTHONPATH=. $(PYTHON) runs/whole_long.py --corner $(CORNER) --samples $(SAMPLES) --jobs $(JOBS) $(LONG_FLAGS) \
 		$(foreach setting,$(AT),--at $(setting)) --out build/whole_long/$(NAME) --record runs/whole_long_$(NAME).txt
 
 signoff: all

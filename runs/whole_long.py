@@ -14,72 +14,19 @@ import sys
 import time
 from pathlib import Path
 
-import numpy as np
-from scipy import signal
-
-from balf import filter as biquad
-from balf import measure, waves, whole
+from balf import measure, waves
+from balf.settle import SETTLED_CYCLES, analyse
 
 CONFIG = "runs/whole_long.toml"
 # 250 cycles after done at 150 Hz and 700 at 40 Hz, so an 80 uV and a 40 uV transient are below
 # 1 uV at the end of its window; the untrimmed window stays as in CI
 SCHEDULE = {"n_150": 334, "n_40": 700, "n_full": 5}
-SETTLED_CYCLES = 16
-BAND = 10e-6
-
-
-def settling(held_time, deviation, start, stop, period):
-    """Cycles from start until |deviation| stays within BAND up to stop, and the largest |deviation|."""
-    inside = (held_time > start) & (held_time < stop)
-    within = measure.settling_time(held_time, [np.abs(deviation) <= BAND], start, stop)
-    return (within - start) / period, float(np.max(np.abs(deviation[inside])))
-
-
-def own_step(found, settled, stop):
-    """The filter's own step response from zero to the settled value, on the held samples after the restart."""
-    held_time = found["held_time"]
-    after = held_time > found["start_2"]
-    numerator, denominator = biquad.transfer(150)
-    ideal = np.zeros_like(held_time)
-    ideal[after] = settled * signal.lfilter(numerator, denominator, np.ones(np.count_nonzero(after)))
-    # Up to the restart the held output is zero, as the output short leaves it
-    return settling(held_time, ideal - settled, found["done"], stop, found["period"])
-
-
-def analyse(path):
-    wave = waves.read(path, whole.COLUMNS)
-    found = whole.events(wave)
-    fitted = whole.fits(found, spread=True)
-    windows = whole.fit_windows(found)
-    held_time, held, period = found["held_time"], found["held"], found["period"]
-    ends = {"untrimmed": found["request"], 150: found["range_40"], 40: found["range_150"]}
-
-    # A window no longer than its fit has no settled value of its own
-    rows = {}
-    for name, stop in ends.items():
-        if stop - windows[name][1] < 2 * SETTLED_CYCLES * period:
-            rows[name] = None
-            continue
-        value, residual, moved = fitted[name]
-        rows[name] = {"fitted": value, "residual": residual, "moved": moved,
-                      "settled": measure.offset(held_time, held, stop, SETTLED_CYCLES)}
-    if rows[150] is None:
-        raise measure.MeasureError("the 150 Hz window after done is no longer than its fit; this is not a long run")
-
-    settled_150 = rows[150]["settled"]
-    figures = {"rows": rows, "cal_cycles": whole.analyse(wave)["cal_cycles"],
-               "done": settling(held_time, held - settled_150, found["done"], found["range_40"], period),
-               "own": own_step(found, settled_150, found["range_40"]), "range": None}
-    if rows[40] is not None:
-        figures["range"] = settling(held_time, held - rows[40]["settled"], found["range_40"], found["range_150"],
-                                    period)
-    return figures
 
 
 def runs_in(folder):
     """(label, whole.txt) of every run that signoff sim left in folder."""
     found = []
-    for data in sorted(Path(folder).glob("spec/whole/*/whole.txt")):
+    for data in sorted(Path(folder).glob("spec/whole*/*/whole.txt")):
         sample = re.search(r"_sample_(\d+)$", data.parent.name)
         found.append((f"sample {sample[1]}" if sample else "nominal", data))
     if not found:
@@ -88,7 +35,7 @@ def runs_in(folder):
 
 
 def simulate(args, out):
-    command = ["signoff", "sim", CONFIG, "whole", "--corner", args.corner, "--samples", str(args.samples),
+    command = ["signoff", "sim", CONFIG, "whole_settling" if args.settling_only else "whole", "--corner", args.corner, "--samples", str(args.samples),
                "-j", str(args.jobs), "--out", str(out)]
     for name, value in (SCHEDULE | dict(one.split("=", 1) for one in args.at)).items():
         command += ["--at", f"{name}={value}"]
@@ -109,6 +56,9 @@ def table(results):
         for name, row in figures["rows"].items():
             if row is None:
                 lines.append(f"| {label} | {titles[name]} | window as in CI, not settled | | | | |")
+                continue
+            if "fitted" not in row:
+                lines.append(f"| {label} | {titles[name]} | not fitted | {row['settled'] * 1e6:.2f} | | | |")
                 continue
             lines.append(f"| {label} | {titles[name]} | {row['fitted'] * 1e6:.2f} | {row['settled'] * 1e6:.2f} "
                          f"| {(row['settled'] - row['fitted']) * 1e6:+.2f} | {row['residual'] * 1e6:.3f} "
@@ -135,6 +85,8 @@ def main(argv=None):
     parser.add_argument("--out", help="run folder (default build/whole_long/CORNER)")
     parser.add_argument("--analyse", metavar="FOLDER", help="read an earlier run folder, simulate nothing")
     parser.add_argument("--record", help="write the record here, else print it")
+    parser.add_argument("--settling-only", action="store_true",
+                        help="run whole without its post script and fit nothing, for an input level")
     args = parser.parse_args(argv)
 
     if args.analyse:
@@ -143,7 +95,7 @@ def main(argv=None):
         out = Path(args.out or f"build/whole_long/{args.corner}")
         command, wall, cpu = simulate(args, out)
     try:
-        results = [(label, analyse(data)) for label, data in runs_in(out)]
+        results = [(label, analyse(data, args.settling_only)) for label, data in runs_in(out)]
     except (waves.WaveError, measure.MeasureError) as error:
         print(f"whole_long: {error}", file=sys.stderr)
         return 1
@@ -154,11 +106,12 @@ def main(argv=None):
     if command:
         header += ["", f"It ran `{shlex.join(command)}`: {wall / 60:.1f} minutes of wall time and "
                    f"{cpu / 60 / len(results):.1f} CPU minutes a run ({len(results)} runs, one thread each)."]
-    header += ["", "Fitted values are whole's own fits over the windows that CI uses. Settled values are the mean "
-               f"of the last {SETTLED_CYCLES} held samples of each long window. Settling counts cycles from the "
-               "done rise (150 Hz) or the range_sel fall (40 Hz) until the held output stays within 10 uV of the "
-               "settled value; the own step is the ideal biquad's step from zero to the settled value after the "
-               "restart.", "", ""]
+    header += ["", "Fitted values are whole's own fits over the windows that CI uses (the 40 Hz window starts from "
+               "a settled 150 Hz output here, while CI changes range 65 cycles after calibration). Settled values "
+               f"are the mean of the last {SETTLED_CYCLES} held samples of each long window. Settling is the number "
+               "of held samples (one a cycle, as the ADC converts) after the done rise, or after the range_sel "
+               "fall, up to the last one more than 10 uV from the settled value. The own step is the same count "
+               "for the ideal biquad's step from zero to the settled value, starting when cal falls.", "", ""]
     text = "\n".join(header) + table(results) + "\n"
     if args.record:
         Path(args.record).write_text(text)

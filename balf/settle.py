@@ -1,0 +1,67 @@
+"""Settled values and settling of the held output in long runs of the whole-circuit bench."""
+
+import numpy as np
+from scipy import signal
+
+from balf import filter as biquad
+from balf import measure, waves, whole
+
+SETTLED_CYCLES = 16
+BAND = 10e-6
+
+
+def settling(held_time, deviation, start, stop, band=BAND):
+    """Held samples in (start, stop) up to the last one more than band from settled, and the largest |deviation|.
+
+    So the next sample is the first of those that all stay within band.
+    """
+    inside = np.nonzero((held_time > start) & (held_time < stop))[0]
+    if inside.size == 0:
+        raise measure.MeasureError(f"no held samples from t = {start:.6g} s to {stop:.6g} s")
+    outside = np.abs(deviation[inside]) > band
+    if outside[-1]:
+        raise measure.MeasureError(f"the output is not within {band * 1e6:.3g} uV of its settled value at "
+                                   f"t = {held_time[inside[-1]]:.6g} s, the end of its window")
+    count = int(np.nonzero(outside)[0][-1] + 1) if outside.any() else 0
+    return count, float(np.max(np.abs(deviation[inside])))
+
+
+def own_step(found, settled, stop):
+    """The filter's own step response from zero to the settled value, on the held samples after the restart."""
+    held_time = found["held_time"]
+    after = held_time > found["start_2"]
+    numerator, denominator = biquad.transfer(150)
+    ideal = np.zeros_like(held_time)
+    ideal[after] = settled * signal.lfilter(numerator, denominator, np.ones(np.count_nonzero(after)))
+    # Up to the restart the held output is zero, as the output short leaves it
+    return settling(held_time, ideal - settled, found["done"], stop)
+
+
+def analyse(path, settling_only=False):
+    wave = waves.read(path, whole.COLUMNS)
+    found = whole.events(wave)
+    fitted = None if settling_only else whole.fits(found, spread=True)
+    windows = whole.fit_windows(found)
+    held_time, held, period = found["held_time"], found["held"], found["period"]
+    ends = {"untrimmed": found["request"], 150: found["range_40"], 40: found["range_150"]}
+
+    # A window no longer than its fit has no settled value of its own
+    rows = {}
+    for name, stop in ends.items():
+        if stop - windows[name][1] < 2 * SETTLED_CYCLES * period:
+            rows[name] = None
+            continue
+        rows[name] = {"settled": measure.offset(held_time, held, stop, SETTLED_CYCLES)}
+        if fitted:
+            rows[name] |= dict(zip(("fitted", "residual", "moved"), fitted[name]))
+    if rows[150] is None:
+        raise measure.MeasureError("the 150 Hz window after done is no longer than its fit; this is not a long run")
+
+    settled_150 = rows[150]["settled"]
+    cal_cycles = measure.cycles_between(wave.time, wave["clk"], found["logic"], found["request"], found["done"])
+    figures = {"rows": rows, "cal_cycles": cal_cycles,
+               "done": settling(held_time, held - settled_150, found["done"], found["range_40"]),
+               "own": own_step(found, settled_150, found["range_40"]), "range": None}
+    if rows[40] is not None:
+        figures["range"] = settling(held_time, held - rows[40]["settled"], found["range_40"], found["range_150"])
+    return figures

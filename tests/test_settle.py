@@ -1,0 +1,111 @@
+import numpy as np
+import pytest
+from scipy import signal
+
+from balf import filter as biquad
+from balf import measure, settle, waves, whole
+
+PERIOD = 1 / 32768
+POINTS = 20
+CYCLES = 905
+VDD = 1.8
+
+
+def level(condition):
+    return np.where(condition, VDD, 0.0)
+
+
+def long_record(path, range_40=460.25, filter_step=False):
+    """A whole-bench record with long windows and known settling (see test_known_settling)."""
+    time = np.arange(CYCLES * POINTS + 1) * PERIOD / POINTS
+    cycle = time / PERIOD
+    clk_high = (cycle % 1.0) < 0.5
+    columns = {name: np.zeros_like(time) for name in whole.COLUMNS}
+    columns["vdd"] = VDD * np.clip(cycle, 0, 1)
+    columns["clk"] = level(clk_high)
+    columns["rst_n"] = level(cycle >= 3.5)
+    columns["cal_req"] = level(cycle >= 110.25)
+    columns["done"] = level(cycle >= 195.001)
+    columns["cal"] = level((cycle < 40.5) | (cycle >= 112.5) & (cycle < 195.5))
+    columns["range_sel"] = level((cycle < range_40) | (cycle >= 900.25))
+
+    # After the restart -40 uV plus 30 uV * 0.95^m, after the range change 55 uV plus 20 uV * 0.98^m
+    after_done = np.floor(cycle - 195.5)
+    after_range = np.floor(cycle - range_40)
+    held = np.select([cycle < 110.25, cycle < 195.5, cycle < range_40],
+                     [1e-3, 0.0, -40e-6 + 30e-6 * 0.95 ** np.maximum(after_done, 0)],
+                     55e-6 + 20e-6 * 0.98 ** np.maximum(after_range, 0))
+    if filter_step:
+        # the biquad's own step from zero to -40 uV after the restart, and 55 uV flat at 40 Hz
+        numerator, denominator = biquad.transfer(150)
+        response = signal.lfilter(numerator, denominator, np.ones(CYCLES))
+        restarted = (cycle >= 195.5) & (cycle < range_40)
+        held = np.where(restarted, -40e-6 * response[np.maximum(after_done, 0).astype(int)], held)
+        held = np.where(cycle >= range_40, 55e-6, held)
+    differential = np.where(clk_high, held, 5e-3)
+    columns["vcm"] = columns["vdd"] / 2
+    columns["outp"] = columns["vcm"] + differential / 2
+    columns["outn"] = columns["vcm"] - differential / 2
+    data = np.column_stack([time] + [columns[name] for name in whole.COLUMNS])
+    np.savetxt(path, data, header=" ".join(["time"] + whole.COLUMNS), comments=" ", fmt="%.12e")
+    return path
+
+
+def test_settling_counts_to_the_last_sample_outside():
+    times = np.arange(40.0)
+    deviation = 50e-6 * 0.8 ** times
+    deviation[12] = -11e-6
+    count, largest = settle.settling(times, deviation, -0.5, 40)
+    assert count == 13
+    assert largest == pytest.approx(50e-6)
+    # counted from a later start, in held samples after it
+    assert settle.settling(times, deviation, 9.5, 40)[0] == 3
+    assert settle.settling(times, np.zeros(40), -0.5, 40) == (0, 0.0)
+
+
+def test_settling_that_never_ends_fails():
+    times = np.arange(40.0)
+    with pytest.raises(measure.MeasureError, match="end of its window"):
+        settle.settling(times, np.full(40, 12e-6), -0.5, 40)
+    with pytest.raises(measure.MeasureError, match="no held samples"):
+        settle.settling(times, np.zeros(40), 50, 60)
+
+
+def test_known_settling(tmp_path):
+    figures = settle.analyse(long_record(tmp_path / "whole.txt"), settling_only=True)
+    rows = figures["rows"]
+    assert rows["untrimmed"] is None
+    assert rows[150]["settled"] == pytest.approx(-40e-6, abs=1e-9)
+    assert rows[40]["settled"] == pytest.approx(55e-6, abs=0.01e-6)
+    # the held sample at 195.5 is still the short's zero, then 30 uV * 0.95^m is above 10 uV up to m = 21
+    assert figures["done"] == (23, pytest.approx(40e-6, abs=0.01e-6))
+    # 20 uV * 0.98^m is above 10 uV up to m = 34
+    assert figures["range"] == (35, pytest.approx(20e-6, abs=0.01e-6))
+    assert figures["cal_cycles"] == 84
+    # the ideal step starts from zero, so its largest deviation is the settled value
+    assert figures["own"][1] == pytest.approx(40e-6, abs=0.01e-6)
+
+
+def test_fitted_beside_settled(tmp_path):
+    figures = settle.analyse(long_record(tmp_path / "whole.txt", filter_step=True))
+    for name, value in ((150, -40e-6), (40, 55e-6)):
+        row = figures["rows"][name]
+        assert row["fitted"] == pytest.approx(value, abs=0.01e-6)
+        assert row["settled"] == pytest.approx(value, abs=0.2e-6)
+        assert row["residual"] < 0.01e-6
+    # a 40 uV step moves the 62-cycle fit by about 2% of itself for poles 3% off
+    assert 0.2e-6 < figures["rows"][150]["moved"] < 2e-6
+    # the record is the own step itself
+    assert figures["done"][0] == figures["own"][0]
+
+
+def test_short_run_is_refused(tmp_path):
+    # the range changes 150 cycles after the request, as in CI
+    path = long_record(tmp_path / "whole.txt", range_40=260.25)
+    with pytest.raises(measure.MeasureError, match="not a long run"):
+        settle.analyse(path, settling_only=True)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(waves.WaveError):
+        settle.analyse(tmp_path / "whole.txt")
