@@ -18,6 +18,7 @@ from balf import measure, waves
 from balf.settle import SETTLED_CYCLES, analyse
 
 CONFIG = "runs/whole_long.toml"
+RAN = "whole_long_command.txt"
 # 250 cycles after done at 150 Hz and 700 at 40 Hz, so an 80 uV and a 40 uV transient are below
 # 1 uV at the end of its window; the untrimmed window stays as in CI
 SCHEDULE = {"n_150": 334, "n_40": 700, "n_full": 5}
@@ -94,6 +95,10 @@ def main(argv=None):
     else:
         out = Path(args.out or f"build/whole_long/{args.corner}")
         command, wall, cpu = simulate(args, out)
+        # kept beside the runs, so a later --analyse can name the simulation
+        (out / RAN).write_text(f"It ran `{shlex.join(command)}`: {wall / 60:.1f} minutes of wall time and "
+                               f"{cpu / 60 / max(1, len(list(out.glob('spec/whole*/*/whole.txt')))):.1f} "
+                               f"CPU minutes a run (one thread each).\n")
     try:
         results = [(label, analyse(data, args.settling_only)) for label, data in runs_in(out)]
     except (waves.WaveError, measure.MeasureError) as error:
@@ -103,9 +108,10 @@ def main(argv=None):
     made = "PYTHONPATH=. python3 " + shlex.join(["runs/whole_long.py", *(argv if argv is not None else sys.argv[1:])])
     header = [f"`whole` with long windows, {datetime.date.today().isoformat()}, written by runs/whole_long.py", "",
               f"    {made}"]
-    if command:
-        header += ["", f"It ran `{shlex.join(command)}`: {wall / 60:.1f} minutes of wall time and "
-                   f"{cpu / 60 / len(results):.1f} CPU minutes a run ({len(results)} runs, one thread each)."]
+    if (out / RAN).exists():
+        header += ["", (out / RAN).read_text().strip()]
+    else:
+        header += ["", f"No record of the simulation was found in {out}."]
     header += ["", "Fitted values are whole's own fits over the windows that CI uses (the 40 Hz window starts from "
                "a settled 150 Hz output here, while CI changes range 65 cycles after calibration). Settled values "
                f"are the mean of the last {SETTLED_CYCLES} held samples of each long window. Settling is the number "

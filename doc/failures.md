@@ -103,6 +103,15 @@ The offset row (200 uV, five mismatch samples a corner) took three attempts at t
   followed the sign-off header's and won. The corner's parameters are now repeated at the end
   of the deck.
 
+- **A pole 3% off the design would have moved the fitted offsets without any sign.** Over the
+  bench's windows (62 held samples at 150 Hz, 130 at 40 Hz) the fitted constant moved by about
+  2% of the transient, 6 to 9 uV for 300 uV, while the rms residual stayed below 0.1 uV, so the
+  residual check could not catch it. Fitting the poles as well was tried and wandered on the
+  circuit's windows (tt sample 1 at 150 Hz: -75.5 uV against -51.1 uV settled, where the fit at
+  the design poles gives -50.7 uV). The fit now repeats itself with the poles 3% off and fails
+  when its value moves by more than the figure needs: 10 uV for the trimmed offsets, 5% for the
+  untrimmed one and 2% of the step in `ranges` and `step`.
+
 ## Ranges and step benches
 
 - **The 40 Hz half of `ranges` ran with dead logic.** The bench ran a second `tran` in the same
