@@ -87,6 +87,19 @@ The offset row (200 uV, five mismatch samples a corner) took three attempts at t
   CB with the summing nodes still on vcmi. The short is now released in IDLE, half a cycle after
   `cal` has fallen, and the logic testbench fails if `orst` falls while `cal` is high unless a
   decision follows.
+- **After `done` the held output swung up to 100 uV away from its final value and took up to
+  119 conversions to stay within 10 uV of it (tt samples 1 to 3, against 54 to 86 for the
+  filter's own step from zero).** The calibration and output-short switches opening are not
+  the cause. Integrator 2 carries a charge error every cycle (OTA2's residual offset on C4 and
+  C6, plus the charge of its own early-phase switches), 23 to 70 uV referred to OTA2's input
+  in these samples. It does not reach the DC output, but at rest V1 must sit twice that error
+  away from the output, and after a restart from the output short's zero the filter's slow
+  loop has to carry V1 there. The same residual appears on the output when OTA2 takes over
+  its summing node (25 to 61 uV). The biquad's difference equations, started from the
+  simulated state after the restart, follow the simulated output within 0.8 to 1.9 uV for
+  200 cycles, and started from zero they swing as far (`runs/f2_restart.txt`). Not fixed yet:
+  presetting V1 needs the residual, which calibration does not measure, and a finer OTA2 trim
+  needs more DAC. The settling is recorded for the datasheet in the `whole-long` records.
 
 ## Whole-circuit bench
 
