@@ -36,7 +36,8 @@ def runs_in(folder):
 
 
 def simulate(args, out):
-    command = ["signoff", "sim", CONFIG, "whole_settling" if args.settling_only else "whole", "--corner", args.corner, "--samples", str(args.samples),
+    bench = "whole_settling" if args.settling_only else "whole"
+    command = ["signoff", "sim", CONFIG, bench, "--corner", args.corner, "--samples", str(args.samples),
                "-j", str(args.jobs), "--out", str(out)]
     for name, value in (SCHEDULE | dict(one.split("=", 1) for one in args.at)).items():
         command += ["--at", f"{name}={value}"]
@@ -91,7 +92,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     if args.analyse:
-        out, command = Path(args.analyse), None
+        out = Path(args.analyse)
     else:
         out = Path(args.out or f"build/whole_long/{args.corner}")
         command, wall, cpu = simulate(args, out)
