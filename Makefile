@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/balf.toml
 RTL := rtl/balf_cal.sv rtl/balf_cal_cosim.sv
 
-.PHONY: all layout layout-picture test pytest logic whole signoff trim-pvt crossings clean
+.PHONY: all layout layout-picture test pytest logic whole whole-long signoff trim-pvt crossings clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT ?= klayout
@@ -43,6 +43,17 @@ logic:
 # whole circuit at the typical corner, figures printed
 whole: all
 	signoff sim $(CONFIG) whole --corner tt
+
+# whole with long windows, outside CI, for the settled values and the settling (records under runs/)
+CORNER ?= tt
+SAMPLES ?= 3
+JOBS ?= 3
+AT ?=
+NAME ?= $(CORNER)
+LONG_FLAGS ?=
+whole-long: all
+	PYTHONPATH=. $(PYTHON) runs/whole_long.py --corner $(CORNER) --samples $(SAMPLES) --jobs $(JOBS) $(LONG_FLAGS) \
+		$(foreach setting,$(AT),--at $(setting)) --out build/whole_long/$(NAME) --record runs/whole_long_$(NAME).txt
 
 signoff: all
 	signoff run $(CONFIG)

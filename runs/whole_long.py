@@ -1,0 +1,131 @@
+"""`whole` with long windows: settled values beside the fitted ones, and the settling after done and after the range change.
+
+    PYTHONPATH=. python3 runs/whole_long.py --corner tt --samples 3 --record runs/whole_long_tt.txt
+    PYTHONPATH=. python3 runs/whole_long.py --analyse build/whole_long/tt --record ...   (no simulation)
+"""
+
+import argparse
+import datetime
+import re
+import resource
+import shlex
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from balf import measure, waves
+from balf.settle import SETTLED_CYCLES, analyse
+
+CONFIG = "runs/whole_long.toml"
+RAN = "whole_long_command.txt"
+# 250 cycles after done at 150 Hz and 700 at 40 Hz, so an 80 uV and a 40 uV transient are below
+# 1 uV at the end of its window; the untrimmed window stays as in CI
+SCHEDULE = {"n_150": 334, "n_40": 700, "n_full": 5}
+
+
+def runs_in(folder):
+    """(label, whole.txt) of every run that signoff sim left in folder."""
+    found = []
+    for data in sorted(Path(folder).glob("spec/whole*/*/whole.txt")):
+        sample = re.search(r"_sample_(\d+)$", data.parent.name)
+        found.append((f"sample {sample[1]}" if sample else "nominal", data))
+    if not found:
+        raise measure.MeasureError(f"no whole.txt under {folder}/spec/whole")
+    return found
+
+
+def simulate(args, out):
+    bench = "whole_settling" if args.settling_only else "whole"
+    command = ["signoff", "sim", CONFIG, bench, "--corner", args.corner, "--samples", str(args.samples),
+               "-j", str(args.jobs), "--out", str(out)]
+    for name, value in (SCHEDULE | dict(one.split("=", 1) for one in args.at)).items():
+        command += ["--at", f"{name}={value}"]
+    started = time.time()
+    result = subprocess.run(command)
+    if result.returncode != 0:
+        raise SystemExit(f"whole_long: signoff sim failed (exit {result.returncode}); see {out}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return command, time.time() - started, used.ru_utime + used.ru_stime
+
+
+def table(results):
+    lines = ["| run | window | fitted, uV | settled, uV | settled - fitted, uV | fit residual, uV "
+             "| fit move for poles 3% off, uV |",
+             "|---|---|---|---|---|---|---|"]
+    titles = {"untrimmed": "untrimmed, 150 Hz", 150: "trimmed, 150 Hz", 40: "trimmed, 40 Hz"}
+    for label, figures in results:
+        for name, row in figures["rows"].items():
+            if row is None:
+                lines.append(f"| {label} | {titles[name]} | window as in CI, not settled | | | | |")
+                continue
+            if "fitted" not in row:
+                lines.append(f"| {label} | {titles[name]} | not fitted | {row['settled'] * 1e6:.2f} | | | |")
+                continue
+            lines.append(f"| {label} | {titles[name]} | {row['fitted'] * 1e6:.2f} | {row['settled'] * 1e6:.2f} "
+                         f"| {(row['settled'] - row['fitted']) * 1e6:+.2f} | {row['residual'] * 1e6:.3f} "
+                         f"| {row['moved'] * 1e6:.2f} |")
+    lines += ["", "| run | cal_cycles | after done: within 10 uV, cycles | largest deviation, uV "
+              "| own step from zero: cycles | deviation, uV | after the change to 40 Hz: within 10 uV, cycles "
+              "| largest deviation, uV |",
+              "|---|---|---|---|---|---|---|---|"]
+    for label, figures in results:
+        after_range = (f"{figures['range'][0]:.0f} | {figures['range'][1] * 1e6:.1f}" if figures["range"]
+                       else "window as in CI | ")
+        lines.append(f"| {label} | {figures['cal_cycles']} | {figures['done'][0]:.0f} | {figures['done'][1] * 1e6:.1f} "
+                     f"| {figures['own'][0]:.0f} | {figures['own'][1] * 1e6:.1f} | {after_range} |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="whole_long")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--samples", type=int, default=3, help="0 for the nominal run, else 2 or more")
+    parser.add_argument("--at", action="append", default=[], metavar="NAME=VALUE",
+                        help="a deck parameter, for example n_40=300 or vin_dc=0.3")
+    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--out", help="run folder (default build/whole_long/CORNER)")
+    parser.add_argument("--analyse", metavar="FOLDER", help="read an earlier run folder, simulate nothing")
+    parser.add_argument("--record", help="write the record here, else print it")
+    parser.add_argument("--settling-only", action="store_true",
+                        help="run whole without its post script and fit nothing, for an input level")
+    args = parser.parse_args(argv)
+
+    if args.analyse:
+        out = Path(args.analyse)
+    else:
+        out = Path(args.out or f"build/whole_long/{args.corner}")
+        command, wall, cpu = simulate(args, out)
+        # kept beside the runs, so a later --analyse can name the simulation
+        (out / RAN).write_text(f"It ran `{shlex.join(command)}`: {wall / 60:.1f} minutes of wall time and "
+                               f"{cpu / 60 / max(1, len(list(out.glob('spec/whole*/*/whole.txt')))):.1f} "
+                               f"CPU minutes a run (one thread each).\n")
+    try:
+        results = [(label, analyse(data, args.settling_only)) for label, data in runs_in(out)]
+    except (waves.WaveError, measure.MeasureError) as error:
+        print(f"whole_long: {error}", file=sys.stderr)
+        return 1
+
+    made = "PYTHONPATH=. python3 " + shlex.join(["runs/whole_long.py", *(argv if argv is not None else sys.argv[1:])])
+    header = [f"`whole` with long windows, {datetime.date.today().isoformat()}, written by runs/whole_long.py", "",
+              f"    {made}"]
+    if (out / RAN).exists():
+        header += ["", (out / RAN).read_text().strip()]
+    else:
+        header += ["", f"No record of the simulation was found in {out}."]
+    header += ["", "Fitted values are whole's own fits over the windows that CI uses (the 40 Hz window starts from "
+               "a settled 150 Hz output here, while CI changes range 65 cycles after calibration). Settled values "
+               f"are the mean of the last {SETTLED_CYCLES} held samples of each long window. Settling is the number "
+               "of held samples (one a cycle, as the ADC converts) after the done rise, or after the range_sel "
+               "fall, up to the last one more than 10 uV from the settled value. The own step is the same count "
+               "for the ideal biquad's step from zero to the settled value, starting when cal falls.", "", ""]
+    text = "\n".join(header) + table(results) + "\n"
+    if args.record:
+        Path(args.record).write_text(text)
+    else:
+        print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
