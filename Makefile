@@ -65,8 +65,10 @@ trim-pvt: all
 	signoff sim $(CONFIG) ota --corner tt,ss_cold,ff_hot --samples 0 --at temp=0,27,70 \
 		--at vdd=1.62,1.8,1.98 -j 2 --out build/trim_pvt > build/trim_pvt.log
 	{ echo "F3: trim step and range of the nominal OTA over supply and temperature (make trim-pvt)"; \
-	  echo "Each run is the ota bench without mismatch. A run's name gives the process and RC of a"; \
-	  echo "sign-off corner (tt, ss of ss_cold, ff of ff_hot), then the temperature and the supply."; \
+	  echo "Each run is the ota bench without mismatch, on the drawn OTA's extracted netlist. A run's"; \
+	  echo "name gives the process and RC of a sign-off corner (tt, ss of ss_cold, ff of ff_hot), then"; \
+	  echo "the temperature and the supply. Made on $$(date +%F). The row lines say \"on the schematic\""; \
+	  echo "because the bench's CMFB and kit cells are schematics; the OTA itself is extracted."; \
 	  echo; grep '^row' build/trim_pvt.log; echo; \
 	  $(PYTHON) runs/sweep_table.py build/trim_pvt/spec/ota dac_lsb_uv dac_range_mv offset_mv; \
 	} > runs/f3_trim_pvt.txt
@@ -78,7 +80,7 @@ crossings: all
 		signoff sim runs/crossings/crossings.toml $$bench --samples 0 -j 2 \
 			--out build/crossings/$$bench > build/crossings_$$bench.log || exit 1; \
 	done
-	{ echo "Crossed corners: each block's shortest bench on the schematic, no mismatch (make crossings)"; \
+	{ echo "Crossed corners: each block's shortest bench, the OTA extracted from its layout, no mismatch (make crossings)"; \
 	  echo "ff_hot_low is ff, 70 C, 1.62 V, low R and C; ss_cold_lowrc is ss, 0 C, 1.62 V, low R and C;"; \
 	  echo "ff_hot_highrc is ff, 70 C, 1.98 V, high R and C."; \
 	  echo; $(PYTHON) runs/sweep_table.py build/crossings/ota/spec/ota dac_lsb_uv dac_range_mv offset_mv; \

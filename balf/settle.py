@@ -26,20 +26,38 @@ def settling(held_time, deviation, start, stop, band=BAND):
     return count, float(np.max(np.abs(deviation[inside])))
 
 
-def own_step(found, settled, stop):
+def own_step(found, settled, stop, bandwidth=150):
     """The filter's own step response from zero to the settled value, on the held samples after the restart."""
     held_time = found["held_time"]
     after = held_time > found["start_2"]
-    numerator, denominator = biquad.transfer(150)
+    numerator, denominator = biquad.transfer(bandwidth)
     ideal = np.zeros_like(held_time)
     ideal[after] = settled * signal.lfilter(numerator, denominator, np.ones(np.count_nonzero(after)))
     # Up to the restart the held output is zero, as the output short leaves it
     return settling(held_time, ideal - settled, found["done"], stop)
 
 
+def restart_at_40(wave, found):
+    """Settling after done when range_sel was already low during calibration, so the filter restarts at 40 Hz."""
+    held_time, held, period = found["held_time"], found["held"], found["period"]
+    stop = found["range_150"]
+    if stop - found["done"] < 4 * SETTLED_CYCLES * period:
+        raise measure.MeasureError("the 40 Hz window after done is too short for a settled value")
+    settled = measure.offset(held_time, held, stop, SETTLED_CYCLES)
+    return {"rows": {"untrimmed": None, 150: None, 40: {"settled": settled}}, "restart_range": 40,
+            "cal_cycles": measure.cycles_between(wave.time, wave["clk"], found["logic"], found["request"],
+                                                 found["done"]),
+            "done": settling(held_time, held - settled, found["done"], stop),
+            "own": own_step(found, settled, stop, bandwidth=40), "range": None}
+
+
 def analyse(path, settling_only=False):
     wave = waves.read(path, whole.COLUMNS)
     found = whole.events(wave)
+    if found["range_40"] < found["done"]:
+        if not settling_only:
+            raise measure.MeasureError("range_sel fell before done, so only a settling run can be analysed")
+        return restart_at_40(wave, found)
     fitted = None if settling_only else whole.fits(found, spread=True)
     windows = whole.fit_windows(found)
     held_time, held, period = found["held_time"], found["held"], found["period"]
@@ -59,7 +77,7 @@ def analyse(path, settling_only=False):
 
     settled_150 = rows[150]["settled"]
     cal_cycles = measure.cycles_between(wave.time, wave["clk"], found["logic"], found["request"], found["done"])
-    figures = {"rows": rows, "cal_cycles": cal_cycles,
+    figures = {"rows": rows, "restart_range": 150, "cal_cycles": cal_cycles,
                "done": settling(held_time, held - settled_150, found["done"], found["range_40"]),
                "own": own_step(found, settled_150, found["range_40"]), "range": None}
     if rows[40] is not None:

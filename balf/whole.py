@@ -14,13 +14,17 @@ COLUMNS = ["vdd", "idd", "clk", "rst_n", "cal_req", "range_sel", "inp", "inn", "
 WINDOW_CYCLES = 16
 # The deck's own schedule (n_untrimmed, n_150, n_40). Each fit ends this many cycles after the
 # event before its window, so a run with longer windows is fitted exactly where CI fits it.
-FIT_CYCLES = {"untrimmed": 107, 150: 150, 40: 140}
+FIT_CYCLES = {"untrimmed": 107, 150: 136, 40: 100}
 # range_sel is synchronised, so rng moves a few cycles after the pin
 RANGE_SKIP = 5
 COMMON_MODE_TOLERANCE = 20e-3
 UNTRIMMED_ACCURACY = 0.05
 # 5% of the offset row's 200 uV, for poles 3% off
 OFFSET_ACCURACY = 10e-6
+# rms residual allowed in the trimmed fits: about five times the largest of clean runs (0.18 uV).
+# The 40 Hz fit turns a step in its window into an error ten times larger, and a 5 uV step
+# leaves about 1 uV rms; a 3 uV step (0.6 uV rms) still passes.
+OFFSET_RESIDUAL = 1e-6
 
 
 def final_code(wave, ota, threshold):
@@ -44,8 +48,9 @@ def events(wave):
     found["request"] = request = measure.first_edge(time, wave["cal_req"], logic, after=reset_release,
                                                     what="cal_req rise")
     found["done"] = done = measure.first_edge(time, wave["done"], logic, after=request, what="done rise after cal_req")
-    found["range_40"] = range_40 = measure.first_edge(time, wave["range_sel"], logic, "fall", after=done,
-                                                      what="range_sel fall after done")
+    # after the request, so that a long run may restart straight into the 40 Hz range
+    found["range_40"] = range_40 = measure.first_edge(time, wave["range_sel"], logic, "fall", after=request,
+                                                      what="range_sel fall after cal_req")
     found["range_150"] = measure.first_edge(time, wave["range_sel"], logic, "rise", after=range_40,
                                             what="range_sel rise after the 40 Hz window")
 
@@ -78,10 +83,10 @@ def fits(found, spread=False):
         # the untrimmed offset is printed only, and its mV transient leaves it a few percent uncertain
         "untrimmed": measure.settled_value(held_time, held, *windows["untrimmed"], biquad.poles(150),
                                            relative=UNTRIMMED_ACCURACY, spread=spread),
-        150: measure.settled_value(held_time, held, *windows[150], biquad.poles(150), accuracy=OFFSET_ACCURACY,
-                                   spread=spread),
+        150: measure.settled_value(held_time, held, *windows[150], biquad.poles(150), tolerance=OFFSET_RESIDUAL,
+                                   accuracy=OFFSET_ACCURACY, spread=spread),
         40: measure.settled_value(held_time, held, *windows[40], biquad.poles(40), skip=RANGE_SKIP,
-                                  accuracy=OFFSET_ACCURACY, spread=spread),
+                                  tolerance=OFFSET_RESIDUAL, accuracy=OFFSET_ACCURACY, spread=spread),
     }
 
 
@@ -93,6 +98,8 @@ def analyse(wave):
     supply_start, reset_release, request, done, range_40 = (
         found[name] for name in ("supply_start", "reset_release", "request", "done", "range_40"))
     held_time, held = found["held_time"], found["held"]
+    if range_40 < done:
+        raise measure.MeasureError("range_sel fell during calibration; the bench changes range only after done")
 
     fitted = fits(found)
     (untrimmed, fit_1), (trimmed_150, fit_2), (trimmed_40, fit_3) = fitted["untrimmed"], fitted[150], fitted[40]

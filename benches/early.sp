@@ -10,7 +10,7 @@ BALF early calibration request: cal_req raised with rst_n, 100 us after the supp
 .param vdd=1.8
 .param per={1/32768}
 * schedule: supply up at 20 us, reset release and request together at 120 us
-.param t_rst={120u} t_end={190*per}
+.param t_rst={120u} t_end={172*per}
 
 * supply ramp
 Vdd vdd 0 pwl(0 0 20u {vdd})
@@ -42,6 +42,9 @@ Xdut vdd vss inp inn outp outn clk ibias range_sel cal_req rst_n done
 XCadcp outp vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XCadcn outn vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
+* KLU instead of ngspice's default Sparse 1.3: a quarter to a third less CPU, with the same codes
+* and offsets within 1.3 uV at tt (runs/f4_klu.txt); transient only, since KLU breaks .noise
+.option klu
 .tran 1u {t_end}
 
 .control

@@ -7,7 +7,7 @@ BALF ranges: a step in the 150 Hz range, a reset, then a step in the 40 Hz range
 .param per={1/32768}
 * schedule in clock cycles
 .param t_rst={3.3*per} t_step={45.3*per}
-.param t_clear={200*per} t_range={201.3*per} t_rst2={203.3*per} t_step2={245.3*per} t_end={660.3*per}
+.param t_clear={150*per} t_range={151.3*per} t_rst2={153.3*per} t_step2={195.3*per} t_end={590.3*per}
 
 * supply
 Vdd vdd 0 pwl(0 0 20u {vdd})
@@ -41,6 +41,9 @@ Xdut vdd vss inp inn outp outn clk ibias range_sel cal_req rst_n done
 XCadcp outp vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XCadcn outn vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
+* KLU instead of ngspice's default Sparse 1.3: a quarter to a third less CPU, with the same codes
+* and offsets within 1.3 uV at tt (runs/f4_klu.txt); transient only, since KLU breaks .noise
+.option klu
 .tran 1u {t_end}
 
 .control

@@ -8,7 +8,7 @@ BALF whole circuit: power-up, untrimmed filtering, calibration, both ranges, ful
 * schedule in clock cycles: reset release, then the untrimmed, 150 Hz, 40 Hz and full-scale windows
 * (balf/whole.py fits the first n_untrimmed, n_150 and n_40 cycles of its windows, so its fits
 * stay where CI puts them when signoff sim --at sets longer windows)
-.param n_rst=3.3 n_untrimmed=107 n_150=150 n_40=140 n_full=39.7
+.param n_rst=3.3 n_untrimmed=107 n_150=136 n_40=100 n_full=39.7
 .param t_rst={n_rst*per} t_req={(n_rst+n_untrimmed)*per} t_r40={(n_rst+n_untrimmed+n_150)*per}
 .param t_r150={(n_rst+n_untrimmed+n_150+n_40)*per} t_end={(n_rst+n_untrimmed+n_150+n_40+n_full)*per}
 
@@ -44,6 +44,9 @@ Xdut vdd vss inp inn outp outn clk ibias range_sel cal_req rst_n done
 XCadcp outp vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XCadcn outn vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
+* KLU instead of ngspice's default Sparse 1.3: a quarter to a third less CPU, with the same codes
+* and offsets within 1.3 uV at tt (runs/f4_klu.txt); transient only, since KLU breaks .noise
+.option klu
 .tran 1u {t_end}
 
 .control

@@ -75,18 +75,16 @@ one; a status names the sign-off run it was read from.
        only 3.4 pF on the output, 40 to 51 uVrms alone. The total was 66 to 75 uVrms against
        60.
      - serious
-     - Co of 500 units (about 20 pF) on each output; the noise estimate adds the held-output
+     - Co of 1000 units (about 40 pF) on each output; the noise estimate adds the held-output
        term and uses the corner's unit capacitance.
      - ``noise`` at every corner prints the held-output term apart (``noise_held_uvrms``), from
        ``.noise`` of OTA2 in hold to 100 MHz, and takes the unit capacitance at the corner from
-       the kit. Status: missed at ff_hot. The estimate is 54.9 uVrms at tt, 51.5 at ss_cold and
-       62.3 at ff_hot against 60 (``signoff sim signoff/balf.toml noise --corner CORNER --samples
-       0`` at each corner, 24 December 2026; terms in the noise estimate below). The held term
-       is 30.6, 27.2 and 35.6 uVrms, not the 20 uVrms of the plan, because OTA2's output noise in
-       hold is about 2.5 times the kT/C of its load, and the folding sinks make 68% of it at
-       tt. A hand run of the bench's ff_hot deck on a scratch copy of the netlist with Co at 1000
-       units gave 57.5 uVrms (held term 27.0); OTA2's settling and margin with that load were
-       not run.
+       the kit. Status: met. The estimate is 46.5 uVrms at tt, 43.0 at ss_cold and 53.6 at
+       ff_hot against 60 (``signoff sim signoff/balf.toml noise --corner tt,ss_cold,ff_hot
+       --samples 0`` with the drawn OTA, 24 December 2026; terms in the noise estimate below).
+       With Co at 500 units it was 54.9, 51.5 and 62.3 uVrms (held term 30.6 to 35.6), because
+       OTA2's output noise in hold is about 2.5 times the kT/C of its load. OTA2's margins with
+       the larger load are in the ``loop`` rows (case S3).
    * - R6
      - A 50 ns gap built from kit delay cells needs about 180 cells switching every cycle,
        85 to 110 CPU-minutes for one ``whole`` run.
@@ -181,9 +179,10 @@ one; a status names the sign-off run it was read from.
      - Ladder units at l=15.5, about 8% more reference current, which centres the step in
        the space between the range at 0 C and the 125 uV bound at 70 C. A reference that
        tracks the pair's gm is not built, so the drift stays.
-     - ``make trim-pvt`` (``runs/f3_trim_pvt.txt``): the nominal step is 103.6 to 122.2 uV
-       and the range at least 6.44 mV over 0, 27 and 70 C, 1.62, 1.8 and 1.98 V and the three
-       process corners, about 2% of margin at both ends. The ``drift`` bench (code set at
+     - ``make trim-pvt`` (``runs/f3_trim_pvt.txt``, drawn OTA extracted, with the larger
+       folding sinks and pair, 24 December 2026): the nominal step is 103.5 to 122.9 uV and the
+       range at least 6.43 mV over 0, 27 and 70 C, 1.62, 1.8 and 1.98 V and the three process
+       corners, about 2% of margin at both ends. The ``drift`` bench (code set at
        27 C, null read again at 0 C and 70 C, box method, twice OTA1's null) prints the
        stretch row. Status: step and range met; drift unmet, 1.1 to 7.9 uV/C over four tt
        samples on the schematic (``signoff sim signoff/balf.toml drift --corner tt
@@ -209,8 +208,9 @@ OTA2's is removed at DC and passes above the band) and integrated from 0.05 Hz t
 C1, C5, C4 and C6 adds 4 kT/C a cycle (both sides and both phases) with the unit capacitance
 measured at the corner.
 
-Figures from ``signoff sim signoff/balf.toml noise --corner CORNER --samples 0``, 24 December
-2026, in uVrms at the output:
+Figures from ``signoff sim signoff/balf.toml noise --corner tt,ss_cold,ff_hot --samples 0``
+with the drawn OTA's extracted netlist and Co at 1000 units, 24 December 2026, in uVrms at the
+output (the CPU time is of one run of three sharing the machine):
 
 .. list-table::
    :header-rows: 1
@@ -224,37 +224,37 @@ Figures from ``signoff sim signoff/balf.toml noise --corner CORNER --samples 0``
      - 30.0
      - 39.2
    * - OTA2's output in hold, sampled (``noise_held_uvrms``)
-     - 30.6
-     - 27.2
-     - 35.6
+     - 22.2
+     - 19.5
+     - 26.1
    * - OTA1 wideband, sampled (``noise_ota1_thermal_uvrms``)
-     - 19.9
-     - 23.0
-     - 21.7
+     - 17.8
+     - 19.6
+     - 20.1
    * - OTA2 wideband, sampled (``noise_ota2_thermal_uvrms``)
-     - 8.2
-     - 7.2
-     - 9.5
+     - 6.0
+     - 5.2
+     - 7.0
    * - OTA1 flicker in band (``noise_ota1_flicker_uvrms``)
-     - 17.3
-     - 16.6
-     - 18.2
+     - 10.8
+     - 10.3
+     - 11.5
    * - OTA2 flicker in band (``noise_ota2_flicker_uvrms``)
-     - 13.1
-     - 12.6
-     - 13.7
+     - 7.6
+     - 7.3
+     - 8.1
    * - Total (specification: 60)
-     - 54.9
-     - 51.5
-     - 62.3
+     - 46.5
+     - 43.0
+     - 53.6
    * - Unit capacitor at the corner (fF)
      - 39.6
      - 46.1
      - 33.8
    * - CPU time of the bench (s)
-     - 16.9
-     - 17.6
-     - 17.7
+     - 41.7
+     - 35.6
+     - 33.7
 
 The poly resistors of the bias divider make their full thermal noise in ``.noise`` (157.7
 nV/rtHz at vcm, the same as ideal resistors of the same value), but no flicker noise
@@ -295,3 +295,17 @@ are the plan's allocations.
    * - Total (specification: 200)
      - 183.0
      - 194.7
+
+Crossed corners
+---------------
+
+``make crossings`` runs each block's shortest bench once, without mismatch, at the crossings
+that the specification's ranges allow beyond the three sign-off corners: fast and hot at 1.62 V
+(``ff_hot_low``, low R and C), slow transistors with low resistors and capacitors (``ss_cold_lowrc``,
+0 C, 1.62 V) and fast transistors with high ones (``ff_hot_highrc``, 70 C, 1.98 V). The OTA is
+the drawn one, extracted. In the run of 24 December 2026 (``runs/crossings/crossings.txt``) every
+block works and every figure is inside its row: trim step 104.6 to 121.8 uV and range at least
+6.49 mV, lowest margins 60.4 deg (OTA1), 88.1 deg (OTA2) and 78.1 deg (common-mode loops), gap
+at least 12.6 ns with the early phases off at least 4.36 ns before, comparator decisions within
+12.0 ns, and the 150 Hz step's rise 74.75 to 74.96 cycles with its gain within 0.005 dB. Nothing
+needed mending, so no crossing became a project row.

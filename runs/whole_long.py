@@ -16,6 +16,7 @@ from pathlib import Path
 
 from balf import measure, waves
 from balf.settle import SETTLED_CYCLES, analyse
+from balf.whole import FIT_CYCLES
 
 CONFIG = "runs/whole_long.toml"
 RAN = "whole_long_command.txt"
@@ -57,7 +58,9 @@ def table(results):
     for label, figures in results:
         for name, row in figures["rows"].items():
             if row is None:
-                lines.append(f"| {label} | {titles[name]} | window as in CI, not settled | | | | |")
+                missing = ("no window, restarted at 40 Hz" if figures["restart_range"] == 40
+                           else "window as in CI, not settled")
+                lines.append(f"| {label} | {titles[name]} | {missing} | | | | |")
                 continue
             if "fitted" not in row:
                 lines.append(f"| {label} | {titles[name]} | not fitted | {row['settled'] * 1e6:.2f} | | | |")
@@ -65,14 +68,14 @@ def table(results):
             lines.append(f"| {label} | {titles[name]} | {row['fitted'] * 1e6:.2f} | {row['settled'] * 1e6:.2f} "
                          f"| {(row['settled'] - row['fitted']) * 1e6:+.2f} | {row['residual'] * 1e6:.3f} "
                          f"| {row['moved'] * 1e6:.2f} |")
-    lines += ["", "| run | cal_cycles | after done: within 10 uV, cycles | largest deviation, uV "
+    lines += ["", "| run | cal_cycles | range after done | after done: within 10 uV, cycles | largest deviation, uV "
               "| own step from zero: cycles | deviation, uV | after the change to 40 Hz: within 10 uV, cycles "
               "| largest deviation, uV |",
-              "|---|---|---|---|---|---|---|---|"]
+              "|---|---|---|---|---|---|---|---|---|"]
     for label, figures in results:
         after_range = (f"{figures['range'][0]:.0f} | {figures['range'][1] * 1e6:.1f}" if figures["range"]
-                       else "window as in CI | ")
-        lines.append(f"| {label} | {figures['cal_cycles']} | {figures['done'][0]:.0f} | {figures['done'][1] * 1e6:.1f} "
+                       else "no change | " if figures["restart_range"] == 40 else "window as in CI | ")
+        lines.append(f"| {label} | {figures['cal_cycles']} | {figures['restart_range']} Hz | {figures['done'][0]:.0f} | {figures['done'][1] * 1e6:.1f} "
                      f"| {figures['own'][0]:.0f} | {figures['own'][1] * 1e6:.1f} | {after_range} |")
     return "\n".join(lines)
 
@@ -114,7 +117,8 @@ def main(argv=None):
     else:
         header += ["", f"No record of the simulation was found in {out}."]
     header += ["", "Fitted values are whole's own fits over the windows that CI uses (the 40 Hz window starts from "
-               "a settled 150 Hz output here, while CI changes range 65 cycles after calibration). Settled values "
+               f"a settled 150 Hz output here, while CI changes range {FIT_CYCLES[150]} cycles after the request). "
+               "Settled values "
                f"are the mean of the last {SETTLED_CYCLES} held samples of each long window. Settling is the number "
                "of held samples (one a cycle, as the ADC converts) after the done rise, or after the range_sel "
                "fall, up to the last one more than 10 uV from the settled value. The own step is the same count "

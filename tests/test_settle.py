@@ -15,7 +15,7 @@ def level(condition):
     return np.where(condition, VDD, 0.0)
 
 
-def long_record(path, range_40=460.25, filter_step=False):
+def long_record(path, range_40=420.25, filter_step=False, restart_40=False):
     """A whole-bench record with long windows and known settling (see test_known_settling)."""
     time = np.arange(CYCLES * POINTS + 1) * PERIOD / POINTS
     cycle = time / PERIOD
@@ -24,22 +24,25 @@ def long_record(path, range_40=460.25, filter_step=False):
     columns["vdd"] = VDD * np.clip(cycle, 0, 1)
     columns["clk"] = level(clk_high)
     columns["rst_n"] = level(cycle >= 3.5)
-    columns["cal_req"] = level(cycle >= 110.25)
-    columns["done"] = level(cycle >= 195.001)
-    columns["cal"] = level((cycle < 40.5) | (cycle >= 112.5) & (cycle < 195.5))
+    columns["cal_req"] = level(cycle >= 70.25)
+    columns["done"] = level(cycle >= 155.001)
+    columns["cal"] = level((cycle < 40.5) | (cycle >= 72.5) & (cycle < 155.5))
     columns["range_sel"] = level((cycle < range_40) | (cycle >= 900.25))
 
     # After the restart -40 uV plus 30 uV * 0.95^m, after the range change 55 uV plus 20 uV * 0.98^m
-    after_done = np.floor(cycle - 195.5)
+    after_done = np.floor(cycle - 155.5)
     after_range = np.floor(cycle - range_40)
-    held = np.select([cycle < 110.25, cycle < 195.5, cycle < range_40],
+    held = np.select([cycle < 70.25, cycle < 155.5, cycle < range_40],
                      [1e-3, 0.0, -40e-6 + 30e-6 * 0.95 ** np.maximum(after_done, 0)],
                      55e-6 + 20e-6 * 0.98 ** np.maximum(after_range, 0))
+    if restart_40:
+        # range_sel falls during calibration: 55 uV minus 30 uV * 0.95^m from the restart
+        held = np.where(cycle >= 155.5, 55e-6 - 30e-6 * 0.95 ** np.maximum(after_done, 0), held)
     if filter_step:
         # the biquad's own step from zero to -40 uV after the restart, and 55 uV flat at 40 Hz
         numerator, denominator = biquad.transfer(150)
         response = signal.lfilter(numerator, denominator, np.ones(CYCLES))
-        restarted = (cycle >= 195.5) & (cycle < range_40)
+        restarted = (cycle >= 155.5) & (cycle < range_40)
         held = np.where(restarted, -40e-6 * response[np.maximum(after_done, 0).astype(int)], held)
         held = np.where(cycle >= range_40, 55e-6, held)
     differential = np.where(clk_high, held, 5e-3)
@@ -77,7 +80,7 @@ def test_known_settling(tmp_path):
     assert rows["untrimmed"] is None
     assert rows[150]["settled"] == pytest.approx(-40e-6, abs=1e-9)
     assert rows[40]["settled"] == pytest.approx(55e-6, abs=0.01e-6)
-    # the held sample at 195.5 is still the short's zero, then 30 uV * 0.95^m is above 10 uV up to m = 21
+    # the held sample at 155.5 is still the short's zero, then 30 uV * 0.95^m is above 10 uV up to m = 21
     assert figures["done"] == (23, pytest.approx(40e-6, abs=0.01e-6))
     # 20 uV * 0.98^m is above 10 uV up to m = 34
     assert figures["range"] == (35, pytest.approx(20e-6, abs=0.01e-6))
@@ -93,15 +96,33 @@ def test_fitted_beside_settled(tmp_path):
         assert row["fitted"] == pytest.approx(value, abs=0.01e-6)
         assert row["settled"] == pytest.approx(value, abs=0.2e-6)
         assert row["residual"] < 0.01e-6
-    # a 40 uV step moves the 62-cycle fit by about 2% of itself for poles 3% off
+    # a 40 uV step moves the 48-cycle fit by a few percent of itself for poles 3% off
     assert 0.2e-6 < figures["rows"][150]["moved"] < 2e-6
     # the record is the own step itself
     assert figures["done"][0] == figures["own"][0]
 
 
+def test_restart_into_40_hz(tmp_path):
+    path = long_record(tmp_path / "whole.txt", range_40=120.25, restart_40=True)
+    figures = settle.analyse(path, settling_only=True)
+    assert figures["restart_range"] == 40
+    assert figures["rows"][150] is None and figures["range"] is None
+    assert figures["rows"][40]["settled"] == pytest.approx(55e-6, abs=0.01e-6)
+    # the short's zero is 55 uV off, then 30 uV * 0.95^m is above 10 uV up to m = 21
+    assert figures["done"] == (23, pytest.approx(55e-6, abs=0.01e-6))
+    # the 40 Hz step from zero is slower than the 150 Hz one
+    assert figures["own"][1] == pytest.approx(55e-6, abs=0.01e-6)
+    assert figures["own"][0] > settle.analyse(long_record(tmp_path / "at150.txt", filter_step=True))["own"][0]
+    # the fits of CI's windows have no meaning here
+    with pytest.raises(measure.MeasureError, match="settling run"):
+        settle.analyse(path)
+    # a 150 Hz restart is labelled as such
+    assert settle.analyse(long_record(tmp_path / "long.txt"), settling_only=True)["restart_range"] == 150
+
+
 def test_short_run_is_refused(tmp_path):
-    # the range changes 150 cycles after the request, as in CI
-    path = long_record(tmp_path / "whole.txt", range_40=260.25)
+    # the range changes 136 cycles after the request, as in CI
+    path = long_record(tmp_path / "whole.txt", range_40=206.25)
     with pytest.raises(measure.MeasureError, match="not a long run"):
         settle.analyse(path, settling_only=True)
 
@@ -109,3 +130,9 @@ def test_short_run_is_refused(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(waves.WaveError):
         settle.analyse(tmp_path / "whole.txt")
+
+
+def test_whole_refuses_a_range_change_during_calibration(tmp_path):
+    path = long_record(tmp_path / "whole.txt", range_40=120.25, restart_40=True)
+    with pytest.raises(measure.MeasureError, match="during calibration"):
+        whole.analyse(waves.read(path, whole.COLUMNS))

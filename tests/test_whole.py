@@ -145,3 +145,31 @@ def test_longer_window_keeps_the_fit(tmp_path):
     assert figures["offset_150_uv"] == pytest.approx(-40.0, abs=0.01)
     found = whole.events(waves.read(path, whole.COLUMNS))
     assert measure.offset(found["held_time"], found["held"], found["range_40"]) == pytest.approx(460e-6, abs=1e-9)
+
+
+def stepped(tmp_path, size, at_cycle):
+    """The synthetic record with the held output stepping by size at at_cycle (40 Hz window from 300.25)."""
+    time, columns = synthetic()
+    cycle = time / PERIOD
+    late = cycle >= at_cycle
+    columns["outp"] = columns["outp"] + np.where(late, size / 2, 0.0)
+    columns["outn"] = columns["outn"] - np.where(late, size / 2, 0.0)
+    return write(tmp_path / "whole.txt", time, columns)
+
+
+def test_step_in_40_hz_window_fails(tmp_path):
+    # A 5 uV jump 40 cycles into the 40 Hz window (it ends at the range change, cycle 380.25)
+    with pytest.raises(measure.MeasureError, match="free response"):
+        whole.analyse(waves.read(stepped(tmp_path, -5e-6, 340.5), whole.COLUMNS))
+
+
+def test_step_in_150_hz_window_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="free response"):
+        whole.analyse(waves.read(stepped(tmp_path, 5e-6, 230.5), whole.COLUMNS))
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a 3 uV step in the 40 Hz window leaves under 1 uV rms, "
+                                       "inside the tolerance, and moves the fit by tens of uV")
+def test_small_step_in_40_hz_window_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        whole.analyse(waves.read(stepped(tmp_path, -3e-6, 340.5), whole.COLUMNS))

@@ -154,6 +154,30 @@ The offset row (200 uV, five mismatch samples a corner) took three attempts at t
   when its value moves by more than the figure needs: 10 uV for the trimmed offsets, 5% for the
   untrimmed one and 2% of the step in `ranges` and `step`.
 
+- **With the untrimmed window cut from 107 to 67 cycles, its fit followed the poles.** To save
+  CI time the windows were cut (untrimmed 107 to 67 cycles, 150 Hz 150 to 136 from the request,
+  40 Hz 140 to 100). On the validation run (tt sample 1) the untrimmed fit moved by 28.5 uV for
+  poles 3% off, over the 5% (26.7 uV) that the fit allows, and the bench failed as it should: the
+  ideal step alone moves such a fit by about 2.7% over 67 cycles, and OTA2's slower first
+  cycles add as much again. The untrimmed window is back at 107 cycles, where the check
+  passes (tt samples 1 and 2 in `runs/f4_klu.txt`, and every run of the sign-off that CI made
+  last); the 150 Hz and 40 Hz cuts passed their checks and stand. The CPU
+  time came instead from the KLU solver (`runs/f4_klu.txt`).
+
+- **With reltol=2e-3 the held output jumped and two trim codes moved.** The looser tolerance
+  had cut a `whole` run by a fifth and moved two tt samples by at most 2.3 uV. A long run at
+  ff_hot (1149 cycles) showed single-cycle jumps of 8 to 15 uV in the held output of sample 2,
+  in V1 and the output together, right after a phase edge, where OTA1's summing node kicked to
+  about five times its usual excursion. A jump 79 cycles into the 40 Hz window moved that fit to
+  -28 uV against 146 uV settled, with an rms residual of 2.8 uV, just inside the fit's 3 uV
+  tolerance. The same runs gave code1 = -6 and code2 = -3 where the default reltol gives -7 and
+  -4. Both solvers showed it (KLU and Sparse 1.3); with the default reltol (1e-3) the same two
+  samples ran 1149 cycles without a jump. The configuration is back at the default reltol, and
+  the CPU time it costs comes back from KLU (`runs/f4_reltol.txt`, `runs/f4_klu.txt`). The
+  trimmed fits now allow 1 uV rms instead of 3 uV, about five times the largest residual of a
+  clean run; a 5 uV jump in a window fails them, while a 3 uV jump still passes and can move
+  the 40 Hz fit by tens of uV (a listed miss in `tests/test_whole.py`).
+
 ## Ranges and step benches
 
 - **The 40 Hz half of `ranges` ran with dead logic.** The bench ran a second `tran` in the same
@@ -163,6 +187,11 @@ The offset row (200 uV, five mismatch samples a corner) took three attempts at t
 - **`step` found 311 input steps at ff_hot.** The step was read at the filter's input pins, after
   the 10 kOhm source resistors, where the sampling kickback crosses the mid level. Both benches
   now read the step at the source.
+- **Cut to 340 cycles after the 40 Hz step, `ranges` found no 90% crossing.** The 40 Hz
+  output had reached 176 mV of the 200 mV step (88%) when the run ended; its 10-90% rise is
+  about 281 cycles, so the 90% point lies about 340 cycles after the step. The run now ends 395
+  cycles after the 40 Hz step (590.3 cycles in all, 660.3 before the cut); the 150 Hz half was
+  cut from 200 to 150 cycles and still holds its rise of 74.8 cycles.
 
 ## Noise
 
@@ -171,9 +200,10 @@ The offset row (200 uV, five mismatch samples a corner) took three attempts at t
   noise in hold as the ADC samples it (35.6 uVrms, where the plan allowed 20). OTA2's output
   noise in hold is about 2.5 times the kT/C of its load. Summed by device from the tt run's
   spectra, the folding sinks make 68% of its variance, the input pair 26% and the output
-  sources 6%. Not fixed yet. A hand run of the ff_hot deck on a scratch copy of the netlist with
-  Co at 1000 units a side gave 57.5 uVrms. Lowering the sinks' gm against the pair's (a larger
-  overdrive at the same current) is the other way.
+  sources 6%. Fixed by Co of 1000 units a side (about 40 pF): with it and the larger sinks and
+  pair that the decision noise asked for, the estimate is 46.5, 43.0 and 53.6 uVrms at tt,
+  ss_cold and ff_hot, the held term 22.2 to 26.1 (`signoff sim signoff/balf.toml noise
+  --corner tt,ss_cold,ff_hot --samples 0`, 24 December 2026).
 - **The noise bench's operating point failed at ff_hot under the sign-off settings.** With the
   HSPICE-compatible behaviour that signoff sets, every gmin and source step failed, ngspice fell
   back to a transient operating point, and each `.noise` run took about four minutes. A
