@@ -26,6 +26,19 @@ def settling(held_time, deviation, start, stop, band=BAND):
     return count, float(np.max(np.abs(deviation[inside])))
 
 
+def settling_in_window(held_time, deviation, start, stop, band=BAND):
+    """As settling, but an output still outside band at the end of its window gives (None, largest, moving).
+
+    For settling runs with an input level, where the filter's own step may outlast the window;
+    moving is how far the output moved between the window's last two held samples.
+    """
+    inside = np.nonzero((held_time > start) & (held_time < stop))[0]
+    if inside.size > 1 and abs(deviation[inside[-1]]) > band:
+        return (None, float(np.max(np.abs(deviation[inside]))),
+                float(abs(deviation[inside[-1]] - deviation[inside[-2]])))
+    return settling(held_time, deviation, start, stop, band)
+
+
 def own_step(found, settled, stop, bandwidth=150):
     """The filter's own step response from zero to the settled value, on the held samples after the restart."""
     held_time = found["held_time"]
@@ -34,7 +47,7 @@ def own_step(found, settled, stop, bandwidth=150):
     ideal = np.zeros_like(held_time)
     ideal[after] = settled * signal.lfilter(numerator, denominator, np.ones(np.count_nonzero(after)))
     # Up to the restart the held output is zero, as the output short leaves it
-    return settling(held_time, ideal - settled, found["done"], stop)
+    return settling_in_window(held_time, ideal - settled, found["done"], stop)
 
 
 def restart_at_40(wave, found):
@@ -47,7 +60,7 @@ def restart_at_40(wave, found):
     return {"rows": {"untrimmed": None, 150: None, 40: {"settled": settled}}, "restart_range": 40,
             "cal_cycles": measure.cycles_between(wave.time, wave["clk"], found["logic"], found["request"],
                                                  found["done"]),
-            "done": settling(held_time, held - settled, found["done"], stop),
+            "done": settling_in_window(held_time, held - settled, found["done"], stop),
             "own": own_step(found, settled, stop, bandwidth=40), "range": None}
 
 
@@ -77,9 +90,11 @@ def analyse(path, settling_only=False):
 
     settled_150 = rows[150]["settled"]
     cal_cycles = measure.cycles_between(wave.time, wave["clk"], found["logic"], found["request"], found["done"])
+    # A run with fits must settle inside its windows; a settling run may end still outside the band
+    count = settling_in_window if settling_only else settling
     figures = {"rows": rows, "restart_range": 150, "cal_cycles": cal_cycles,
-               "done": settling(held_time, held - settled_150, found["done"], found["range_40"]),
+               "done": count(held_time, held - settled_150, found["done"], found["range_40"]),
                "own": own_step(found, settled_150, found["range_40"]), "range": None}
     if rows[40] is not None:
-        figures["range"] = settling(held_time, held - rows[40]["settled"], found["range_40"], found["range_150"])
+        figures["range"] = count(held_time, held - rows[40]["settled"], found["range_40"], found["range_150"])
     return figures

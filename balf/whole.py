@@ -21,7 +21,7 @@ COMMON_MODE_TOLERANCE = 20e-3
 UNTRIMMED_ACCURACY = 0.05
 # 5% of the offset row's 200 uV, for poles 3% off
 OFFSET_ACCURACY = 10e-6
-# rms residual allowed in the trimmed fits: about five times the largest of clean runs (0.18 uV).
+# rms residual allowed in the trimmed fits: four times the largest in the long runs (0.25 uV).
 # The 40 Hz fit turns a step in its window into an error ten times larger, and a 5 uV step
 # leaves about 1 uV rms; a 3 uV step (0.6 uV rms) still passes.
 OFFSET_RESIDUAL = 1e-6

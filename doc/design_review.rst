@@ -160,6 +160,45 @@ one; a status names the sign-off run it was read from.
      - moderate
      - ``done`` falls when a request is accepted and rises when that calibration ends.
      - ``logic`` bench (second request). Status: met.
+   * - F1
+     - ``whole`` fits its offsets over windows much shorter than the filter's settling, so
+       the figures needed checking against settled long runs.
+     - checked
+     - ``make whole-long`` runs ``whole`` with 334 cycles at 150 Hz and 700 at 40 Hz (same
+       seeds) and sets whole's own fits, over CI's windows, beside the mean of the last 16
+       held samples of each long window. The fit is repeated with the poles 3% off and fails
+       when it moves by more than 10 uV (5% for the untrimmed offset); the trimmed fits also
+       fail above 1 uV rms.
+     - ``runs/whole_long_tt.txt``, ``runs/whole_long_ff_hot.txt`` and
+       ``runs/whole_long_ss_cold.txt``, three samples each, drawn OTA extracted, default
+       reltol, 24 December 2026. Status: holds. Fitted and settled values agree within 4.0
+       uV in every trimmed window (largest: tt sample 2 at 40 Hz, 70.7 uV fitted, 74.7
+       settled); the fits move by 0.5 to 4.2 uV for poles 3% off, with rms residuals of
+       0.03 to 0.25 uV. At reltol=2e-3, which the configuration used before, an ff_hot
+       sample showed jumps of 8 to 15 uV in the held output and a 40 Hz fit 175 uV off its
+       settled value (see the failure notes); the default reltol is back.
+   * - F2
+     - After ``done`` the held output first moves away from its final value and needs up to
+       129 cycles to stay within 10 uV at 150 Hz; a host that reads the ADC at ``done`` sees
+       it as offset.
+     - moderate
+     - Not removed. Two parts make the transient, both through the filter's own dynamics
+       (``runs/f2_restart.txt``, tt samples 1 to 3 of the F1 runs): integrator 2 carries a
+       charge error every cycle (OTA2's residual offset after its trim, 8 to 29 uV at its
+       input), which at rest holds V1 twice that error away from the output, and the state
+       right after the restart is not zero (V1 3 to 50 uV, output -3 to -20 uV). Started
+       from that state, the biquad's difference equations follow the simulated output within
+       1.7 uV for 200 cycles, so no other disturbance enters after the restart. Removing the
+       first part needs the residual, which calibration does not measure, or a finer OTA2
+       trim; where the restart state comes from (the switches and the output short as they
+       open, or the last decision's state) is not separated yet.
+     - ``make whole-long`` at every corner (records as for F1), with ``vin_dc`` of +0.3 and
+       -0.3 V (``runs/whole_long_C_dc_p03.txt``, ``..._dc_m03.txt``) and with the range
+       already at 40 Hz during calibration (``runs/whole_long_C_r40.txt``). Status: open.
+       At 0 V input, after ``done`` at 150 Hz the output stays within 10 uV of its final
+       value after 91 to 116 held samples at tt, 69 to 122 at ss_cold and 90 to 129 at
+       ff_hot, against 72 to 97 for the filter's own step from zero to the same value; after
+       a change to 40 Hz it takes 113 to 488 samples. @@F2DC@@
    * - F5
      - Flicker noise seen by one 244 us decision is frozen into the trim code, and its variance
        falls only logarithmically with a longer decision, so repeats or longer decisions do not

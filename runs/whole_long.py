@@ -50,6 +50,13 @@ def simulate(args, out):
     return command, time.time() - started, used.ru_utime + used.ru_stime
 
 
+def count(settled):
+    """Two cells: the settling count and the largest deviation, or the deviation left at the window's end."""
+    if settled[0] is None:
+        return f"not settled, still moving {settled[2] * 1e6:.1f} uV a cycle at the window's end | {settled[1] * 1e6:.1f}"
+    return f"{settled[0]:.0f} | {settled[1] * 1e6:.1f}"
+
+
 def table(results):
     lines = ["| run | window | fitted, uV | settled, uV | settled - fitted, uV | fit residual, uV "
              "| fit move for poles 3% off, uV |",
@@ -73,10 +80,10 @@ def table(results):
               "| largest deviation, uV |",
               "|---|---|---|---|---|---|---|---|---|"]
     for label, figures in results:
-        after_range = (f"{figures['range'][0]:.0f} | {figures['range'][1] * 1e6:.1f}" if figures["range"]
+        after_range = (count(figures["range"]) if figures["range"]
                        else "no change | " if figures["restart_range"] == 40 else "window as in CI | ")
-        lines.append(f"| {label} | {figures['cal_cycles']} | {figures['restart_range']} Hz | {figures['done'][0]:.0f} | {figures['done'][1] * 1e6:.1f} "
-                     f"| {figures['own'][0]:.0f} | {figures['own'][1] * 1e6:.1f} | {after_range} |")
+        lines.append(f"| {label} | {figures['cal_cycles']} | {figures['restart_range']} Hz | {count(figures['done'])} "
+                     f"| {count(figures['own'])} | {after_range} |")
     return "\n".join(lines)
 
 

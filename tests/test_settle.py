@@ -136,3 +136,14 @@ def test_whole_refuses_a_range_change_during_calibration(tmp_path):
     path = long_record(tmp_path / "whole.txt", range_40=120.25, restart_40=True)
     with pytest.raises(measure.MeasureError, match="during calibration"):
         whole.analyse(waves.read(path, whole.COLUMNS))
+
+
+def test_settling_run_may_end_outside_the_band():
+    times = np.arange(40.0)
+    deviation = np.where(times < 10, 50e-6, 0.0)
+    deviation[-2:] = 4e-6, 12e-6
+    assert settle.settling_in_window(times, deviation, -0.5, 40) == (None, 50e-6, pytest.approx(8e-6))
+    # inside the band at the end it counts as settling does
+    deviation[-2:] = 0.0
+    assert settle.settling_in_window(times, deviation, -0.5, 40) == (10, 50e-6)
+

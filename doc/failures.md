@@ -116,19 +116,19 @@ The offset row (200 uV, five mismatch samples a corner) took three attempts at t
   CB with the summing nodes still on vcmi. The short is now released in IDLE, half a cycle after
   `cal` has fallen, and the logic testbench fails if `orst` falls while `cal` is high unless a
   decision follows.
-- **After `done` the held output swung up to 100 uV away from its final value and took up to
-  119 conversions to stay within 10 uV of it (tt samples 1 to 3, against 54 to 86 for the
-  filter's own step from zero).** The calibration and output-short switches opening are not
-  the cause. Integrator 2 carries a charge error every cycle (OTA2's residual offset on C4 and
-  C6, plus the charge of its own early-phase switches), 23 to 70 uV referred to OTA2's input
-  in these samples. It does not reach the DC output, but at rest V1 must sit twice that error
-  away from the output, and after a restart from the output short's zero the filter's slow
-  loop has to carry V1 there. The same residual appears on the output when OTA2 takes over
-  its summing node (25 to 61 uV). The biquad's difference equations, started from the
-  simulated state after the restart, follow the simulated output within 0.8 to 1.9 uV for
-  200 cycles, and started from zero they swing as far (`runs/f2_restart.txt`). Not fixed yet:
+- **After `done` the held output took 69 to 129 conversions at 150 Hz to stay within 10 uV of
+  its final value** (long runs at the three corners, three samples each, against 72 to 97 for
+  the filter's own step from zero to the same value; largest deviations 55 to 139 uV against
+  the own step's 38 to 128 uV).
+  Integrator 2 carries a charge error every cycle (OTA2's residual offset after its trim, 8 to
+  29 uV at its input in the tt samples), which at rest holds V1 twice that error away from the
+  output, and the state right after the restart is not zero (V1 3 to 50 uV). The biquad's
+  difference equations, started from the simulated state after the restart, follow the
+  simulated output within 1.7 uV for 200 cycles (`runs/f2_restart.txt`). Not fixed yet:
   presetting V1 needs the residual, which calibration does not measure, and a finer OTA2 trim
-  needs more DAC. The settling is recorded for the datasheet in the `whole-long` records.
+  needs more DAC. An earlier reading of the first-cut runs had put the restart state down to
+  the zero-state response; with the present OTA it is not zero, and its source is not
+  separated yet. The settling is recorded for the datasheet in the `whole-long` records.
 
 ## Whole-circuit bench
 
@@ -174,8 +174,8 @@ The offset row (200 uV, five mismatch samples a corner) took three attempts at t
   -4. Both solvers showed it (KLU and Sparse 1.3); with the default reltol (1e-3) the same two
   samples ran 1149 cycles without a jump. The configuration is back at the default reltol, and
   the CPU time it costs comes back from KLU (`runs/f4_reltol.txt`, `runs/f4_klu.txt`). The
-  trimmed fits now allow 1 uV rms instead of 3 uV, about five times the largest residual of a
-  clean run; a 5 uV jump in a window fails them, while a 3 uV jump still passes and can move
+  trimmed fits now allow 1 uV rms instead of 3 uV, four times the largest residual of the
+  long runs at the default reltol (0.25 uV, `runs/whole_long_*.txt`); a 5 uV jump in a window fails them, while a 3 uV jump still passes and can move
   the 40 Hz fit by tens of uV (a listed miss in `tests/test_whole.py`).
 
 ## Ranges and step benches
