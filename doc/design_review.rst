@@ -198,7 +198,13 @@ one; a status names the sign-off run it was read from.
        At 0 V input, after ``done`` at 150 Hz the output stays within 10 uV of its final
        value after 91 to 116 held samples at tt, 69 to 122 at ss_cold and 90 to 129 at
        ff_hot, against 72 to 97 for the filter's own step from zero to the same value; after
-       a change to 40 Hz it takes 113 to 488 samples. @@F2DC@@
+       a change to 40 Hz it takes 113 to 488 samples. With 0.3 V of differential DC input
+       (nominal runs, either sign, every corner) the filter's own step from zero to the input
+       level dominates: the output overshoots by about 11 mV and still moves about 69 uV a cycle
+       334 cycles after ``done``, and a range change moves it by 101 mV, still about 8 uV a cycle
+       after 700 cycles (its cause is not analysed yet). Nominal runs with the range already
+       at 40 Hz during calibration show no transient after ``done`` (within 0.1 uV), since the
+       nominal part has no offset to trim; the same run with mismatch samples was not made.
    * - F5
      - Flicker noise seen by one 244 us decision is frozen into the trim code, and its variance
        falls only logarithmically with a longer decision, so repeats or longer decisions do not
@@ -342,9 +348,10 @@ Crossed corners
 that the specification's ranges allow beyond the three sign-off corners: fast and hot at 1.62 V
 (``ff_hot_low``, low R and C), slow transistors with low resistors and capacitors (``ss_cold_lowrc``,
 0 C, 1.62 V) and fast transistors with high ones (``ff_hot_highrc``, 70 C, 1.98 V). The OTA is
-the drawn one, extracted. In the run of 24 December 2026 (``runs/crossings/crossings.txt``) every
-block works and every figure is inside its row: trim step 104.6 to 121.8 uV and range at least
-6.49 mV, lowest margins 60.4 deg (OTA1), 88.1 deg (OTA2) and 78.1 deg (common-mode loops), gap
-at least 12.6 ns with the early phases off at least 4.36 ns before, comparator decisions within
-12.0 ns, and the 150 Hz step's rise 74.75 to 74.96 cycles with its gain within 0.005 dB. Nothing
+the drawn one, extracted. In the run of 24 December 2026 at the configuration's default reltol
+(``runs/crossings/crossings.txt``) every block works and every figure is inside its row: trim
+step 104.7 to 121.8 uV and range at least 6.49 mV, lowest margins 60.4 deg (OTA1), 88.1 deg
+(OTA2) and 78.1 deg (common-mode loops), gap at least 12.5 ns with the early phases off at
+least 4.3 ns before, comparator decisions within 11.9 ns, and the 150 Hz step's rise 74.71 to
+74.77 cycles with its gain within 0.0011 dB. Nothing
 needed mending, so no crossing became a project row.
