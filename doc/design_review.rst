@@ -51,7 +51,9 @@ one; a status names the sign-off run it was read from.
        101 to 103 uV. Budget 161 uV (150 Hz) and 176 uV (40 Hz).
      - ``whole`` at ff_hot over five mismatch samples, printing both codes; ``ota`` at every
        corner for ``dac_lsb_uv``. Status: met, offsets at ff_hot 13.9 to 76.0 uV with both
-       codes printed, and ``dac_lsb_uv`` 96.3 to 111.9 uV (sign-off run of 24 December 2026).
+       codes printed, and ``dac_lsb_uv`` 96.3 to 111.9 uV (sign-off run of 24 December 2026, first
+       cut). On the drawn OTA with the larger sinks and pair, ff_hot gives 32.8 to 119.8 uV and
+       the step 104.5 to 121.9 uV (clean-clone CI run, 24 December 2026).
    * - R4
      - Charge injected by integrator 1's summing-node switches is not seen by calibration and
        becomes an input offset of delta-q over C5. With C5 = 4 units at 40 Hz it reached
@@ -63,8 +65,9 @@ one; a status names the sign-off run it was read from.
      - ``whole`` measures both ranges and prints the larger offset over five mismatch samples;
        ``runs/r4_switch_mismatch.txt`` gives the threshold spread and gate charge of the
        candidate switch sizes, from which the delta-q of each size follows. Status: met,
-       offsets 13.9 to 109.1 uV over both ranges and all corners (sign-off run of 24 December
-       2026) after the early phases got slow turn-off drivers. With abrupt edges each minimum
+       offsets 30.4 to 164.8 uV over both ranges and all corners on the drawn OTA (clean-clone
+       CI run, 24 December 2026; 13.9 to 109.1 uV on the first cut) after the early phases got
+       slow turn-off drivers. With abrupt edges each minimum
        switch leaves about 20 aC sigma against the 5 aC budget, and tt sample 5 reached 273.6
        uV. A short integrator-1 bench that isolates the injected charge is not built. Holding
        the summing nodes with voltage sources and integrating their current gave 12 to 43 fC
@@ -102,7 +105,8 @@ one; a status names the sign-off run it was read from.
      - Locked step window 80 to 125 uV, tt target 101 to 103 uV.
      - ``ota`` at every corner (``dac_lsb_uv``) and at tt (``dac_range_mv``); 30 mismatch
        samples for the offset spread. The reference does not track gm yet. Status: met,
-       offset sigma 0.82 mV and range 6.42 mV at tt (sign-off run of 24 December 2026).
+       offset sigma 0.70 mV and range 6.96 mV at tt on the drawn OTA with the ladder at l=15.5
+       (clean-clone CI run, 24 December 2026; 0.82 mV and 6.42 mV on the first cut).
    * - R8
      - The LMS step adds one LSB at magnitude 63 and wraps, leaving 12 mV at the filter
        input.
@@ -152,8 +156,10 @@ one; a status names the sign-off run it was read from.
      - serious
      - ``loop`` runs both clock phases and both ranges and prints the lowest margin of each
        OTA and each common-mode loop.
-     - ``loop`` at every corner. Status: fixed, lowest margins 69.6 deg (OTA1), 88.5 deg (OTA2),
-       77.9 and 89.7 deg (common-mode loops), all at ff_hot (sign-off run of 24 December 2026).
+     - ``loop`` at every corner. Status: fixed. On the extracted OTA the lowest margins are 60.3 deg
+       (OTA1, 60.3 to 64.1 over the corners), 88.1 deg (OTA2), 78.8 and 90.0 deg (common-mode
+       loops), at ff_hot (clean-clone CI run, 24 December 2026); the schematic gave 69.6 deg
+       for OTA1.
    * - S4
      - ``done`` stayed high through a second calibration, so a host would take ADC data while
        the filter is stopped.
@@ -205,6 +211,18 @@ one; a status names the sign-off run it was read from.
        after 700 cycles (its cause is not analysed yet). Nominal runs with the range already
        at 40 Hz during calibration show no transient after ``done`` (within 0.1 uV), since the
        nominal part has no offset to trim; the same run with mismatch samples was not made.
+   * - F4
+     - CI's wall time was over its 30-minute aim, and this issue adds benches.
+     - moderate
+     - KLU in ``whole``, ``ranges`` and ``early`` (a third less CPU with the same codes and
+       offsets within 1.3 uV, ``runs/f4_klu.txt``); the 150 Hz and 40 Hz windows of ``whole``
+       cut by 14 and 40 cycles and ``ranges`` by 70 cycles where the pole check allows it; the
+       untrimmed window kept, since its fit failed the check when cut. reltol=2e-3, which had
+       saved a fifth, was dropped for accuracy (F1).
+     - ``runs/cpu_table.py`` on the run folders, table in the README. Status: unmet. The
+       clean-clone run of 24 December 2026 took 2474 s of wall time and 15,554 CPU-seconds
+       against 14,400; ``whole`` is 9,723 of them. signoff starts runs in the order of the
+       locked rows, so ``ranges`` (928 s) starts about 24 minutes in and ends alone.
    * - F5
      - Flicker noise seen by one 244 us decision is frozen into the trim code, and its variance
        falls only logarithmically with a longer decision, so repeats or longer decisions do not
@@ -229,9 +247,10 @@ one; a status names the sign-off run it was read from.
        range at least 6.43 mV over 0, 27 and 70 C, 1.62, 1.8 and 1.98 V and the three process
        corners, about 2% of margin at both ends. The ``drift`` bench (code set at
        27 C, null read again at 0 C and 70 C, box method, twice OTA1's null) prints the
-       stretch row. Status: step and range met; drift unmet, 1.1 to 7.9 uV/C over four tt
-       samples on the schematic (``signoff sim signoff/balf.toml drift --corner tt
-       --samples 4``, 24 December 2026) against the specification's 2 uV/C stretch row.
+       stretch row. Status: step and range met; drift unmet, 0.41 to 4.21 uV/C over four tt
+       samples on the drawn OTA, two of them outside the specification's 2 uV/C stretch row
+       (clean-clone CI run, 24 December 2026; 1.1 to 7.9 uV/C on the schematic before the
+       larger sinks and pair).
 
 Noise estimate
 --------------

@@ -28,38 +28,78 @@ current DAC. The residual input offset after calibration is the headline figure.
 
 ## Results
 
-All figures are from transistor netlists (schematic, no layout yet) with the kit's models, in
-the sign-off run that CI made on a clean clone on 24 December 2026. Offsets are input-referred,
-the larger of the two ranges, over five fixed-seed mismatch samples at each corner (tt 27 C
-1.8 V, ss_cold 0 C 1.62 V, ff_hot 70 C 1.98 V).
+Figures from the sign-off run that CI made on a clean clone on 24 December 2026 (`.ci/run`, 8
+cores). Every bench of `signoff/balf.toml` simulates the drawn OTA with its trim DAC from the
+netlist that Magic extracts from its layout (capacitance only); the other blocks are
+schematics. Offsets are input-referred, the larger of the two ranges, over five fixed-seed
+mismatch samples at each corner (tt 27 C 1.8 V, ss_cold 0 C 1.62 V, ff_hot 70 C 1.98 V).
 
 | Figure | Limit | Result | Worst at |
 |---|---|---|---|
-| Offset after calibration | at most 200 uV | 13.9 to 109.1 uV | tt sample 3 |
-| Offset before calibration | printed | 338 to 2560 uV | tt |
+| Offset after calibration | at most 200 uV | 30.4 to 164.8 uV | ss_cold sample 2 |
+| Offset after calibration, stretch row | at most 120 uV | 164.8 uV, 1 of 15 outside | ss_cold sample 2 |
+| Offset before calibration | printed | 399 to 1571 uV | |
 | Calibration time, request to `done` | at most 128 cycles | 84 cycles | every sample |
-| Start-up, supply ramp to common modes within 20 mV | at most 1000 us | 303 to 456 us | ff_hot sample 1 |
-| Supply current while filtering | at most 60 uA | 37.4 to 39.6 uA | tt sample 5 |
+| Start-up, supply ramp to common modes within 20 mV | at most 1000 us | 303 to 404 us | ff_hot sample 2 |
+| Supply current while filtering | at most 60 uA | 38.4 to 39.9 uA | tt sample 5 |
 | Trim code changes outside calibration | 0 | 0 | |
-| OTA1 / OTA2 phase margin, both phases and ranges | at least 55 deg | 69.6 / 88.5 deg | ff_hot |
-| OTA1 / OTA2 common-mode loop margin | at least 45 deg | 77.9 / 89.7 deg | ff_hot |
-| OTA offset at code 0, sigma of 30 samples | at most 1.5 mV | 0.82 mV | tt |
-| Trim DAC step, input-referred | 80 to 125 uV | 96.3 to 111.9 uV | ff_hot |
-| Trim DAC range | at least 6.3 mV | 6.42 mV | tt |
-| Rise time ratio, 40 Hz over 150 Hz | 3.64 to 3.86 | 3.749 | tt |
-| Passband gain from the 150 Hz step | -0.2 to 0.2 dB | -0.0003 to 0.0000 dB | tt |
-| Calibration requested at reset release | at most 162 cycles, 200 uV | 118 cycles, 90.8 uV | tt sample 3 |
-| Non-overlap gap | at least 10 ns | 12.3 ns | ff_hot |
+| Noise estimate, 0.05 Hz to fs/2 | at most 60 uVrms | 43.0 to 53.6 uVrms | ff_hot |
+| OTA1 / OTA2 phase margin, both phases and ranges | at least 55 deg | 60.3 / 88.1 deg | ff_hot |
+| OTA1 / OTA2 common-mode loop margin | at least 45 deg | 78.8 / 90.0 deg | ff_hot / tt |
+| OTA offset at code 0, sigma of 30 samples | at most 1.5 mV | 0.70 mV | tt |
+| Trim DAC step, input-referred | 80 to 125 uV | 104.5 to 121.9 uV | ff_hot |
+| Trim DAC range | at least 6.3 mV | 6.96 mV | tt |
+| Drift of the trimmed offset, 0 to 70 C (stretch row) | at most 2 uV/C | 0.41 to 4.21 uV/C, 2 of 4 outside | tt sample 4 |
+| Rise time ratio, 40 Hz over 150 Hz | 3.64 to 3.86 | 3.750 | tt |
+| Passband gain from the 150 Hz step | -0.2 to 0.2 dB | -0.0023 to -0.0003 dB | tt |
+| Calibration requested at reset release | at most 162 cycles, 200 uV | 118 cycles, 37.4 to 77.4 uV | tt sample 1 |
+| Non-overlap gap / early-phase lead | at least 10 ns / 2 ns | 12.3 ns / 5.6 ns | ff_hot |
 | Comparator offset sigma / decision time | 4 mV / 1 us | 1.74 mV / 14.2 ns | tt / ss_cold |
 
-The behavioural model, the noise estimate, the drift run, the logic flow and the layout are not
-built yet. Their rows are listed in `signoff/pending` with the reason, so sign-off ends in
-`SIGNOFF OPEN`.
+The trim step and range over the whole space that the specification allows (0 to 70 C, 1.62 to
+1.98 V, three process corners, `runs/f3_trim_pvt.txt`) are 103.5 to 122.9 uV and at least 6.43
+mV; the crossed corners are in `runs/crossings/crossings.txt`. The fitted offsets agree with
+settled long runs within 4.0 uV at all three corners (`runs/whole_long_*.txt`).
+
+The noise figure is an estimate from `.noise` plus sampled kT/C (the `noise` bench says so in
+its output); ngspice has no periodic noise analysis. Its method and terms are in
+`doc/design_review.rst`.
+
+Not met, or not built yet:
+
+- The drift of the trimmed offset (stretch row, 2 uV/C) is 0.41 to 4.21 uV/C over four tt
+  samples, two of them outside. The trim step is a fixed current over the input pair's gm, so
+  its input-referred size follows absolute temperature while the pair sits near weak
+  inversion, and a trim code carries its correction with it; a reference that tracks the
+  pair's gm is not built.
+- The 120 uV stretch row of the offset is missed by ss_cold sample 2 (164.8 uV, 150 Hz); the
+  200 uV row holds at every corner and sample.
+- After `done` the held output first settles like a step (design review, F2): at 0 V input it
+  stays within 10 uV of its final value after 69 to 129 conversions at 150 Hz, against 72 to
+  97 for the filter's own step from zero, and 113 to 488 conversions after a change to 40 Hz
+  (`runs/whole_long_tt.txt`, `..._ss_cold.txt`, `..._ff_hot.txt`). With a DC input the
+  restart is a step from zero to that level, and a range change with 0.3 V at the input moves
+  the output by about 100 mV for hundreds of cycles. A host should wait that long after
+  `done` or a range change before it reads offset-grade data.
+- CI takes longer than its 30-minute aim (finding F4, below).
+- The behavioural model, the logic's flow and the datasheet come next; their rows are listed in
+  `signoff/pending` with the reason.
+
+## The drawn OTA
+
+`layout/balf_ota.tcl` draws `balf_ota` with its trim DAC from the kit's Magic device
+generators: a common-centroid input pair with dummies, interdigitated folding sinks and
+cascodes, the DAC's ladder units in one matched row with dummies, the compensation MIM units,
+guard rings and well ties, every port labelled on metal. It is 142.4 um by 157.9 um (22,485
+um², from the GDS's bounding box). `signoff/balf_ota.toml` checks it with the kit's KLayout DRC
+deck and Magic's full rules, LVS with Netgen and the `ota` bench on the extracted netlist, and
+a planted fault (a ladder unit's gate on the wrong net) must fail LVS.
+
+![balf_ota layout](doc/balf_ota_layout.png)
 
 ## Commands
 
-The whole circuit at the typical corner, with its figures printed (five mismatch samples, about
-10 minutes on five cores):
+The whole circuit at the typical corner, with its figures printed (five mismatch samples):
 
     make whole
 
@@ -67,9 +107,22 @@ The tests (Python measurement code and the calibration logic's Icarus testbench)
 
     make test
 
-Sign-off over every corner, the way CI runs it:
+Sign-off over every corner, the way CI runs it (the drawn OTA first, then the filter):
 
+    signoff run signoff/balf_ota.toml
     make signoff
+
+Long records outside CI, each written under `runs/`:
+
+    make layout                  # GDS of the drawn OTA into build/layout (also part of make all)
+    make layout-picture          # doc/balf_ota_layout.png from that GDS
+    make trim-pvt                # trim step and range over 0/27/70 C and 1.62/1.8/1.98 V (F3)
+    make crossings               # each block's shortest bench at the crossed corners
+    make whole-long CORNER=tt    # whole with long windows: settled beside fitted, settling (F1, F2)
+    make whole-long CORNER=tt SAMPLES=0 JOBS=1 AT=vin_dc=0.3 NAME=tt_dc_p03 LONG_FLAGS=--settling-only
+
+A `whole-long` run takes about 30 CPU-minutes (one thread each, `runs/whole_long_*.txt` give
+each run's time).
 
 ## Sign-off
 
@@ -95,13 +148,45 @@ line is the verdict, and only `SIGNOFF PASS` is signed off. While an item is lis
 
 ## Requirements
 
-ngspice 45 with d_cosim and Icarus Verilog 13 (as installed on the design machines), the
-SKY130 kit in `$PDK_ROOT`, and Python 3.11 with numpy, scipy, pytest and matplotlib from PyPI
-(`requirements.txt`; CI installs them into `.venv`).
+ngspice 45 with d_cosim and Icarus Verilog 13, Magic and Netgen (extraction and LVS of the
+drawn OTA), KLayout (the kit's DRC deck and the layout picture), all as installed on the
+design machines, the SKY130 kit in `$PDK_ROOT`, and Python 3.11 with numpy, scipy, pytest and
+matplotlib from PyPI (`requirements.txt`; CI installs them into `.venv`).
 
 ## Continuous integration
 
-`.ci/run` installs what it uses, builds the logic, runs `make test` and the whole sign-off,
-then prints `signoff/pending`. On 8 cores it took 33 minutes of wall time (1966 s, clean clone,
-24 December 2026), above the 30-minute aim; `whole` at three corners and five samples is most
-of it.
+`.ci/run` installs what it uses, builds the logic and the layout, runs `make test`, runs the
+sign-off of both configurations and prints `signoff/pending`. In the clean-clone run of 24 December 2026 (empty HOME) it took 2474 s of wall time on
+8 cores (41 minutes, over the 30-minute aim), and the benches used 15,554 CPU-seconds against
+the 14,400 that 30 minutes on 8 cores give. That run ended in `SIGNOFF FAIL`: the planted fault
+`dac_sign_swapped` patched only the schematic, while every bench now simulates the extracted
+OTA, so nothing moved. The fault now carries the same slip in the layout script as well and is
+rebuilt with `make layout`. Under `signoff run signoff/balf.toml --only faults` its `ota` runs
+gave no DAC step at any corner (the bench finds no crossing), which fails the `dac_lsb` row;
+that check's clean pass, which is a whole sign-off, was stopped, and CI has not been run again
+since the change.
+
+CPU time of each bench and corner in that run (from the run folders, `runs/cpu_table.py`;
+seconds, one ngspice thread a run):
+
+| bench | corner | runs | seconds | longest run |
+|---|---|---|---|---|
+| whole | tt / ss_cold / ff_hot | 5 each | 3275 / 2996 / 3452 | 727 |
+| ranges | tt | 1 | 928 | 928 |
+| early | tt | 4 | 1132 | 304 |
+| step | tt / ss_cold / ff_hot | 1 each | 475 / 473 / 564 | 564 |
+| ota | tt (30 samples and nominal) / ss_cold / ff_hot | 32 / 2 / 2 | 1134 / 76 / 78 | 46 |
+| comparator | tt (20 samples and nominal) / ss_cold / ff_hot | 21 / 1 / 1 | 319 / 15 / 14 | 17 |
+| drift | tt | 4 | 207 | 56 |
+| loop | tt / ss_cold / ff_hot | 1 each | 63 / 68 / 45 | 68 |
+| noise | tt / ss_cold / ff_hot | 1 each | 36 / 31 / 31 | 36 |
+| clkgen | tt / ss_cold / ff_hot | 1 each | 7 / 7 / 8 | 8 |
+| faults (dac_sign_swapped) | tt / ss_cold / ff_hot | 1 each | 39 / 43 / 37 | 43 |
+
+`whole`, `ranges` and `early` use the KLU solver (`runs/f4_klu.txt`). signoff starts the runs in
+the order of the locked limits' rows, so `ranges` starts about 24 minutes in and its 15-minute
+run ends the sign-off alone; `whole` alone is 9,723 CPU-seconds.
+
+The project's tests keep one listed miss, which does not fail CI: a 3 uV jump in the held
+output inside `whole`'s 40 Hz window stays under the fit's 1 uV rms tolerance and can move the
+fitted offset by tens of uV (`tests/test_whole.py`, marked xfail).

@@ -214,3 +214,14 @@ The offset row (200 uV, five mismatch samples a corner) took three attempts at t
   the ff_hot budget to 205 uV at 40 Hz (195.7 uV at 150 Hz). Larger folding sinks and a larger
   input pair (see the OTA section) lowered it to 20.9 uV, and the budget to 194.7 uV at 40 Hz
   with the trim step of the drawn OTA at ff_hot.
+
+## Planted faults
+
+- **`dac_sign_swapped` stopped being caught once the benches simulated the drawn OTA.** The
+  patch swapped the sign switches' gates in the schematic only, and every bench now takes the
+  OTA from the netlist extracted from its layout, so the clean-clone CI run of 24 December
+  2026 ended in `SIGNOFF FAIL` (no item of `spec:dac_lsb` went from pass to fail). The patch
+  now makes the same slip in the layout script too, as a slip carried from one view into the
+  other, and the fault rebuilds the layout; with it the `ota` runs give no DAC step at any
+  corner. CI has not been run again since.
+
