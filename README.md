@@ -28,9 +28,10 @@ current DAC. The residual input offset after calibration is the headline figure.
 
 ## Results
 
-Figures from the sign-off run that CI made on a clean clone on 24 December 2026 (`.ci/run`, 8
-cores). Every bench of `signoff/balf.toml` simulates the drawn OTA with its trim DAC from the
-netlist that Magic extracts from its layout (capacitance only); the other blocks are
+Every figure in the table is from one run: the sign-off that `.ci/run` made on a clean clone of
+commit eb9c7eb with an empty HOME, 24 December 2026, 8 cores (it ended in `SIGNOFF FAIL` on the
+planted fault described under Continuous integration, not on a row). Every bench of
+`signoff/balf.toml` simulates the drawn OTA with its trim DAC from the netlist that Magic extracts from its layout (capacitance only); the other blocks are
 schematics. Offsets are input-referred, the larger of the two ranges, over five fixed-seed
 mismatch samples at each corner (tt 27 C 1.8 V, ss_cold 0 C 1.62 V, ff_hot 70 C 1.98 V).
 
