@@ -63,10 +63,14 @@ XLP outp 0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=8 mult=8
 XLN outn 0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=8 mult=8
 .ic v(cmc)=0.6
 
+* 1 in a mismatch sample, read by the control block
+Vmm mmflag 0 {MC_MM_SWITCH}
+
 .control
 set num_threads=1
 save v(inp) v(inn) v(outp) v(outn)
 let vhigh = @vdd[dc]
+let mmflag = @vmm[dc]
 set lsbguess = 0.1m
 set fullguess = 6.5m
 
@@ -81,6 +85,14 @@ meas tran xdn find id at=tdn
 let xm = (xup + xdn)/2
 set x0 = "$&xm"
 destroy all
+
+* A mismatch sample serves the offset-sigma row alone: the step and range rows are judged at
+* nominal, so a sample prints its offset and stops here (the step over the 30 tt samples, from
+* the last run that measured it, is in runs/ota_mismatch_dac.txt).
+if mmflag > 0.5
+  let offset_mv = -1e3*$x0
+  echo "offset_mv = $&offset_mv"
+else
 
 * +1 LSB (sign 0 moves outp - outn up, so the null moves down)
 alter vm0 dc = vhigh
@@ -156,6 +168,7 @@ end
 echo "offset_mv = $&offset_mv"
 echo "dac_lsb_uv = $&dac_lsb_uv"
 echo "dac_range_mv = $&dac_range_mv"
+end
 .endc
 
 .end

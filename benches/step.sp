@@ -36,6 +36,9 @@ Xdut vdd vss inp inn outp outn clk ibias range_sel cal_req rst_n done
 XCadcp outp vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XCadcn outn vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
+* KLU instead of ngspice's default Sparse 1.3, as in whole, ranges and early (runs/f4_klu.txt;
+* for this bench runs/f4_step_klu.txt)
+.option klu
 .tran 1u {t_end}
 
 .control

@@ -51,7 +51,7 @@ def synthetic(made_by=(150, 40), gain=(0.98, 0.98), ranges_high=(True, False), s
     levels = [VDD if high else 0.0 for high in ranges_high]
     columns = {
         "clk": np.where(clk_high, VDD, 0.0),
-        "rst_n": np.where((cycle >= 3.3) & ((cycle < CLEAR[0]) | (cycle >= CLEAR[1]) | ~clear), VDD, 0.0),
+        "rst_n": np.where((cycle >= 3.3) & ((cycle < CLEAR[0]) | (cycle >= CLEAR[1]) | (not clear)), VDD, 0.0),
         "range_sel": np.where(cycle < CHANGE, levels[0], levels[1]),
         "inp0": VDD / 2 + vin / 2,
         "inn0": VDD / 2 - vin / 2,
