@@ -208,7 +208,17 @@ one; a status names the sign-off run it was read from.
        (nominal runs, either sign, every corner) the filter's own step from zero to the input
        level dominates: the output overshoots by about 11 mV and still moves about 69 uV a cycle
        334 cycles after ``done``, and a range change moves it by 101 mV, still about 8 uV a cycle
-       after 700 cycles (its cause is not analysed yet). Nominal runs with the range already
+       after 700 cycles. The cause of that move is the range bank of CA: in the 150 Hz range its
+       added half is held at its zero-signal charge, and at the change to 40 Hz it shares the
+       fixed half's charge, so V1 falls to half, while at rest V1 equals the output in both
+       ranges. The biquad's difference equations with V1 halved give a move of 97.4 mV at
+       301.7 mV and 6.5 uV a cycle at cycle 700, and 32 uV for a 100 uV output level, settling
+       within 10 uV after 393 cycles (``runs/f2_range_change.txt``, made by
+       ``runs/f2_range_change.py``). At 0 V input the same sharing acts on the trimmed output
+       level, which fits the slow settling after a range change there, but that share was not
+       separated in the transistor runs. Removing it needs the added half charged to
+       V1 before it joins (for example a precharge cycle at the change, which the logic would
+       sequence), not built. Nominal runs with the range already
        at 40 Hz during calibration show no transient after ``done`` (within 0.1 uV), since the
        nominal part has no offset to trim; the same run with mismatch samples was not made.
    * - F4
@@ -219,10 +229,20 @@ one; a status names the sign-off run it was read from.
        cut by 14 and 40 cycles and ``ranges`` by 70 cycles where the pole check allows it; the
        untrimmed window kept, since its fit failed the check when cut. reltol=2e-3, which had
        saved a fifth, was dropped for accuracy (F1).
-     - ``runs/cpu_table.py`` on the run folders, table in the README. Status: unmet. The
-       clean-clone run of 24 December 2026 took 2474 s of wall time and 15,554 CPU-seconds
-       against 14,400; ``whole`` is 9,723 of them. signoff starts runs in the order of the
-       locked rows, so ``ranges`` (928 s) starts about 24 minutes in and ends alone.
+     - ``runs/cpu_table.py`` on the run folders, table in the README. Attempts since: KLU in
+       ``step`` (``runs/f4_step_klu.txt``, same figures; 900 s in CI against 1512 s before); the ``ota``
+       bench's mismatch samples measure the offset alone (its sigma row is the only one that
+       needs them; the DAC step over the 30 samples is kept in ``runs/ota_mismatch_dac.txt``);
+       and four simulator settings, none kept (``runs/f4_options.txt``): ``bypass=1`` broke
+       every fit, ``xtrtol=14`` moved two trim codes at ff_hot, a 3 us step limit and gear
+       integration cut nothing. Status: CPU met, wall time unmet. The clean-clone run of
+       commit 00e4fab (25 December 2026) used 13,775 CPU-seconds (15,554 before) and took
+       2246 s of wall time. signoff starts the runs in the order of the locked rows: the 15
+       ``whole`` runs (540 to 733 s each) fill two waves, ``ranges`` starts 1326 s in, after
+       ``noise``, ``loop``, ``drift`` and ``ota``, and its 851 s run ends the sign-off alone.
+       Even started at once, the 40 Hz step alone needs about 440 clock cycles on transistors
+       (about 650 s), so the wall time comes under 30 minutes only if ``ranges`` can start
+       before the second wave of ``whole`` ends; listed in ``signoff/pending``.
    * - F5
      - Flicker noise seen by one 244 us decision is frozen into the trim code, and its variance
        falls only logarithmically with a longer decision, so repeats or longer decisions do not

@@ -29,8 +29,9 @@ current DAC. The residual input offset after calibration is the headline figure.
 ## Results
 
 Every figure in the table is from one run: the sign-off that `.ci/run` made on a clean clone of
-commit eb9c7eb with an empty HOME, 24 December 2026, 8 cores (it ended in `SIGNOFF FAIL` on the
-planted fault described under Continuous integration, not on a row). Every bench of
+commit 00e4fab with an empty HOME, 25 December 2026, 8 cores, which ended in `SIGNOFF OPEN`
+(`signoff/balf.toml`, open only on the rows listed in `signoff/pending`) and `SIGNOFF PASS`
+(`signoff/balf_ota.toml`). Every bench of
 `signoff/balf.toml` simulates the drawn OTA with its trim DAC from the netlist that Magic extracts from its layout (capacitance only); the other blocks are
 schematics. Offsets are input-referred, the larger of the two ranges, over five fixed-seed
 mismatch samples at each corner (tt 27 C 1.8 V, ss_cold 0 C 1.62 V, ff_hot 70 C 1.98 V).
@@ -52,7 +53,7 @@ mismatch samples at each corner (tt 27 C 1.8 V, ss_cold 0 C 1.62 V, ff_hot 70 C 
 | Trim DAC range | at least 6.3 mV | 6.96 mV | tt |
 | Drift of the trimmed offset, 0 to 70 C (stretch row) | at most 2 uV/C | 0.41 to 4.21 uV/C, 2 of 4 outside | tt sample 4 |
 | Rise time ratio, 40 Hz over 150 Hz | 3.64 to 3.86 | 3.750 | tt |
-| Passband gain from the 150 Hz step | -0.2 to 0.2 dB | -0.0023 to -0.0003 dB | tt |
+| Passband gain from the 150 Hz step | -0.2 to 0.2 dB | -0.0023 to -0.0004 dB | tt |
 | Calibration requested at reset release | at most 162 cycles, 200 uV | 118 cycles, 37.4 to 77.4 uV | tt sample 1 |
 | Non-overlap gap / early-phase lead | at least 10 ns / 2 ns | 12.3 ns / 5.6 ns | ff_hot |
 | Comparator offset sigma / decision time | 4 mV / 1 us | 1.74 mV / 14.2 ns | tt / ss_cold |
@@ -80,9 +81,11 @@ Not met, or not built yet:
   97 for the filter's own step from zero, and 113 to 488 conversions after a change to 40 Hz
   (`runs/whole_long_tt.txt`, `..._ss_cold.txt`, `..._ff_hot.txt`). With a DC input the
   restart is a step from zero to that level, and a range change with 0.3 V at the input moves
-  the output by about 100 mV for hundreds of cycles. A host should wait that long after
-  `done` or a range change before it reads offset-grade data.
-- CI takes longer than its 30-minute aim (finding F4, below).
+  the output by about 100 mV for hundreds of cycles: the added half of the integrating
+  capacitor joins at its zero-signal charge and halves V1 (`runs/f2_range_change.txt`). A host
+  should wait that long after `done` or a range change before it reads offset-grade data.
+- CI takes longer than its 30-minute aim, though its benches now fit the CPU budget (finding
+  F4, below).
 - The behavioural model, the logic's flow and the datasheet come next; their rows are listed in
   `signoff/pending` with the reason.
 
@@ -157,36 +160,41 @@ matplotlib from PyPI (`requirements.txt`; CI installs them into `.venv`).
 ## Continuous integration
 
 `.ci/run` installs what it uses, builds the logic and the layout, runs `make test`, runs the
-sign-off of both configurations and prints `signoff/pending`. In the clean-clone run of 24 December 2026 (empty HOME) it took 2474 s of wall time on
-8 cores (41 minutes, over the 30-minute aim), and the benches used 15,554 CPU-seconds against
-the 14,400 that 30 minutes on 8 cores give. That run ended in `SIGNOFF FAIL`: the planted fault
-`dac_sign_swapped` patched only the schematic, while every bench now simulates the extracted
-OTA, so nothing moved. The fault now carries the same slip in the layout script as well and is
-rebuilt with `make layout`. Under `signoff run signoff/balf.toml --only faults` its `ota` runs
-gave no DAC step at any corner (the bench finds no crossing), which fails the `dac_lsb` row;
-that check's clean pass, which is a whole sign-off, was stopped, and CI has not been run again
-since the change.
+sign-off of both configurations, prints the CPU time of every bench (`runs/cpu_table.py`) and
+prints `signoff/pending`. In the clean-clone run of commit 00e4fab (25 December 2026, empty
+HOME, nothing else on the machine) it took 2246 s of wall time on 8 cores (37 minutes, over
+the 30-minute aim) and ended in `SIGNOFF OPEN`; the benches used 13,775 CPU-seconds, inside the
+14,400 that 30 minutes on 8 cores give. The planted fault `dac_sign_swapped`, which carries the
+same sign slip in the schematic and the layout script, was caught: its `ota` runs give no DAC
+step at any corner, and the `dac_lsb` row fails.
 
 CPU time of each bench and corner in that run (from the run folders, `runs/cpu_table.py`;
 seconds, one ngspice thread a run):
 
 | bench | corner | runs | seconds | longest run |
 |---|---|---|---|---|
-| whole | tt / ss_cold / ff_hot | 5 each | 3275 / 2996 / 3452 | 727 |
-| ranges | tt | 1 | 928 | 928 |
-| early | tt | 4 | 1132 | 304 |
-| step | tt / ss_cold / ff_hot | 1 each | 475 / 473 / 564 | 564 |
-| ota | tt (30 samples and nominal) / ss_cold / ff_hot | 32 / 2 / 2 | 1134 / 76 / 78 | 46 |
-| comparator | tt (20 samples and nominal) / ss_cold / ff_hot | 21 / 1 / 1 | 319 / 15 / 14 | 17 |
-| drift | tt | 4 | 207 | 56 |
-| loop | tt / ss_cold / ff_hot | 1 each | 63 / 68 / 45 | 68 |
-| noise | tt / ss_cold / ff_hot | 1 each | 36 / 31 / 31 | 36 |
-| clkgen | tt / ss_cold / ff_hot | 1 each | 7 / 7 / 8 | 8 |
-| faults (dac_sign_swapped) | tt / ss_cold / ff_hot | 1 each | 39 / 43 / 37 | 43 |
+| whole | tt / ss_cold / ff_hot | 5 each | 3304 / 2952 / 3423 | 733 |
+| ranges | tt | 1 | 851 | 851 |
+| early | tt | 4 | 986 | 268 |
+| step | tt / ss_cold / ff_hot | 1 each | 288 / 285 / 327 | 327 |
+| ota | tt (30 samples and nominal) / ss_cold / ff_hot | 32 / 2 / 2 | 292 / 69 / 71 | 38 |
+| comparator | tt (20 samples and nominal) / ss_cold / ff_hot | 21 / 1 / 1 | 304 / 17 / 14 | 18 |
+| drift | tt | 4 | 193 | 53 |
+| loop | tt / ss_cold / ff_hot | 1 each | 72 / 65 / 44 | 72 |
+| noise | tt / ss_cold / ff_hot | 1 each | 33 / 29 / 33 | 33 |
+| clkgen | tt / ss_cold / ff_hot | 1 each | 6 / 6 / 7 | 7 |
+| faults (dac_sign_swapped) | tt / ss_cold / ff_hot | 1 each | 34 / 35 / 35 | 35 |
 
-`whole`, `ranges` and `early` use the KLU solver (`runs/f4_klu.txt`). signoff starts the runs in
-the order of the locked limits' rows, so `ranges` starts about 24 minutes in and its 15-minute
-run ends the sign-off alone; `whole` alone is 9,723 CPU-seconds.
+`whole`, `ranges`, `early` and `step` use the KLU solver (`runs/f4_klu.txt`,
+`runs/f4_step_klu.txt`). The `ota` bench's mismatch samples measure the offset alone, which its
+sigma row needs; the DAC rows are judged at nominal, and the step over the 30 samples of the
+last run that measured it is in `runs/ota_mismatch_dac.txt` (109.0 to 116.7 uV). Looser
+simulator settings that were tried moved trim codes or broke the fits (`runs/f4_options.txt`).
+The wall time is set by the order of the runs: signoff starts them in the order of the locked
+limits' rows, so the 15 `whole` runs take the first two waves, `ranges` (851 s, the one
+transistor run of the 40 Hz step) starts 1326 s into the sign-off after the `ota` runs and
+ends it alone at 2177 s, and the faults follow. The wall time stays open in `signoff/pending`
+(design review, F4).
 
 The project's tests keep one listed miss, which does not fail CI: a 3 uV jump in the held
 output inside `whole`'s 40 Hz window stays under the fit's 1 uV rms tolerance and can move the

@@ -178,6 +178,15 @@ The offset row (200 uV, five mismatch samples a corner) took three attempts at t
   long runs at the default reltol (0.25 uV, `runs/whole_long_*.txt`); a 5 uV jump in a window fails them, while a 3 uV jump still passes and can move
   the 40 Hz fit by tens of uV (a listed miss in `tests/test_whole.py`).
 
+- **Looser simulator settings broke the fits or moved trim codes.** To bring CI under its time,
+  `bypass=1` (devices whose voltages hardly moved are not evaluated again) cut the device load
+  by a third, but every `whole` fit failed on its free response (rms residual 14.4 and 18.6 uV
+  at tt against 0.05 to 0.26 uV). `xtrtol=14` cut the Newton iterations by 28%, but at ff_hot
+  moved the same two trim codes by one step as reltol=2e-3 had, and ff_hot sample 2's offset by
+  29 uV. A 3 us step limit and gear integration cut nothing. None is used
+  (`runs/f4_options.txt`); `step` got the KLU solver (`runs/f4_step_klu.txt`), and the `ota`
+  bench's mismatch samples now measure the offset alone.
+
 ## Ranges and step benches
 
 - **The 40 Hz half of `ranges` ran with dead logic.** The bench ran a second `tran` in the same
@@ -192,6 +201,13 @@ The offset row (200 uV, five mismatch samples a corner) took three attempts at t
   about 281 cycles, so the 90% point lies about 340 cycles after the step. The run now ends 395
   cycles after the 40 Hz step (590.3 cycles in all, 660.3 before the cut); the 150 Hz half was
   cut from 200 to 150 cycles and still holds its rise of 74.8 cycles.
+
+- **A range change with a DC input moved the output by a third of its level.** With 0.3 V of
+  differential input the output moved by 101 mV after the change to 40 Hz and was still moving
+  8 uV a cycle 700 cycles later. The added half of CA is held at its zero-signal charge in the
+  150 Hz range and shares the fixed half's charge when it joins, so V1 falls to half of a
+  value that equals the output at rest; the difference equations with V1 halved give 97.4 mV
+  (`runs/f2_range_change.txt`). Not fixed: the added half needs charging to V1 before it joins.
 
 ## Noise
 
