@@ -216,9 +216,18 @@ one; a status names the sign-off run it was read from.
        within 10 uV after 393 cycles (``runs/f2_range_change.txt``, made by
        ``runs/f2_range_change.py``). At 0 V input the same sharing acts on the trimmed output
        level, which fits the slow settling after a range change there, but that share was not
-       separated in the transistor runs. Removing it needs the added half charged to
-       V1 before it joins (for example a precharge cycle at the change, which the logic would
-       sequence), not built. Nominal runs with the range already
+       separated in the transistor runs. Tried and reverted: the added half's bottom plate
+       on OTA1's output in both ranges (top plate on vcmi in the 150 Hz range), so it carries
+       V1's charge when it joins. At tt, nominal, with 0.3 V of input, the move after the
+       change fell from 100,980 uV to 985 uV, within 10 uV after 656 cycles
+       (``runs/f2_ca_tracking_tt_dc_p03.txt``); OTA1's 150 Hz margin rose to about 88 deg and
+       the noise estimate fell to 38.7 to 50.2 uVrms. But start-up took 487 to 490 us (303 to
+       404 before), one of five tt samples of ``whole`` failed its untrimmed fit's pole check
+       (cause not separated), and removing devices from ``balf_sc``, which comes before the
+       OTAs in ``balf_top``, changes the mismatch draws of every later device, so every record
+       with mismatch samples under ``runs/`` would have to be made again. It stays the next
+       step for this finding, with the untrimmed fit's window checked against the slower
+       start-up. Nominal runs with the range already
        at 40 Hz during calibration show no transient after ``done`` (within 0.1 uV), since the
        nominal part has no offset to trim; the same run with mismatch samples was not made.
    * - F4

@@ -82,7 +82,8 @@ Not met, or not built yet:
   (`runs/whole_long_tt.txt`, `..._ss_cold.txt`, `..._ff_hot.txt`). With a DC input the
   restart is a step from zero to that level, and a range change with 0.3 V at the input moves
   the output by about 100 mV for hundreds of cycles: the added half of the integrating
-  capacitor joins at its zero-signal charge and halves V1 (`runs/f2_range_change.txt`). A host
+  capacitor joins at its zero-signal charge and halves V1 (`runs/f2_range_change.txt`; a
+  change that cut the move to about 1 mV was tried and reverted, design review F2). A host
   should wait that long after `done` or a range change before it reads offset-grade data.
 - CI takes longer than its 30-minute aim, though its benches now fit the CPU budget (finding
   F4, below).

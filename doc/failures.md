@@ -207,7 +207,12 @@ The offset row (200 uV, five mismatch samples a corner) took three attempts at t
   8 uV a cycle 700 cycles later. The added half of CA is held at its zero-signal charge in the
   150 Hz range and shares the fixed half's charge when it joins, so V1 falls to half of a
   value that equals the output at rest; the difference equations with V1 halved give 97.4 mV
-  (`runs/f2_range_change.txt`). Not fixed: the added half needs charging to V1 before it joins.
+  (`runs/f2_range_change.txt`). Not fixed yet. Keeping the added half's bottom plate on OTA1's
+  output in both ranges cut the move to 985 uV at tt (`runs/f2_ca_tracking_tt_dc_p03.txt`), but
+  it slowed the start-up by about 100 us, one `whole` sample at tt failed its untrimmed fit's
+  pole check, and the removed switches shifted the mismatch draws of every device after
+  `balf_sc` (the trim codes of the same seeds moved by up to 15 steps), which would void every
+  record with mismatch samples. It was reverted until those records can be made again.
 
 ## Noise
 
