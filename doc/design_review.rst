@@ -251,7 +251,9 @@ one; a status names the sign-off run it was read from.
        ``noise``, ``loop``, ``drift`` and ``ota``, and its 851 s run ends the sign-off alone.
        Even started at once, the 40 Hz step alone needs about 440 clock cycles on transistors
        (about 650 s), so the wall time comes under 30 minutes only if ``ranges`` can start
-       before the second wave of ``whole`` ends; listed in ``signoff/pending``.
+       before the second wave of ``whole`` ends; listed in ``signoff/pending``. A later
+       clean-clone run of commit 0577ae1 (same circuits and benches) took 2210 s and 13,293
+       CPU-seconds.
    * - F5
      - Flicker noise seen by one 244 us decision is frozen into the trim code, and its variance
        falls only logarithmically with a longer decision, so repeats or longer decisions do not

@@ -167,7 +167,10 @@ HOME, nothing else on the machine) it took 2246 s of wall time on 8 cores (37 mi
 the 30-minute aim) and ended in `SIGNOFF OPEN`; the benches used 13,775 CPU-seconds, inside the
 14,400 that 30 minutes on 8 cores give. The planted fault `dac_sign_swapped`, which carries the
 same sign slip in the schematic and the layout script, was caught: its `ota` runs give no DAC
-step at any corner, and the `dac_lsb` row fails.
+step at any corner, and the `dac_lsb` row fails. A later clean-clone run of commit 0577ae1,
+whose circuits and benches are the same, gave the same figures in every row, 2210 s of wall
+time and 13,293 CPU-seconds, also ending in `SIGNOFF OPEN` (and `SIGNOFF PASS` for the drawn
+OTA).
 
 CPU time of each bench and corner in that run (from the run folders, `runs/cpu_table.py`;
 seconds, one ngspice thread a run):
