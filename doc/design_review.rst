@@ -223,15 +223,17 @@ one; a status names the sign-off run it was read from.
        (``runs/f2_ca_tracking_tt_dc_p03.txt``); OTA1's 150 Hz margin rose to about 88 deg and
        the noise estimate fell to 38.7 to 50.2 uVrms. But start-up took 487 to 490 us (303 to
        404 before), one of five tt samples of ``whole`` failed its untrimmed fit's pole check
-       (cause not separated), and removing devices from ``balf_sc``, which comes before the
-       OTAs in ``balf_top``, changes the mismatch draws of every later device, so every record
-       with mismatch samples under ``runs/`` would have to be made again. It stays the next
+       (cause not separated), and the same seeds gave other trim codes (up to 15 steps apart): removing devices
+       from ``balf_sc``, which comes before the OTAs in ``balf_top``, appears to shift the
+       mismatch draws of every later device (inferred from the netlist's order and the size of
+       the moves, not checked device by device), so every record with mismatch samples under
+       ``runs/`` would have to be made again. It stays the next
        step for this finding, with the untrimmed fit's window checked against the slower
        start-up. Nominal runs with the range already
        at 40 Hz during calibration show no transient after ``done`` (within 0.1 uV), since the
        nominal part has no offset to trim; the same run with mismatch samples was not made.
    * - F4
-     - CI's wall time was over its 30-minute aim, and this issue adds benches.
+     - CI's wall time was over its 30-minute aim, and the noise, drift and drawn-OTA benches add to it.
      - moderate
      - KLU in ``whole``, ``ranges`` and ``early`` (a third less CPU with the same codes and
        offsets within 1.3 uV, ``runs/f4_klu.txt``); the 150 Hz and 40 Hz windows of ``whole``

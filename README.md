@@ -172,7 +172,7 @@ whose circuits and benches are the same, gave the same figures in every row, 221
 time and 13,293 CPU-seconds, also ending in `SIGNOFF OPEN` (and `SIGNOFF PASS` for the drawn
 OTA).
 
-CPU time of each bench and corner in that run (from the run folders, `runs/cpu_table.py`;
+CPU time of each bench and corner in the run of commit 00e4fab (from the run folders, `runs/cpu_table.py`;
 seconds, one ngspice thread a run):
 
 | bench | corner | runs | seconds | longest run |

@@ -210,9 +210,9 @@ The offset row (200 uV, five mismatch samples a corner) took three attempts at t
   (`runs/f2_range_change.txt`). Not fixed yet. Keeping the added half's bottom plate on OTA1's
   output in both ranges cut the move to 985 uV at tt (`runs/f2_ca_tracking_tt_dc_p03.txt`), but
   it slowed the start-up by about 100 us, one `whole` sample at tt failed its untrimmed fit's
-  pole check, and the removed switches shifted the mismatch draws of every device after
-  `balf_sc` (the trim codes of the same seeds moved by up to 15 steps), which would void every
-  record with mismatch samples. It was reverted until those records can be made again.
+  pole check, and the trim codes of the same seeds moved by up to 15 steps, by all appearances
+  because the removed switches shift the mismatch draws of every device after `balf_sc` (not
+  checked device by device), which would void every record with mismatch samples. It was reverted until those records can be made again.
 
 ## Noise
 
@@ -244,5 +244,6 @@ The offset row (200 uV, five mismatch samples a corner) took three attempts at t
   2026 ended in `SIGNOFF FAIL` (no item of `spec:dac_lsb` went from pass to fail). The patch
   now makes the same slip in the layout script too, as a slip carried from one view into the
   other, and the fault rebuilds the layout; with it the `ota` runs give no DAC step at any
-  corner. CI has not been run again since.
+  corner, and the clean-clone CI runs of commits 00e4fab and 0577ae1 (25 December 2026) caught
+  it.
 
