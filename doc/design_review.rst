@@ -246,16 +246,18 @@ one; a status names the sign-off run it was read from.
        needs them; the DAC step over the 30 samples is kept in ``runs/ota_mismatch_dac.txt``);
        and four simulator settings, none kept (``runs/f4_options.txt``): ``bypass=1`` broke
        every fit, ``xtrtol=14`` moved two trim codes at ff_hot, a 3 us step limit and gear
-       integration cut nothing. Status: CPU met, wall time unmet. The clean-clone run of
+       integration cut nothing. Status: wall time unmet, CPU at the budget's edge. The clean-clone run of
        commit 00e4fab (25 December 2026) used 13,775 CPU-seconds (15,554 before) and took
        2246 s of wall time. signoff starts the runs in the order of the locked rows: the 15
        ``whole`` runs (540 to 733 s each) fill two waves, ``ranges`` starts 1326 s in, after
        ``noise``, ``loop``, ``drift`` and ``ota``, and its 851 s run ends the sign-off alone.
        Even started at once, the 40 Hz step alone needs about 440 clock cycles on transistors
        (about 650 s), so the wall time comes under 30 minutes only if ``ranges`` can start
-       before the second wave of ``whole`` ends; listed in ``signoff/pending``. A later
-       clean-clone run of commit 0577ae1 (same circuits and benches) took 2210 s and 13,293
-       CPU-seconds.
+       before the second wave of ``whole`` ends; listed in ``signoff/pending``. Two later
+       clean-clone runs (commits 0577ae1 and e3fb820, same circuits and benches) took 2210 s
+       with 13,293 CPU-seconds and 2297 s with 14,409: the run times move by several per cent
+       from run to run, so the CPU figure sits at the edge of the budget rather than safely
+       inside it.
    * - F5
      - Flicker noise seen by one 244 us decision is frozen into the trim code, and its variance
        falls only logarithmically with a longer decision, so repeats or longer decisions do not

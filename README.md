@@ -85,8 +85,8 @@ Not met, or not built yet:
   capacitor joins at its zero-signal charge and halves V1 (`runs/f2_range_change.txt`; a
   change that cut the move to about 1 mV was tried and reverted, design review F2). A host
   should wait that long after `done` or a range change before it reads offset-grade data.
-- CI takes longer than its 30-minute aim, though its benches now fit the CPU budget (finding
-  F4, below).
+- CI takes longer than its 30-minute aim, and its benches sit at the edge of the CPU budget
+  (finding F4, below).
 - The behavioural model, the logic's flow and the datasheet come next; their rows are listed in
   `signoff/pending` with the reason.
 
@@ -167,10 +167,13 @@ HOME, nothing else on the machine) it took 2246 s of wall time on 8 cores (37 mi
 the 30-minute aim) and ended in `SIGNOFF OPEN`; the benches used 13,775 CPU-seconds, inside the
 14,400 that 30 minutes on 8 cores give. The planted fault `dac_sign_swapped`, which carries the
 same sign slip in the schematic and the layout script, was caught: its `ota` runs give no DAC
-step at any corner, and the `dac_lsb` row fails. A later clean-clone run of commit 0577ae1,
-whose circuits and benches are the same, gave the same figures in every row, 2210 s of wall
-time and 13,293 CPU-seconds, also ending in `SIGNOFF OPEN` (and `SIGNOFF PASS` for the drawn
-OTA).
+step at any corner, and the `dac_lsb` row fails. Two later clean-clone runs, of commits 0577ae1 and e3fb820,
+whose circuits and benches are the same, gave the same figures in every row and also ended in
+`SIGNOFF OPEN` (and `SIGNOFF PASS` for the drawn OTA): 2210 s of wall time with 13,293
+CPU-seconds, and 2297 s with 14,409. The seconds are each run's time from its folder, which
+moves by several per cent from run to run on the same machine (`early` took 986 s in one run
+and 1429 s in the other), so the benches sit at the edge of the budget, and the last run was
+9 s over it.
 
 CPU time of each bench and corner in the run of commit 00e4fab (from the run folders, `runs/cpu_table.py`;
 seconds, one ngspice thread a run):
