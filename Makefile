@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/balf.toml
 RTL := rtl/balf_cal.sv rtl/balf_cal_cosim.sv
 
-.PHONY: all layout layout-picture test pytest logic whole whole-long signoff trim-pvt crossings clean
+.PHONY: all layout layout-picture test pytest logic whole whole-long signoff trim-pvt crossings model-records datasheet clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT ?= klayout
@@ -91,5 +91,23 @@ crossings: all
 	  echo; $(PYTHON) runs/cpu_table.py $(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench)); \
 	} > runs/crossings/crossings.txt
 
+# the model at every corner, then its long records: repeated calibration (S1), tones near fs (R9)
+# and THD over amplitude
+MODEL_RUN := build/model_records/signoff
+model-records: all
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(MODEL_RUN) > build/model_records.log
+	PYTHONPATH=. $(PYTHON) runs/model_records.py --jobs $(JOBS) --out build/model_records/runs --record runs/model_records.txt \
+		$(foreach corner,tt ss_cold ff_hot,--parameters $(corner)=$(MODEL_RUN)/spec/model/$(corner)/model_parameters.txt)
+
+# datasheet plots from a sign-off run's folders (CI's by default) and the layout picture
+RUNS ?= build/signoff/balf/spec
+datasheet: layout-picture
+	$(PYTHON) -m balf.plots --runs $(RUNS) --out doc
+
 clean:
 	rm -rf build
+
+# calibration logic through the stock ORFS flow, figures and size recorded under runs/
+.PHONY: flow
+flow:
+	$(PYTHON) -m balf.flow --work build/flow --record runs/flow.txt

@@ -1,13 +1,14 @@
 import os
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from scipy import signal
 
-from balf import deck, measure, step, waves
+from balf import blocks, deck, measure, step, waves
 from balf import filter as biquad
 
 PERIOD = 1 / 32768
@@ -132,14 +133,35 @@ def signoff(tmp_path, monkeypatch):
     return run
 
 
+MODEL_PARAMETERS = Path(__file__).parent / "cases" / "model" / "parameters.txt"
+
+
 def test_main_prints_figures(tmp_path, signoff, monkeypatch, capsys):
     wave = write(tmp_path / "wave.txt", *synthetic())
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path, f"cp {wave} step.txt"))
+    # the model's block runs need the kit; the typed-in parameters stand in for them
+    monkeypatch.setattr(blocks, "parameters", lambda *arguments, **options: blocks.read(MODEL_PARAMETERS))
     assert step.main() == 0
-    names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
-    assert names == ["rise_150_cycles", "dc_gain_db"]
+    lines = [line for line in capsys.readouterr().out.splitlines() if " = " in line]
+    figures = dict(line.split(" = ") for line in lines)
+    assert list(figures) == ["rise_150_cycles", "dc_gain_db", "model_rise_150_cycles", "rise_error_pct"]
+    assert float(figures["rise_error_pct"]) == pytest.approx(
+        100 * abs(float(figures["model_rise_150_cycles"]) / float(figures["rise_150_cycles"]) - 1), abs=1e-3)
     assert (signoff / "step.sp").read_text().startswith("deck test: top\n")
     assert (signoff / "cosim.vvp").is_symlink()
+
+
+def test_rise_error_is_a_magnitude():
+    assert step.rise_error_pct(77.0, 74.0) == pytest.approx(4.054, abs=1e-3)
+    assert step.rise_error_pct(71.0, 74.0) == pytest.approx(4.054, abs=1e-3)
+    assert step.rise_error_pct(74.0, 74.0) == 0.0
+
+
+def test_model_rise_of_the_typed_in_corner(tmp_path):
+    from balf import model
+    rise = step.model_rise(model.build(tmp_path), MODEL_PARAMETERS, tmp_path)
+    # the difference equations give 74.7 cycles; a gain of 4000 hardly moves it
+    assert rise == pytest.approx(74.75, abs=0.1)
 
 
 def test_main_fails_on_ngspice_error(tmp_path, signoff, monkeypatch, capsys):

@@ -1,4 +1,4 @@
-// Self-checking testbench of balf_cal around two modelled OTAs
+// Self-checking testbench of balf_cal around the real-number model of the filter
 
 `timescale 1ns / 1ps
 
@@ -14,18 +14,22 @@ module balf_cal_tb;
   logic half1, half2, cal, orst, strobe1, strobe2, done, rng;
 
   logic [6:0] model_code1, model_code2;
-  logic model_half1, model_half2, model_cal, model_orst, model_strobe1, model_strobe2;
+  logic model_clk, model_half1, model_half2, model_cal, model_orst, model_rng;
+  logic model_strobe1, model_strobe2;
+  real vin = 0.0, v1, vout;
 
   balf_cal dut (.*);
 
-  // Models see the outputs only when they are known, so an unknown output
-  // during the reset test does not turn the models' state into X.
+  // The model sees the outputs only when they are known, so an unknown output
+  // during the reset test does not turn its state into X.
+  assign model_clk     = (clk === 1'b1);
   assign model_code1   = $isunknown(code1) ? 7'd0 : code1;
   assign model_code2   = $isunknown(code2) ? 7'd0 : code2;
   assign model_half1   = (half1 === 1'b1);
   assign model_half2   = (half2 === 1'b1);
   assign model_cal     = (cal === 1'b1);
   assign model_orst    = (orst === 1'b1);
+  assign model_rng     = (rng !== 1'b0);
   assign model_strobe1 = (strobe1 === 1'b1);
   assign model_strobe2 = (strobe2 === 1'b1);
 
@@ -33,10 +37,10 @@ module balf_cal_tb;
   logic drive_comparators = 1'b1;
   logic cmp1_force, cmp2_force;
 
-  ota_model ota1 (.clk(clk), .cal(model_cal), .orst(model_orst), .strobe(model_strobe1),
-                  .code(model_code1), .half(model_half1), .q(q1));
-  ota_model ota2 (.clk(clk), .cal(model_cal), .orst(model_orst), .strobe(model_strobe2),
-                  .code(model_code2), .half(model_half2), .q(q2));
+  balf_model model (.clk(model_clk), .cal(model_cal), .orst(model_orst), .rng(model_rng),
+                    .code1(model_code1), .code2(model_code2), .half1(model_half1),
+                    .half2(model_half2), .strobe1(model_strobe1), .strobe2(model_strobe2),
+                    .vin(vin), .cmp1(q1), .cmp2(q2), .v1(v1), .vout(vout));
 
   assign cmp1 = drive_comparators ? q1 : cmp1_force;
   assign cmp2 = drive_comparators ? q2 : cmp2_force;
@@ -170,31 +174,62 @@ module balf_cal_tb;
     end
   endtask
 
-  // Expected code: the nearest step, saturated at 63
-  function automatic int nearest(input real offset, input real lsb);
-    int magnitude;
-    magnitude = $rtoi((offset < 0 ? -offset : offset) / lsb + 0.5);
-    if (magnitude > 63) magnitude = 63;
-    return offset < 0 ? -magnitude : magnitude;
+  // Trim DAC levels come from the model, with its own step and full scale
+
+  // Offset at a fractional position on the DAC's scale (sign as for cancels)
+  function automatic real at_code(input real position);
+    real magnitude, low, high;
+    int below;
+    magnitude = position < 0 ? -position : position;
+    below = magnitude > 62.0 ? 62 : $rtoi(magnitude);
+    low = model.trim(7'(below), 1'b0);
+    high = model.trim(7'(below + 1), 1'b0);
+    magnitude = low + (magnitude - below) * (high - low);
+    return position < 0 ? -magnitude : magnitude;
   endfunction
+
+  // Expected code: the level nearest to the offset, so at most 63
+  function automatic int nearest(input real offset);
+    real magnitude, error, best_error;
+    int best;
+    magnitude = offset < 0 ? -offset : offset;
+    best = 0;
+    best_error = magnitude;
+    for (int code = 1; code <= 63; code++) begin
+      error = magnitude - model.trim(7'(code), 1'b0);
+      if (error < 0) error = -error;
+      if (error < best_error) begin
+        best = code;
+        best_error = error;
+      end
+    end
+    return offset < 0 ? -best : best;
+  endfunction
+
+  // Total input offset of each OTA. The model's transfer curve may cross zero
+  // off zero, so that offset is taken out of the added one.
+  real offset1, offset2;
+
+  task automatic set_offsets(input real total1, input real total2);
+    offset1 = total1;
+    offset2 = total2;
+    model.extra_offset[1] = total1 + model.input_for(0.0);
+    model.extra_offset[2] = total2 + model.input_for(0.0);
+  endtask
 
   // Offset in LSBs that a code cancels (sign 1 moves the output negative)
   function automatic int cancels(input logic [6:0] code);
     return code[6] ? int'(code[5:0]) : -int'(code[5:0]);
   endfunction
 
-  task automatic calibrate_and_check(input real offset1, input real offset2, input real lsb,
-                                     input real gain, input real cmp_offset1,
-                                     input real cmp_offset2);
+  // A tolerance of 0 needs the model's noise off
+  task automatic calibrate_and_check(input real total1, input real total2,
+                                     input real cmp_offset1, input real cmp_offset2,
+                                     input int tolerance);
     int cycles, expect1, expect2;
-    ota1.offset = offset1;
-    ota2.offset = offset2;
-    ota1.lsb = lsb;
-    ota2.lsb = lsb;
-    ota1.gain = gain;
-    ota2.gain = gain;
-    ota1.cmp_offset = cmp_offset1;
-    ota2.cmp_offset = cmp_offset2;
+    set_offsets(total1, total2);
+    model.cmp_offset[1] = cmp_offset1;
+    model.cmp_offset[2] = cmp_offset2;
     strobe_count = 0;
     half_cycles = 0;
 
@@ -204,14 +239,14 @@ module balf_cal_tb;
     if (strobe_count != 8) fail($sformatf("%0d strobes in a calibration, expected 8", strobe_count));
     if (half_cycles != 10) fail($sformatf("half high for %0d cycles, expected 10", half_cycles));
 
-    expect1 = nearest(offset1, lsb);
-    expect2 = nearest(offset2, lsb);
-    if (cancels(code1) != expect1)
-      fail($sformatf("OTA1 offset %0.1f uV, LSB %0.1f uV: code cancels %0d, expected %0d",
-                     offset1 * 1e6, lsb * 1e6, cancels(code1), expect1));
-    if (cancels(code2) != expect2)
-      fail($sformatf("OTA2 offset %0.1f uV, LSB %0.1f uV: code cancels %0d, expected %0d",
-                     offset2 * 1e6, lsb * 1e6, cancels(code2), expect2));
+    expect1 = nearest(total1);
+    expect2 = nearest(total2);
+    if (cancels(code1) > expect1 + tolerance || cancels(code1) < expect1 - tolerance)
+      fail($sformatf("OTA1 offset %0.1f uV, LSB %0.1f uV, noise %0d: code cancels %0d, expected %0d",
+                     total1 * 1e6, model.lsb * 1e6, model.noise_on, cancels(code1), expect1));
+    if (cancels(code2) > expect2 + tolerance || cancels(code2) < expect2 - tolerance)
+      fail($sformatf("OTA2 offset %0.1f uV, LSB %0.1f uV, noise %0d: code cancels %0d, expected %0d",
+                     total2 * 1e6, model.lsb * 1e6, model.noise_on, cancels(code2), expect2));
     wait_rises(3);
   endtask
 
@@ -236,6 +271,7 @@ module balf_cal_tb;
 
   int cycles;
   int reset_edge;
+  real file_lsb, file_full_scale;
 
   initial begin
     // Reset with every input unknown, then with the clock running
@@ -264,7 +300,10 @@ module balf_cal_tb;
     end
     $display("reset_unknowns = %0d", $countones(unknown_bits));
 
-    // Clean reset for the functional checks
+    // Clean reset for the functional checks, noise off unless a check says otherwise
+    model.noise_on = 1'b0;
+    file_lsb = model.lsb;
+    file_full_scale = model.full_scale;
     cal_req = 1'b0;
     range_sel = 1'b1;
     drive_comparators = 1'b1;
@@ -290,8 +329,7 @@ module balf_cal_tb;
     at_fall();
     rst_n = 1'b0;
     wait_rises(3);
-    ota1.offset = 1.3e-3;
-    ota2.offset = -0.77e-3;
+    set_offsets(at_code(13.3), at_code(-7.7));
     at_fall();
     rst_n = 1'b1;
     cal_req = 1'b1;
@@ -302,29 +340,45 @@ module balf_cal_tb;
     wait_done(cycles);
     if (cycles != RESET_CAL_CYCLES)
       fail($sformatf("done %0d cycles after a request at reset, expected %0d", cycles, RESET_CAL_CYCLES));
-    if (cancels(code1) != 13 || cancels(code2) != -8) fail("codes after the request at reset");
+    if (cancels(code1) != nearest(offset1) || cancels(code2) != nearest(offset2))
+      fail($sformatf("codes after the request at reset cancel %0d and %0d, expected %0d and %0d",
+                     cancels(code1), cancels(code2), nearest(offset1), nearest(offset2)));
 
-    // Offset sweep at the nominal LSB, comparator offsets of both signs
+    // Offset sweep at the file's LSB, comparator offsets of both signs. With the
+    // typed-in parameters the model's eight-cycle gain is about 540 on OTA1 and 225 on
+    // OTA2, which also drives Co and the ADC load, so 4 mV at a comparator is 7 and
+    // 18 uV at the OTA's input. The offsets sit a quarter step from every decision
+    // level to leave room for that.
     for (int k = -63; k <= 63; k += 7) begin
-      calibrate_and_check((k + 0.3) * 100e-6, (-k - 0.4) * 100e-6, 100e-6, 790.0, 4e-3, -4e-3);
-      calibrate_and_check((k - 0.35) * 100e-6, (k + 0.6) * 100e-6, 100e-6, 760.0, -4e-3, 4e-3);
+      calibrate_and_check(at_code(k + 0.25), at_code(-k - 0.75), 4e-3, -4e-3, 0);
+      calibrate_and_check(at_code(k - 0.75), at_code(k + 0.25), -4e-3, 4e-3, 0);
     end
 
     // LMS rounding near the middle of a step, both sides
-    calibrate_and_check(20.4 * 100e-6, 20.6 * 100e-6, 100e-6, 820.0, 0.0, 0.0);
-    calibrate_and_check(-20.6 * 100e-6, -20.4 * 100e-6, 100e-6, 820.0, 0.0, 0.0);
-    calibrate_and_check(0.2 * 100e-6, -0.2 * 100e-6, 100e-6, 790.0, 0.0, 0.0);
-    calibrate_and_check(0.7 * 100e-6, -0.7 * 100e-6, 100e-6, 790.0, 0.0, 0.0);
+    calibrate_and_check(at_code(20.4), at_code(20.6), 0.0, 0.0, 0);
+    calibrate_and_check(at_code(-20.6), at_code(-20.4), 0.0, 0.0, 0);
+    calibrate_and_check(at_code(0.2), at_code(-0.2), 0.0, 0.0, 0);
+    calibrate_and_check(at_code(0.7), at_code(-0.7), 0.0, 0.0, 0);
 
-    // Saturation at full scale: no wrap past 63
-    calibrate_and_check(6.5e-3, -6.5e-3, 91e-6, 790.0, 0.0, 0.0);
+    // Saturation at full scale: no wrap past 63, with every step 91 uV
+    model.lsb = 91e-6;
+    model.full_scale = 63 * 91e-6;
+    calibrate_and_check(6.5e-3, -6.5e-3, 0.0, 0.0, 0);
     if (code1 !== 7'b1111111 || code2 !== 7'b0111111) fail("codes at +-6.5 mV, LSB 91 uV");
-    calibrate_and_check(-6.5e-3, 6.5e-3, 91e-6, 790.0, 4e-3, -4e-3);
-    calibrate_and_check(62.7 * 91e-6, -62.7 * 91e-6, 91e-6, 790.0, 0.0, 0.0);
+    calibrate_and_check(-6.5e-3, 6.5e-3, 4e-3, -4e-3, 0);
+    if (code1 !== 7'b0111111 || code2 !== 7'b1111111) fail("codes at -+6.5 mV, LSB 91 uV");
+    calibrate_and_check(at_code(62.7), at_code(-62.7), 0.0, 0.0, 0);
+    model.lsb = file_lsb;
+    model.full_scale = file_full_scale;
+
+    // Noise on, with run.sh's fixed seed: within one step of the nearest code
+    model.noise_on = 1'b1;
+    for (int k = -60; k <= 60; k += 24)
+      calibrate_and_check(at_code(k + 0.3), at_code(-k / 2 - 0.7), 2e-3, -2e-3, 1);
+    model.noise_on = 1'b0;
 
     // done falls at a second request, and a request in calibration is ignored
-    ota1.offset = 2.2e-3;
-    ota2.offset = -3.3e-3;
+    set_offsets(2.2e-3, -3.3e-3);
     request_pulse(2);
     wait_rises(1);
     #1 if (done !== 1'b0) fail("done still high after a second request was accepted");
@@ -367,8 +421,7 @@ module balf_cal_tb;
     #1 if (rng !== 1'b1) fail("rng does not follow range_sel back to 1");
 
     // Reset in the middle of a calibration clears the codes
-    ota1.offset = 4.4e-3;
-    ota2.offset = 4.4e-3;
+    set_offsets(4.4e-3, 4.4e-3);
     request_pulse(2);
     wait_rises(50);
     at_fall();

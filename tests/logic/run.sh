@@ -4,15 +4,23 @@ set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 work=${SIGNOFF_DIR:-$root/build/logic}
+parameters=$root/tests/cases/model/parameters.txt
 mkdir -p "$work"
 cd "$work"
 
+# No model without its parameters, even under sign-off
+if [ ! -r "$parameters" ]; then
+    echo "balf_cal testbench: can't read the model parameters $parameters" >&2
+    exit 1
+fi
+
 if ! iverilog -g2012 -Wall -o balf_cal_tb.vvp \
-    "$root/rtl/balf_cal.sv" "$root/tests/logic/ota_model.sv" "$root/tests/logic/balf_cal_tb.sv"; then
+    "$root/rtl/balf_cal.sv" "$root/model/balf_model.sv" "$root/tests/logic/balf_cal_tb.sv"; then
     echo "balf_cal testbench: iverilog failed" >&2
     exit 1
 fi
-if ! vvp -n balf_cal_tb.vvp > balf_cal_tb.log; then
+if ! vvp -n balf_cal_tb.vvp "+parameters=$parameters" +seed=1 > balf_cal_tb.log; then
+    grep '^balf_model:' balf_cal_tb.log >&2 || true
     echo "balf_cal testbench: vvp failed; see $PWD/balf_cal_tb.log" >&2
     exit 1
 fi
