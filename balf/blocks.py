@@ -67,15 +67,7 @@ def corner(header_text):
 
 def _cells(text):
     """Every .subckt as (ports, instance lines), continuation lines joined and comments dropped."""
-    joined = []
-    for line in text.split("\n"):
-        line = line.split("$")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
+    joined = deck.netlist_lines(text)
     found, current = {}, None
     for line in joined:
         words = line.lower().split()

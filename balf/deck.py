@@ -68,3 +68,17 @@ def for_signoff(path, header, netlist, folder):
 
     text = re.sub(r'(sim_args\s*=\s*\[\s*")([^"]+)', link, text)
     return f"{lines[0]}\n.include {header}\n.include {netlist}\n{text}\n"
+
+
+def netlist_lines(text):
+    """A netlist's lines with continuations joined and comments dropped."""
+    joined = []
+    for line in text.split("\n"):
+        line = line.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return joined

@@ -95,15 +95,7 @@ def read_raw(path):
 
 def subcircuits(text):
     """Instance lines of every .subckt, continuation lines joined and comments dropped."""
-    joined = []
-    for line in text.split("\n"):
-        line = line.split("$")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
+    joined = deck.netlist_lines(text)
     found, current = {}, None
     for line in joined:
         words = line.split()

@@ -112,15 +112,20 @@ one; a status names the sign-off run it was read from.
        input.
      - moderate
      - The magnitude saturates at 63.
-     - ``logic`` bench: offsets of +6.5 mV and -6.5 mV at an LSB of 91 uV must give codes of
-       +63 and -63. Status: met.
+     - ``logic`` bench, now around the real-number model: offsets of +6.5 mV and -6.5 mV at
+       an LSB of 91 uV (every step 91 uV) must give codes of +63 and -63; the planted fault
+       ``lms_no_saturation`` removes the saturation and must fail the bench. Status: met.
    * - R9
      - BALF samples its input, so a tone near a multiple of 32.768 kHz folds into the band and
        pickup at 32.768 kHz becomes an offset that calibration never sees.
      - moderate
      - The datasheet states the attenuation the instrumentation amplifier must give near
        multiples of fs.
-     - A ``model`` run with a tone at 32.818 kHz, pending with the model.
+     - ``make model-records`` (``runs/model_records.txt``): a 0.1 V tone at 32.818 kHz comes
+       out at 50 Hz with a gain of 0.992 at every corner, one at 65.586 kHz the same, and one
+       at 32.918 kHz with 0.706 (its folded 150 Hz is the corner). The datasheet states the
+       attenuation the IA must give. Status: done in the model; the one-off ``whole`` run with
+       100 uV at 32.768 kHz is not made.
    * - S1
      - OTA1's flicker noise seen during a 244 us decision is frozen into the trim code, so a
        calibrated part keeps it as offset (about 90 uV at 3 sigma at the input) and repeated
@@ -140,7 +145,11 @@ one; a status names the sign-off run it was read from.
        OTA1's input flicker from 0.05 to 150 Hz is 5.2 uVrms at tt and 5.6 at ff_hot, inside
        the plan's 15 uVrms (``signoff sim signoff/balf.toml noise --corner C --samples 0`` on
        the extracted OTA, 24 December 2026). Status: met. With the term added, the ff_hot
-       offset budget is 183.0 uV at 150 Hz and 194.7 uV at 40 Hz (see the offset budget below).
+       offset budget is 178.5 uV at 150 Hz and 191.0 uV at 40 Hz (see the offset budget below).
+       In the model, one part calibrated 200 times with noise and seeds 1 to 200 keeps a
+       trimmed offset with a sigma of 9.0, 8.6 and 10.0 uV at the filter input at tt, ss_cold
+       and ff_hot, and OTA1's code stays on one value at tt and ff_hot (``make
+       model-records``, ``runs/model_records.txt``, 25 December 2026).
    * - S2
      - A host that raises ``cal_req`` right after reset gets a sign decision before the OTAs
        and the CMFB have settled, and the search can end near code 0.
@@ -286,6 +295,17 @@ one; a status names the sign-off run it was read from.
        samples on the drawn OTA, two of them outside the specification's 2 uV/C stretch row
        (clean-clone CI run, 24 December 2026; 1.1 to 7.9 uV/C on the schematic before the
        larger sinks and pair).
+   * - F6
+     - The plan's offset budget takes a decision gain of 790 for the comparator term. With
+       the OTA's gm from the model's block runs (59.6 to 71.9 uS) an OTA reaches about 490 to
+       570 in its eight-cycle decision on CA, and OTA2, which also drives Co and the ADC, about
+       225. At the comparator row's 4 mV sigma the term grows from 30 to 44 uV, and the 40 Hz
+       budget at ff_hot sums to 201 uV.
+     - moderate
+     - None in the circuit. The comparators measure 1.74 mV sigma (tt), which gives 19 uV, and
+       OTA2's offset does not reach the output offset. The budget below is recomputed.
+     - ``model`` bench block runs (``ota_gm_s`` in each corner's ``model_parameters.txt``);
+       ``whole`` over the mismatch samples. Status: budget met with the measured comparator.
 
 Noise estimate
 --------------
@@ -367,8 +387,10 @@ The R3 budget at ff_hot, in uV at the filter input, with OTA1's decision noise f
 ``noise`` bench added. The rounding term is a worst case; the others are 3 sigma in
 quadrature. The rounding term is the drawn OTA's trim step at ff_hot (121.4 uV in
 ``signoff run signoff/balf_ota.toml``), the decision noise is from ``signoff sim
-signoff/balf.toml noise --corner ff_hot --samples 0`` (24 December 2026), and the other terms
-are the plan's allocations.
+signoff/balf.toml noise --corner ff_hot --samples 0`` (24 December 2026), the comparator term is
+the comparator bench's sigma over the decision gain at ff_hot from the model's block runs
+(F6), and the other terms are the plan's allocations. At the comparator row's 4 mV the term
+would be 43.7 uV and the totals 190.8 and 201.4 uV.
 
 .. list-table::
    :header-rows: 1
@@ -385,15 +407,15 @@ are the plan's allocations.
    * - Summing-node injection
      - 25
      - 47
-   * - 2 x comparator offset over the decision gain
-     - 30
-     - 30
+   * - 2 x comparator offset over the decision gain (1.74 mV sigma over 549, F6)
+     - 19.0
+     - 19.0
    * - 2 x OTA1 decision noise (``decision_noise1_input_uv``)
      - 41.8
      - 41.8
    * - Total (specification: 200)
-     - 183.0
-     - 194.7
+     - 178.5
+     - 191.0
 
 Crossed corners
 ---------------

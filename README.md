@@ -57,6 +57,14 @@ mismatch samples at each corner (tt 27 C 1.8 V, ss_cold 0 C 1.62 V, ff_hot 70 C 
 | Calibration requested at reset release | at most 162 cycles, 200 uV | 118 cycles, 37.4 to 77.4 uV | tt sample 1 |
 | Non-overlap gap / early-phase lead | at least 10 ns / 2 ns | 12.3 ns / 5.6 ns | ff_hot |
 | Comparator offset sigma / decision time | 4 mV / 1 us | 1.74 mV / 14.2 ns | tt / ss_cold |
+| -3 dB frequency, 150 Hz range (model) | 142.5 to 157.5 Hz | 149.88 Hz | every corner |
+| -3 dB frequency, 40 Hz range (model) | 38 to 42 Hz | 39.966 to 39.967 Hz | ff_hot |
+| Shape difference of the two ranges, 0.1 to 3 f-3dB (model) | at most 0.2 dB | 0.121 dB | every corner |
+| THD at 0.8 Vpp and 50 Hz, 150 Hz range (model) | at most -60 dB | -95.3 to -93.1 dB | ff_hot |
+| Rise time of the model against the transistors, 150 Hz step | at most 3% | 0.017% | tt |
+| Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | |
+| Setup / hold slack of the routed logic, slow and fast, 5% derate | at least 0 ns | 4.25 / 0.093 ns | |
+| Detailed-route violations of the logic | 0 | 0 | |
 
 The trim step and range over the whole space that the specification allows (0 to 70 C, 1.62 to
 1.98 V, three process corners, `runs/f3_trim_pvt.txt`) are 103.5 to 122.9 uV and at least 6.43
@@ -87,8 +95,6 @@ Not met, or not built yet:
   should wait that long after `done` or a range change before it reads offset-grade data.
 - CI takes longer than its 30-minute aim, and its benches sit at the edge of the CPU budget
   (finding F4, below).
-- The behavioural model, the logic's flow and the datasheet come next; their rows are listed in
-  `signoff/pending` with the reason.
 
 ## The drawn OTA
 
@@ -101,6 +107,50 @@ deck and Magic's full rules, LVS with Netgen and the `ota` bench on the extracte
 a planted fault (a ladder unit's gate on the wrong net) must fail LVS.
 
 ![balf_ota layout](doc/balf_ota_layout.png)
+
+## The model
+
+`model/balf_model.sv` is a real-number model of the filter with its OTAs, trim DACs and
+comparators, and `model/balf_bench.sv` runs it in Icarus together with `balf_cal`, so the model
+calibrates itself as the transistors do. Each integrator keeps the differential charge on its
+summing node. At the end of p1 the sampling capacitors hold the input and the fed-back output,
+each with its sampled kT/C, and in p2 their charge joins the summing node while the OTA output
+moves to the value that the OTA's static transfer curve and that charge allow. The curve
+carries the OTA's DC gain (its slope at zero), offset, swing and compression. Added to the
+OTA's input are the trim DAC's correction for the code and the OTA's seeded noise: flicker as
+a sum of first-order processes a factor of four apart, and thermal noise as one sample sees
+it. In calibration each OTA integrates its residual onto its load with its gm until the
+comparator is strobed. A bank of CA that joins at a range change brings no charge, as in the
+circuit.
+
+The `model` bench (`balf/model.py`) takes every parameter from block simulations that it makes
+at the same corner (`balf/blocks.py`): the capacitor units of both ranges from the netlist that
+signoff passes, the OTA's transfer curve, trim step, full scale and gm from
+`benches/model_ota.sp` on the extracted OTA, and each OTA's input-referred flicker and sampled
+noise from the `noise` bench's `.noise` run. It prints f-3dB of both ranges from the noiseless
+response to a one-cycle pulse, the largest difference of the two normalised responses, and THD
+at 0.8 Vpp and 50 Hz with noise on. The `step` bench runs the model for the same 150 Hz step as
+its transistors and prints the difference in rise time. With the block runs' gm (59.6 to
+71.9 uS) an OTA reaches a decision gain of about 490 to 570 in eight cycles on CA, not the 790
+of the plan (design review, F6). `make model-records` keeps the runs that are too long for CI
+in `runs/model_records.txt`: 200 calibrations of one part with noise at each corner (case S1),
+tones near multiples of fs (R9) and THD over amplitude in both ranges.
+
+## The calibration logic's flow
+
+`flow/run.sh` takes `balf_cal` through the stock OpenROAD flow of `$FLOW_HOME` on sky130hd
+(`flow/config.mk`, `flow/balf_cal.sdc`) with the kit's ss 1.60 V and ff 1.95 V Liberty files
+at -40 C, a 5% derate and a 0.1 ns hold margin. The `flow` bench (`balf/flow.py`) reads the worst
+setup and hold slack of each corner and the detailed router's violation count from the flow's
+own reports. `make flow` records the run in `runs/flow.txt`: 4.25 ns of setup slack (the 5 ns
+bound on the synchronised inputs' routes), 0.093 ns of hold slack, no violation, 339 cells and
+2965 um2 of cell area, 157 CPU-seconds on one thread.
+
+## Datasheet
+
+`doc/datasheet.md` is written for the chip's integrators: pins, host sequence, output sampling,
+both ranges over the corners and the aliasing requirement. `make datasheet RUNS=<a sign-off
+run's spec folder>` makes its plots from a run's folders.
 
 ## Commands
 
@@ -125,6 +175,9 @@ Long records outside CI, each written under `runs/`:
     make crossings               # each block's shortest bench at the crossed corners
     make whole-long CORNER=tt    # whole with long windows: settled beside fitted, settling (F1, F2)
     make whole-long CORNER=tt SAMPLES=0 JOBS=1 AT=vin_dc=0.3 NAME=tt_dc_p03 LONG_FLAGS=--settling-only
+    make model-records           # the model: repeated calibration, tones near fs, THD over amplitude
+    make flow                    # the calibration logic through the OpenROAD flow (runs/flow.txt)
+    make datasheet RUNS=build/signoff/balf/spec   # the datasheet's plots from a sign-off run
 
 A `whole-long` run takes about 30 CPU-minutes (one thread each, `runs/whole_long_*.txt` give
 each run's time).
@@ -144,18 +197,20 @@ line is the verdict, and only `SIGNOFF PASS` is signed off. While an item is lis
 |---|---|
 | `cells/` | Hand-written SPICE subcircuits, one block a file, and the analog top `balf_top` |
 | `rtl/` | The calibration logic `balf_cal` and its ngspice co-simulation view |
+| `model/` | The real-number model of the filter and its Icarus bench |
+| `flow/` | The calibration logic's OpenROAD flow: configuration, constraints and script |
 | `benches/` | ngspice decks of the sign-off benches and the whole chip with its logic |
 | `balf/` | Python measurement scripts used by the benches |
 | `tests/` | pytest tests, the logic testbench, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `runs/` | Recorded runs for the design review, each with the command that made it |
-| `doc/` | Design review table and design failure notes |
+| `doc/` | Datasheet with its plots, design review table and design failure notes |
 
 ## Requirements
 
 ngspice 45 with d_cosim and Icarus Verilog 13, Magic and Netgen (extraction and LVS of the
-drawn OTA), KLayout (the kit's DRC deck and the layout picture), all as installed on the
-design machines, the SKY130 kit in `$PDK_ROOT`, and Python 3.11 with numpy, scipy, pytest and
+drawn OTA), KLayout (the kit's DRC deck and the layout picture), Yosys and OpenROAD with
+OpenROAD-flow-scripts in `$FLOW_HOME` (the logic's flow), all as installed on the design machines, the SKY130 kit in `$PDK_ROOT`, and Python 3.11 with numpy, scipy, pytest and
 matplotlib from PyPI (`requirements.txt`; CI installs them into `.venv`).
 
 ## Continuous integration

@@ -247,3 +247,18 @@ The offset row (200 uV, five mismatch samples a corner) took three attempts at t
   corner, and the clean-clone CI runs of commits 00e4fab and 0577ae1 (25 December 2026) caught
   it.
 
+
+## Real-number model
+
+- **Repeated calibrations in the model ended one code off, up to 201 uV at the filter input.**
+  The first model added the OTA's sampled thermal noise (the closed loop's variance, about
+  71 uV rms at tt) afresh in every clock phase, also in the open-loop calibration, where the
+  OTA averages its own noise over the decision instead. That made the decision noise about
+  seven times too large, and in the 200 calibrations of one part the LMS step took the wrong
+  side a few times (the first `make model-records` run, 25 December 2026). The block runs now
+  also give each OTA's thermal density from `.noise`, and in calibration the model draws the
+  average of that density over each phase.
+- **The logic bench's comparator offsets of 4 mV moved OTA2's codes.** The first typed-in
+  parameters had a gm of 40 uS, so OTA2, which also drives Co and the ADC's load, reached a
+  decision gain of only 134. The typed-in file now carries the tt block runs' figures (gm
+  66.4 uS, gain about 225), and the bench's 4 mV offsets hold again.
