@@ -255,7 +255,7 @@ one; a status names the sign-off run it was read from.
        needs them; the DAC step over the 30 samples is kept in ``runs/ota_mismatch_dac.txt``);
        and four simulator settings, none kept (``runs/f4_options.txt``): ``bypass=1`` broke
        every fit, ``xtrtol=14`` moved two trim codes at ff_hot, a 3 us step limit and gear
-       integration cut nothing. Status: wall time unmet, CPU at the budget's edge. The clean-clone run of
+       integration cut nothing. The clean-clone run of
        commit 00e4fab (25 December 2026) used 13,775 CPU-seconds (15,554 before) and took
        2246 s of wall time. signoff starts the runs in the order of the locked rows: the 15
        ``whole`` runs (540 to 733 s each) fill two waves, ``ranges`` starts 1326 s in, after
@@ -266,7 +266,11 @@ one; a status names the sign-off run it was read from.
        clean-clone runs (commits 0577ae1 and e3fb820, same circuits and benches) took 2210 s
        with 13,293 CPU-seconds and 2297 s with 14,409: the run times move by several per cent
        from run to run, so the CPU figure sits at the edge of the budget rather than safely
-       inside it.
+       inside it. With the model, flow and logic benches and two more faults added, the
+       clean-clone run of commit fdd17fc took 2120 s with 12,773 CPU-seconds (``whole`` ran
+       13% faster than in the run of 00e4fab on the same circuits). ``ranges`` started 1191 s
+       in and ended at 1932 s, and the faults ran after it until 2064 s. Status: wall time
+       unmet, CPU inside the budget.
    * - F5
      - Flicker noise seen by one 244 us decision is frozen into the trim code, and its variance
        falls only logarithmically with a longer decision, so repeats or longer decisions do not

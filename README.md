@@ -29,9 +29,9 @@ current DAC. The residual input offset after calibration is the headline figure.
 ## Results
 
 Every figure in the table is from one run: the sign-off that `.ci/run` made on a clean clone of
-commit 00e4fab with an empty HOME, 25 December 2026, 8 cores, which ended in `SIGNOFF OPEN`
-(`signoff/balf.toml`, open only on the rows listed in `signoff/pending`) and `SIGNOFF PASS`
-(`signoff/balf_ota.toml`). Every bench of
+commit fdd17fc with an empty HOME, 25 December 2026, 8 cores, which ended in `SIGNOFF PASS`
+for both `signoff/balf.toml` and `signoff/balf_ota.toml` (the stretch rows are printed as notes
+and gate nothing; they stay listed in `signoff/pending`). Every bench of
 `signoff/balf.toml` simulates the drawn OTA with its trim DAC from the netlist that Magic extracts from its layout (capacitance only); the other blocks are
 schematics. Offsets are input-referred, the larger of the two ranges, over five fixed-seed
 mismatch samples at each corner (tt 27 C 1.8 V, ss_cold 0 C 1.62 V, ff_hot 70 C 1.98 V).
@@ -61,7 +61,7 @@ mismatch samples at each corner (tt 27 C 1.8 V, ss_cold 0 C 1.62 V, ff_hot 70 C 
 | -3 dB frequency, 40 Hz range (model) | 38 to 42 Hz | 39.966 to 39.967 Hz | ff_hot |
 | Shape difference of the two ranges, 0.1 to 3 f-3dB (model) | at most 0.2 dB | 0.121 dB | every corner |
 | THD at 0.8 Vpp and 50 Hz, 150 Hz range (model) | at most -60 dB | -95.3 to -93.1 dB | ff_hot |
-| Rise time of the model against the transistors, 150 Hz step | at most 3% | 0.017% | tt |
+| Rise time of the model against the transistors, 150 Hz step | at most 3% | 0.014 to 0.023% | ff_hot |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | |
 | Setup / hold slack of the routed logic, slow and fast, 5% derate | at least 0 ns | 4.25 / 0.093 ns | |
 | Detailed-route violations of the logic | 0 | 0 | |
@@ -188,8 +188,10 @@ The project needs `signoff`, the sign-off command installed on the design machin
 part of this repository). It runs the benches of `signoff/balf.toml` at the typical, slow and
 fast corners of process, supply and temperature, with fixed-seed mismatch samples where a row
 asks for them, and holds each figure to the locked limits in `signoff/balf.limits.toml`. Its last
-line is the verdict, and only `SIGNOFF PASS` is signed off. While an item is listed in
-`signoff/pending` with its reason, the run ends in `SIGNOFF OPEN`, and CI prints that list.
+line is the verdict, and only `SIGNOFF PASS` is signed off. A failing sign-off item that is
+listed in `signoff/pending` with its reason makes the run end in `SIGNOFF OPEN` instead of
+`SIGNOFF FAIL`. The list also holds the project's own open items (the unmet stretch rows, which
+signoff prints as notes, and CI's wall time), which gate nothing, and CI prints it.
 
 ## Layout of the repository
 
@@ -217,35 +219,38 @@ matplotlib from PyPI (`requirements.txt`; CI installs them into `.venv`).
 
 `.ci/run` installs what it uses, builds the logic and the layout, runs `make test`, runs the
 sign-off of both configurations, prints the CPU time of every bench (`runs/cpu_table.py`) and
-prints `signoff/pending`. In the clean-clone run of commit 00e4fab (25 December 2026, empty
-HOME, nothing else on the machine) it took 2246 s of wall time on 8 cores (37 minutes, over
-the 30-minute aim) and ended in `SIGNOFF OPEN`; the benches used 13,775 CPU-seconds, inside the
-14,400 that 30 minutes on 8 cores give. The planted fault `dac_sign_swapped`, which carries the
-same sign slip in the schematic and the layout script, was caught: its `ota` runs give no DAC
-step at any corner, and the `dac_lsb` row fails. Two later clean-clone runs, of commits 0577ae1 and e3fb820,
-whose circuits and benches are the same, gave the same figures in every row and also ended in
-`SIGNOFF OPEN` (and `SIGNOFF PASS` for the drawn OTA): 2210 s of wall time with 13,293
-CPU-seconds, and 2297 s with 14,409. The seconds are each run's time from its folder, which
-moves by several per cent from run to run on the same machine (`early` took 986 s in one run
-and 1429 s in the other), so the benches sit at the edge of the budget, and the last run was
-9 s over it.
+prints `signoff/pending`. In the clean-clone run of commit fdd17fc (25 December 2026, empty
+HOME, nothing else on the machine) it took 2120 s of wall time on 8 cores (35 minutes, over
+the 30-minute aim) and ended in `SIGNOFF PASS` for both configurations; the benches used
+12,773 CPU-seconds, inside the 14,400 that 30 minutes on 8 cores give. All four planted faults
+were caught: `ladder_gate_on_vss` fails LVS of the drawn OTA, `dac_sign_swapped` (the same sign
+slip in the schematic and the layout script) leaves the `ota` runs without a DAC step at every
+corner, `c4_bank_short` takes the model's 150 Hz f-3dB out of its row at every corner, and
+`lms_no_saturation` fails the logic bench. The seconds are each run's time from its folder,
+which moves by several per cent from run to run on the same machine (`whole` took 9,679
+CPU-seconds in the run of commit 00e4fab and 8,366 in this one, with the same circuits).
 
-CPU time of each bench and corner in the run of commit 00e4fab (from the run folders, `runs/cpu_table.py`;
-seconds, one ngspice thread a run):
+CPU time of each bench and corner in the run of commit fdd17fc (from the run folders, `runs/cpu_table.py`;
+seconds, one thread a run):
 
 | bench | corner | runs | seconds | longest run |
 |---|---|---|---|---|
-| whole | tt / ss_cold / ff_hot | 5 each | 3304 / 2952 / 3423 | 733 |
-| ranges | tt | 1 | 851 | 851 |
-| early | tt | 4 | 986 | 268 |
-| step | tt / ss_cold / ff_hot | 1 each | 288 / 285 / 327 | 327 |
-| ota | tt (30 samples and nominal) / ss_cold / ff_hot | 32 / 2 / 2 | 292 / 69 / 71 | 38 |
-| comparator | tt (20 samples and nominal) / ss_cold / ff_hot | 21 / 1 / 1 | 304 / 17 / 14 | 18 |
-| drift | tt | 4 | 193 | 53 |
-| loop | tt / ss_cold / ff_hot | 1 each | 72 / 65 / 44 | 72 |
-| noise | tt / ss_cold / ff_hot | 1 each | 33 / 29 / 33 | 33 |
-| clkgen | tt / ss_cold / ff_hot | 1 each | 6 / 6 / 7 | 7 |
-| faults (dac_sign_swapped) | tt / ss_cold / ff_hot | 1 each | 34 / 35 / 35 | 35 |
+| whole | tt / ss_cold / ff_hot | 5 each | 2777 / 2557 / 3032 | 631 |
+| ranges | tt | 1 | 741 | 741 |
+| early | tt | 4 | 969 | 256 |
+| step (transistors, block runs and model) | tt / ss_cold / ff_hot | 1 each | 286 / 265 / 329 | 329 |
+| ota | tt (30 samples and nominal) / ss_cold / ff_hot | 32 / 2 / 2 | 259 / 73 / 65 | 38 |
+| comparator | tt (20 samples and nominal) / ss_cold / ff_hot | 21 / 1 / 1 | 294 / 15 / 13 | 18 |
+| model (block runs and model) | tt / ss_cold / ff_hot | 1 each | 76 / 66 / 90 | 90 |
+| drift | tt | 4 | 166 | 42 |
+| flow | none | 1 | 131 | 131 |
+| loop | tt / ss_cold / ff_hot | 1 each | 63 / 57 / 41 | 63 |
+| noise | tt / ss_cold / ff_hot | 1 each | 43 / 26 / 30 | 43 |
+| clkgen | tt / ss_cold / ff_hot | 1 each | 7 / 7 / 7 | 7 |
+| logic | none | 1 | 3 | 3 |
+| faults (c4_bank_short, model) | tt / ss_cold / ff_hot | 1 each | 64 / 64 / 64 | 64 |
+| faults (dac_sign_swapped, ota) | tt / ss_cold / ff_hot | 1 each | 29 / 29 / 30 | 30 |
+| faults (lms_no_saturation, logic) | none | 1 | 3 | 3 |
 
 `whole`, `ranges`, `early` and `step` use the KLU solver (`runs/f4_klu.txt`,
 `runs/f4_step_klu.txt`). The `ota` bench's mismatch samples measure the offset alone, which its
@@ -253,10 +258,10 @@ sigma row needs; the DAC rows are judged at nominal, and the step over the 30 sa
 last run that measured it is in `runs/ota_mismatch_dac.txt` (109.0 to 116.7 uV). Looser
 simulator settings that were tried moved trim codes or broke the fits (`runs/f4_options.txt`).
 The wall time is set by the order of the runs: signoff starts them in the order of the locked
-limits' rows, so the 15 `whole` runs take the first two waves, `ranges` (851 s, the one
-transistor run of the 40 Hz step) starts 1326 s into the sign-off after the `ota` runs and
-ends it alone at 2177 s, and the faults follow. The wall time stays open in `signoff/pending`
-(design review, F4).
+limits' rows, so the 15 `whole` runs take the first two waves, `ranges` (741 s, the one
+transistor run of the 40 Hz step) starts 1191 s into the sign-off and ends at 1932 s with
+most cores idle, and the faults follow until 2064 s. The wall time stays open in
+`signoff/pending` (design review, F4).
 
 The project's tests keep one listed miss, which does not fail CI: a 3 uV jump in the held
 output inside `whole`'s 40 Hz window stays under the fit's 1 uV rms tolerance and can move the

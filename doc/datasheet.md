@@ -88,11 +88,12 @@ mismatch samples at each corner. Offsets are referred to the input.
 |---|---|---|---|---|---|
 | -3 dB frequency | 150 Hz | 149.88 | 149.88 | 149.88 | Hz, model, [CI] |
 | -3 dB frequency | 40 Hz | 39.966 | 39.967 | 39.967 | Hz, model, [CI] |
+| 10 to 90% step rise time | 40 Hz | | 280.3 | | cycles, transistors, tt, [CI] |
 | Largest difference of the normalised responses, 0.1 to 3 f-3dB | both | | 0.121 | 0.121 | dB, model, [CI] |
-| 10 to 90% step rise time | 150 Hz | | 74.76 | | cycles, transistors, [CI] |
-| 10 to 90% step rise time, model against transistors | 150 Hz | | 0.017 | | %, model, [CI] |
+| 10 to 90% step rise time | 150 Hz | 74.757 | 74.759 | 74.764 | cycles, transistors, [CI] |
+| 10 to 90% step rise time, model against transistors | 150 Hz | 0.014 | 0.017 | 0.023 | %, model, [CI] |
 | Rise time ratio, 40 Hz over 150 Hz | | | 3.750 | | transistors, [CI] |
-| Passband gain from the 150 Hz step | 150 Hz | -0.0023 | | -0.0004 | dB, transistors, [CI] |
+| Passband gain from the 150 Hz step | 150 Hz | -0.0023 | -0.0023 | -0.0004 | dB, transistors, [CI] |
 | THD at 0.8 Vpp differential, 50 Hz, noise on | 150 Hz | | -94.3 | -93.1 | dB, model, [CI] |
 | THD at 0.8 Vpp differential, 50 Hz, noise off | 150 Hz | | -127.5 | -123.0 | dB, model, [REC] |
 | THD at 0.8 Vpp differential, 10 Hz, noise on | 40 Hz | | -87.5 | -86.3 | dB, model, [REC] |
@@ -133,7 +134,7 @@ passband with the filter's gain at the folded frequency. A tone at 32.818 kHz co
 with a gain of 0.99, and pickup at exactly 32.768 kHz becomes an offset that depends on its phase
 and that calibration never sees (model, [REC]). The IA must therefore attenuate its output
 within the passband of every multiple of 32.768 kHz by whatever the channel needs below its
-in-band level. For example, to keep a 10 mV tone at the IA output below the filter's own
+in-band level. For example, to keep a 10 mVrms tone at the IA output below the filter's own
 noise of about 54 uVrms, the IA must give 45 dB at 32.768 kHz plus or minus 150 Hz and at its
 multiples. A continuous-time pre-filter would do the same job and is not part of BALF.
 
@@ -170,9 +171,8 @@ The drawn OTA with its trim DAC:
 
 ## Runs
 
-- [CI]: the sign-off in the clean-clone CI run of commit e3fb820 (25 December 2026) for the
-  transistor figures, and the `model` and `step` benches of `signoff sim signoff/balf.toml`
-  (25 December 2026, the same circuits) for the model figures.
+- [CI]: the sign-off in the clean-clone CI run of commit fdd17fc (25 December 2026), which
+  ended in `SIGNOFF PASS`. The plots come from the same run's folders (`make datasheet`).
 - [LONG]: `make whole-long` at each corner, `runs/whole_long_tt.txt`, `runs/whole_long_ss_cold.txt`
   and `runs/whole_long_ff_hot.txt`.
 - [REC]: `make model-records`, `runs/model_records.txt`.
