@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 from balf import measure, model, ranges, waves, whole
 from balf import filter as biquad
@@ -51,6 +52,16 @@ def fitted_magnitude(coefficients, freq):
     b, a1, a2 = coefficients
     z = np.exp(-2j * np.pi * np.asarray(freq, dtype=float) / model.FS)
     return np.abs(b * z / (1 + a1 * z + a2 * z * z)) / abs(b / (1 + a1 + a2))
+
+
+def fitted_f3db(coefficients):
+    """Frequency where a fitted two-pole response is 3 dB below its DC gain."""
+    grid = np.geomspace(1.0, model.FS / 4, 2000)
+    below = np.nonzero(fitted_magnitude(coefficients, grid) < 1 / np.sqrt(2))[0]
+    if below.size == 0 or below[0] == 0:
+        raise PlotError("the fitted response has no -3 dB point between 1 Hz and fs/4")
+    return optimize.brentq(lambda freq: fitted_magnitude(coefficients, freq) - 1 / np.sqrt(2),
+                           grid[below[0] - 1], grid[below[0]], xtol=1e-6)
 
 
 def transistor_step(wave, range_hz, start, stop):
@@ -107,14 +118,18 @@ def response_plot(runs, path, pyplot):
     start = step_edges(step)[0]
     _, held, index, size = transistor_step(step, 150, start, step.time[-1])
     points = POINTS[150]
-    axes.semilogx(points, 20 * np.log10(fitted_magnitude(two_pole_fit(held, index, size), points)), "o",
+    fit = two_pole_fit(held, index, size)
+    print(f"plots: f-3dB of the two-pole fit to the transistors' 150 Hz step at tt: {fitted_f3db(fit):.2f} Hz")
+    axes.semilogx(points, 20 * np.log10(fitted_magnitude(fit, points)), "o",
                   color="tab:blue", label="150 Hz range, transistors (tt, fit to step)")
 
     wave = waves.read(folder(runs, "ranges", "tt") / "ranges.txt", ranges.COLUMNS)
     start = step_edges(wave)[-1]
     _, held, index, size = transistor_step(wave, 40, start, wave.time[-1])
     points = POINTS[40]
-    axes.semilogx(points, 20 * np.log10(fitted_magnitude(two_pole_fit(held, index, size), points)), "s",
+    fit = two_pole_fit(held, index, size)
+    print(f"plots: f-3dB of the two-pole fit to the transistors' 40 Hz step at tt: {fitted_f3db(fit):.2f} Hz")
+    axes.semilogx(points, 20 * np.log10(fitted_magnitude(fit, points)), "s",
                   color="tab:orange", label="40 Hz range, transistors (tt, fit to step)")
 
     axes.axhline(-3.0, color="grey", linewidth=0.6)

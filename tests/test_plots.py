@@ -43,3 +43,16 @@ def test_fit_needs_samples_after_the_step():
 def test_fit_of_a_flat_record_fails():
     with pytest.raises(plots.PlotError):
         plots.two_pole_fit(np.zeros(200), 40, 0.2)
+
+
+def test_fitted_f3db_of_the_difference_equations():
+    for range_hz, expected in ((150, 149.91), (40, 39.975)):
+        held, index = step_samples(range_hz, after=1500)
+        assert plots.fitted_f3db(plots.two_pole_fit(held, index, 0.2)) == pytest.approx(expected, abs=0.01)
+
+
+def test_fitted_f3db_ignores_the_gain_and_follows_the_poles():
+    numerator, denominator = biquad.transfer(150)
+    slower = (numerator[1] / 4, denominator[1], denominator[2])
+    assert plots.fitted_f3db(slower) == pytest.approx(149.91, abs=0.01)
+    assert plots.fitted_f3db((1.0, -1.5, 0.5625)) != pytest.approx(149.91, abs=1.0)
