@@ -88,10 +88,10 @@ mismatch samples at each corner. Offsets are referred to the input.
 |---|---|---|---|---|---|
 | -3 dB frequency | 150 Hz | 149.88 | 149.88 | 149.88 | Hz, model, [CI] |
 | -3 dB frequency | 40 Hz | 39.966 | 39.967 | 39.967 | Hz, model, [CI] |
-| 10 to 90% step rise time | 40 Hz | | 280.3 | | cycles, transistors, tt, [CI] |
 | Largest difference of the normalised responses, 0.1 to 3 f-3dB | both | | 0.121 | 0.121 | dB, model, [CI] |
 | 10 to 90% step rise time | 150 Hz | 74.757 | 74.759 | 74.764 | cycles, transistors, [CI] |
 | 10 to 90% step rise time, model against transistors | 150 Hz | 0.014 | 0.017 | 0.023 | %, model, [CI] |
+| 10 to 90% step rise time | 40 Hz | | 280.3 | | cycles, transistors, tt, [CI] |
 | Rise time ratio, 40 Hz over 150 Hz | | | 3.750 | | transistors, [CI] |
 | Passband gain from the 150 Hz step | 150 Hz | -0.0023 | -0.0023 | -0.0004 | dB, transistors, [CI] |
 | THD at 0.8 Vpp differential, 50 Hz, noise on | 150 Hz | | -94.3 | -93.1 | dB, model, [CI] |
