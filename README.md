@@ -227,8 +227,11 @@ were caught: `ladder_gate_on_vss` fails LVS of the drawn OTA, `dac_sign_swapped`
 slip in the schematic and the layout script) leaves the `ota` runs without a DAC step at every
 corner, `c4_bank_short` takes the model's 150 Hz f-3dB out of its row at every corner, and
 `lms_no_saturation` fails the logic bench. The seconds are each run's time from its folder,
-which moves by several per cent from run to run on the same machine (`whole` took 9,679
-CPU-seconds in the run of commit 00e4fab and 8,366 in this one, with the same circuits).
+which moves from run to run on the same machine (`whole` took 9,679 CPU-seconds in the run of
+commit 00e4fab and 8,366 in this one, with the same circuits). The next clean-clone run, of
+commit c6aa052 (documents changed only), gave the same figure in every row and the same
+verdicts in 1766 s of wall time, with 10,420 CPU-seconds (`whole` 6,567), so the 30-minute aim
+is met in some runs and missed in others.
 
 CPU time of each bench and corner in the run of commit fdd17fc (from the run folders, `runs/cpu_table.py`;
 seconds, one thread a run):
