@@ -124,8 +124,9 @@ one; a status names the sign-off run it was read from.
      - ``make model-records`` (``runs/model_records.txt``): a 0.1 V tone at 32.818 kHz comes
        out at 50 Hz with a gain of 0.992 at every corner, one at 65.586 kHz the same, and one
        at 32.918 kHz with 0.706 (its folded 150 Hz is the corner). The datasheet states the
-       attenuation the IA must give. Status: done in the model; the one-off ``whole`` run with
-       100 uV at 32.768 kHz is not made.
+       attenuation the IA must give. The one-off ``whole`` run at tt with 100 uV at 32.768 kHz
+       (``runs/r9/r9_tone.txt``) keeps the same codes, and the offset moves by the tone's value
+       at the sampling instant: 99.8 uV at its peak, 0.3 uV at its zero crossing. Status: done.
    * - S1
      - OTA1's flicker noise seen during a 244 us decision is frozen into the trim code, so a
        calibrated part keeps it as offset (about 90 uV at 3 sigma at the input) and repeated

@@ -132,7 +132,9 @@ periodic noise analysis.
 BALF samples its input at 32.768 kHz, so a tone near a multiple of fs folds into the
 passband with the filter's gain at the folded frequency. A tone at 32.818 kHz comes out at 50 Hz
 with a gain of 0.99, and pickup at exactly 32.768 kHz becomes an offset that depends on its phase
-and that calibration never sees (model, [REC]). The IA must therefore attenuate its output
+and that calibration never sees (model, [REC]). On the transistors at tt, 100 uV at 32.768 kHz
+moved the trimmed offset by 99.8 uV with its peak at the sampling instant and by 0.3 uV with
+its zero crossing there, and left the codes as they were ([R9]). The IA must therefore attenuate its output
 within the passband of every multiple of 32.768 kHz by whatever the channel needs below its
 in-band level. For example, to keep a 10 mVrms tone at the IA output below the filter's own
 noise of about 54 uVrms, the IA must give 45 dB at 32.768 kHz plus or minus 150 Hz and at its
@@ -178,3 +180,4 @@ The drawn OTA with its trim DAC:
   and `runs/whole_long_ff_hot.txt`.
 - [REC]: `make model-records`, `runs/model_records.txt`.
 - [FLOW]: `make flow`, `runs/flow.txt`.
+- [R9]: the one-off `whole` run with a tone at fs, `runs/r9/r9_tone.txt`.
