@@ -114,23 +114,11 @@ def response_plot(runs, path, pyplot):
             axes.semilogx(freq, gain, styles[corner], color=colour, linewidth=1.0,
                           label=f"{range_hz} Hz range, model, {corner}")
 
+    # the step bench's one step at 150 Hz, the ranges bench's last step at 40 Hz
     step = waves.read(folder(runs, "step", "tt") / "step.txt", STEP_COLUMNS)
-    start = step_edges(step)[0]
-    _, held, index, size = transistor_step(step, 150, start, step.time[-1])
-    points = POINTS[150]
-    fit = two_pole_fit(held, index, size)
-    print(f"plots: f-3dB of the two-pole fit to the transistors' 150 Hz step at tt: {fitted_f3db(fit):.2f} Hz")
-    axes.semilogx(points, 20 * np.log10(fitted_magnitude(fit, points)), "o",
-                  color="tab:blue", label="150 Hz range, transistors (tt, fit to step)")
-
+    transistor_points(axes, step, 150, step_edges(step)[0], "o", "tab:blue")
     wave = waves.read(folder(runs, "ranges", "tt") / "ranges.txt", ranges.COLUMNS)
-    start = step_edges(wave)[-1]
-    _, held, index, size = transistor_step(wave, 40, start, wave.time[-1])
-    points = POINTS[40]
-    fit = two_pole_fit(held, index, size)
-    print(f"plots: f-3dB of the two-pole fit to the transistors' 40 Hz step at tt: {fitted_f3db(fit):.2f} Hz")
-    axes.semilogx(points, 20 * np.log10(fitted_magnitude(fit, points)), "s",
-                  color="tab:orange", label="40 Hz range, transistors (tt, fit to step)")
+    transistor_points(axes, wave, 40, step_edges(wave)[-1], "s", "tab:orange")
 
     axes.axhline(-3.0, color="grey", linewidth=0.6)
     axes.set_xlim(1.0, 3000.0)
@@ -142,6 +130,15 @@ def response_plot(runs, path, pyplot):
     figure.tight_layout()
     figure.savefig(path)
     pyplot.close(figure)
+
+
+def transistor_points(axes, wave, range_hz, start, marker, colour):
+    _, held, index, size = transistor_step(wave, range_hz, start, wave.time[-1])
+    fit = two_pole_fit(held, index, size)
+    print(f"plots: f-3dB of the two-pole fit to the transistors' {range_hz} Hz step at tt: {fitted_f3db(fit):.2f} Hz")
+    points = POINTS[range_hz]
+    axes.semilogx(points, 20 * np.log10(fitted_magnitude(fit, points)), marker, color=colour,
+                  label=f"{range_hz} Hz range, transistors (tt, fit to step)")
 
 
 def magnitude_db(response, freq):
