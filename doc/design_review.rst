@@ -272,8 +272,8 @@ one; a status names the sign-off run it was read from.
        13% faster than in the run of 00e4fab on the same circuits). ``ranges`` started 1191 s
        in and ended at 1932 s, and the faults ran after it until 2064 s. The next clean-clone
        run (commit c6aa052, documents changed only) gave the same figures in 1766 s with 10,420
-       CPU-seconds. Status: wall time met in one of the two runs and missed in the other, CPU
-       inside the budget.
+       CPU-seconds, and that of commit e534d4d in 1903 s with 11,273. Status: wall time met in
+       one of three runs, CPU inside the budget.
    * - F5
      - Flicker noise seen by one 244 us decision is frozen into the trim code, and its variance
        falls only logarithmically with a longer decision, so repeats or longer decisions do not

@@ -1,4 +1,6 @@
-import shutil
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -167,3 +169,12 @@ def test_output_with_missing_rows_fails(tmp_path):
     path.write_text("cycle vout v1 done cal code1 code2\n1 0 0 0 1 0 0\n")
     with pytest.raises(model.ModelError, match="1 rows for 2 cycles"):
         model.read_output(path, 2)
+
+
+def test_bench_without_signoff_fails():
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, "-m", "balf.model"], cwd=Path(model.SOURCES[0]).parents[1],
+                          env=environment, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "SIGNOFF_" in done.stderr
+    assert done.stdout == ""

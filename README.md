@@ -93,8 +93,8 @@ Not met, or not built yet:
   capacitor joins at its zero-signal charge and halves V1 (`runs/f2_range_change.txt`; a
   change that cut the move to about 1 mV was tried and reverted, design review F2). A host
   should wait that long after `done` or a range change before it reads offset-grade data.
-- CI takes longer than its 30-minute aim, and its benches sit at the edge of the CPU budget
-  (finding F4, below).
+- CI's wall time is over its 30-minute aim in two of three clean-clone runs of the same
+  benches (1766, 1903 and 2120 s), while the CPU time stays inside the budget (finding F4, below).
 
 ## The drawn OTA
 
@@ -118,16 +118,16 @@ each with its sampled kT/C, and in p2 their charge joins the summing node while 
 moves to the value that the OTA's static transfer curve and that charge allow. The curve
 carries the OTA's DC gain (its slope at zero), offset, swing and compression. Added to the
 OTA's input are the trim DAC's correction for the code and the OTA's seeded noise: flicker as
-a sum of first-order processes a factor of four apart, and thermal noise as one sample sees
-it. In calibration each OTA integrates its residual onto its load with its gm until the
+a sum of first-order processes a factor of four apart, and thermal noise, as one charge
+transfer samples it while filtering and averaged over each phase while calibrating. In calibration each OTA integrates its residual onto its load with its gm until the
 comparator is strobed. A bank of CA that joins at a range change brings no charge, as in the
 circuit.
 
 The `model` bench (`balf/model.py`) takes every parameter from block simulations that it makes
 at the same corner (`balf/blocks.py`): the capacitor units of both ranges from the netlist that
 signoff passes, the OTA's transfer curve, trim step, full scale and gm from
-`benches/model_ota.sp` on the extracted OTA, and each OTA's input-referred flicker and sampled
-noise from the `noise` bench's `.noise` run. It prints f-3dB of both ranges from the noiseless
+`benches/model_ota.sp` on the extracted OTA, and each OTA's input-referred flicker, sampled
+thermal noise and thermal density from the `noise` bench's `.noise` run. It prints f-3dB of both ranges from the noiseless
 response to a one-cycle pulse, the largest difference of the two normalised responses, and THD
 at 0.8 Vpp and 50 Hz with noise on. The `step` bench runs the model for the same 150 Hz step as
 its transistors and prints the difference in rise time. With the block runs' gm (59.6 to
@@ -230,8 +230,9 @@ corner, `c4_bank_short` takes the model's 150 Hz f-3dB out of its row at every c
 which moves from run to run on the same machine (`whole` took 9,679 CPU-seconds in the run of
 commit 00e4fab and 8,366 in this one, with the same circuits). The next clean-clone run, of
 commit c6aa052 (documents changed only), gave the same figure in every row and the same
-verdicts in 1766 s of wall time, with 10,420 CPU-seconds (`whole` 6,567), so the 30-minute aim
-is met in some runs and missed in others.
+verdicts in 1766 s of wall time, with 10,420 CPU-seconds (`whole` 6,567), and the run of
+commit e534d4d (an R9 record and a plotting refactor added) did the same in 1903 s with 11,273
+CPU-seconds, so the 30-minute aim is met in some runs and missed in others.
 
 CPU time of each bench and corner in the run of commit fdd17fc (from the run folders, `runs/cpu_table.py`;
 seconds, one thread a run):
