@@ -1,15 +1,27 @@
 # BALF build, tests and sign-off
 
-PYTHON ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
 CONFIG := signoff/balf.toml
 RTL := rtl/balf_cal.sv rtl/balf_cal_cosim.sv
 
-.PHONY: all layout layout-picture test pytest logic whole whole-long signoff trim-pvt crossings model-records datasheet clean
+.PHONY: all venv layout layout-picture test pytest logic whole whole-long signoff trim-pvt crossings model-records datasheet clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT ?= klayout
 
-all: build/balf_cal_cosim.vvp layout
+all: venv build/balf_cal_cosim.vvp layout
+
+# Python environment for the scripts, the tests and signoff's post scripts and command benches.
+# Remade when requirements.txt is newer; the machine's own python3 lacks scipy and pytest.
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	@python3 -c 'import venv, ensurepip' 2>/dev/null || { \
+		echo "make: python3 has no venv or ensurepip module (Debian: apt-get install python3-venv)" >&2; exit 1; }
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
+	touch $@
 
 # calibration logic for ngspice's d_cosim
 build/balf_cal_cosim.vvp: $(RTL)
@@ -34,10 +46,10 @@ doc/balf_ota_layout.png: build/layout/balf_ota.gds layout/plot.py
 
 test: pytest logic
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-logic:
+logic: venv
 	bash tests/logic/run.sh
 
 # whole circuit at the typical corner, figures printed
@@ -101,7 +113,7 @@ model-records: all
 
 # datasheet plots from a sign-off run's folders (CI's by default) and the layout picture
 RUNS ?= build/signoff/balf/spec
-datasheet: layout-picture
+datasheet: venv layout-picture
 	$(PYTHON) -m balf.plots --runs $(RUNS) --out doc
 
 clean:
@@ -109,5 +121,5 @@ clean:
 
 # calibration logic through the stock ORFS flow, figures and size recorded under runs/
 .PHONY: flow
-flow:
+flow: venv
 	$(PYTHON) -m balf.flow --work build/flow --record runs/flow.txt
