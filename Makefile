@@ -20,7 +20,7 @@ $(VENV)/installed: requirements.txt
 	@python3 -c 'import venv, ensurepip' 2>/dev/null || { \
 		echo "make: python3 has no venv or ensurepip module (Debian: apt-get install python3-venv)" >&2; exit 1; }
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $@
 
 # calibration logic for ngspice's d_cosim

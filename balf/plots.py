@@ -178,11 +178,11 @@ def calibration_plot(runs, path, pyplot):
     codes = []
     for ota in (1, 2):
         bits = []
-        for bit in range(7):
+        for bit in range(8):
             held_time, level = measure.held_samples(time, wave["clk"], wave[f"code{ota}_{bit}"], logic)
             bits.append(level >= logic)
-        magnitude = sum((1 << bit) * bits[bit] for bit in range(6))
-        codes.append(np.where(bits[6], -magnitude, magnitude))
+        magnitude = sum((1 << bit) * bits[bit] for bit in range(7))
+        codes.append(np.where(bits[7], -magnitude, magnitude))
     inside = (held_time >= time[window][0]) & (held_time <= time[window][-1])
     code_cycles = (held_time[inside] - found["request"]) / found["period"]
     figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(6.4, 4.6), dpi=110, sharex=True)
@@ -196,7 +196,7 @@ def calibration_plot(runs, path, pyplot):
     bottom.step(code_cycles, codes[1][inside], where="post", label="code2")
     bottom.plot(cycles, (wave["done"][window] >= logic) * 40 - 20, color="grey", linewidth=0.8, label="done (high at 20)")
     bottom.set_xlabel("clock cycles after cal_req")
-    bottom.set_ylabel("trim code")
+    bottom.set_ylabel("trim code (half LSB)")
     bottom.legend(fontsize=7, loc="lower right")
     bottom.grid(True, linewidth=0.3)
     figure.tight_layout()

@@ -7,14 +7,14 @@ import numpy as np
 from balf import filter as biquad
 from balf import measure, post
 
-CODE_BITS = [f"code{ota}_{bit}" for ota in (1, 2) for bit in range(7)]
+CODE_BITS = [f"code{ota}_{bit}" for ota in (1, 2) for bit in range(8)]
 COLUMNS = ["vdd", "idd", "clk", "rst_n", "cal_req", "range_sel", "inp", "inn", "outp", "outn",
            "v1p", "v1n", "s1p", "s1n", "s2p", "s2n", "vcmi", "vcm", "done", "cal"] + CODE_BITS
 
 WINDOW_CYCLES = 16
 # The deck's own schedule (n_untrimmed, n_150, n_40). Each fit ends this many cycles after the
 # event before its window, so a run with longer windows is fitted exactly where CI fits it.
-FIT_CYCLES = {"untrimmed": 107, 150: 136, 40: 100}
+FIT_CYCLES = {"untrimmed": 107, 150: 146, 40: 100}
 # range_sel is synchronised, so rng moves a few cycles after the pin
 RANGE_SKIP = 5
 COMMON_MODE_TOLERANCE = 20e-3
@@ -28,10 +28,10 @@ OFFSET_RESIDUAL = 1e-6
 
 
 def final_code(wave, ota, threshold):
-    """Sign-magnitude code at the end of the run (bit 6 set reads negative)."""
-    bits = [wave[f"code{ota}_{bit}"][-1] >= threshold for bit in range(7)]
-    magnitude = sum(1 << bit for bit in range(6) if bits[bit])
-    return -magnitude if bits[6] else magnitude
+    """Code at the end of the run in half-LSB steps: bit 7 is the sign, bit 0 the half LSB."""
+    bits = [wave[f"code{ota}_{bit}"][-1] >= threshold for bit in range(8)]
+    magnitude = sum(1 << bit for bit in range(7) if bits[bit])
+    return -magnitude if bits[7] else magnitude
 
 
 def events(wave):

@@ -10,7 +10,7 @@ BALF early calibration request: cal_req raised with rst_n, 100 us after the supp
 .param vdd=1.8
 .param per={1/32768}
 * schedule: supply up at 20 us, reset release and request together at 120 us
-.param t_rst={120u} t_end={172*per}
+.param t_rst={120u} t_end={182*per}
 
 * supply ramp
 Vdd vdd 0 pwl(0 0 20u {vdd})
@@ -37,8 +37,8 @@ Rinn inn0 inn 10k
 
 * device under test, loaded by the ADC's 2 pF a side
 Xdut vdd vss inp inn outp outn clk ibias range_sel cal_req rst_n done
-+ code1_6 code1_5 code1_4 code1_3 code1_2 code1_1 code1_0
-+ code2_6 code2_5 code2_4 code2_3 code2_2 code2_1 code2_0 balf_chip
++ code1_7 code1_6 code1_5 code1_4 code1_3 code1_2 code1_1 code1_0
++ code2_7 code2_6 code2_5 code2_4 code2_3 code2_2 code2_1 code2_0 balf_chip
 XCadcp outp vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XCadcn outn vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
@@ -49,13 +49,13 @@ XCadcn outn vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 .control
 set num_threads=1
-save vdd clk rst_n cal_req outp outn done xdut.cal code1_0 code1_1 code1_2 code1_3 code1_4 code1_5 code1_6 code2_0 code2_1 code2_2 code2_3 code2_4 code2_5 code2_6
+save vdd clk rst_n cal_req outp outn done xdut.cal code1_0 code1_1 code1_2 code1_3 code1_4 code1_5 code1_6 code1_7 code2_0 code2_1 code2_2 code2_3 code2_4 code2_5 code2_6 code2_7
 run
 
 * named vectors for the post script
 let cal = v(xdut.cal)
 set wr_singlescale
 set wr_vecnames
-wrdata early.txt vdd clk rst_n cal_req outp outn done cal code1_0 code1_1 code1_2 code1_3 code1_4 code1_5 code1_6 code2_0 code2_1 code2_2 code2_3 code2_4 code2_5 code2_6
+wrdata early.txt vdd clk rst_n cal_req outp outn done cal code1_0 code1_1 code1_2 code1_3 code1_4 code1_5 code1_6 code1_7 code2_0 code2_1 code2_2 code2_3 code2_4 code2_5 code2_6 code2_7
 .endc
 .end

@@ -8,7 +8,7 @@ BALF whole circuit: power-up, untrimmed filtering, calibration, both ranges, ful
 * schedule in clock cycles: reset release, then the untrimmed, 150 Hz, 40 Hz and full-scale windows
 * (balf/whole.py fits the first n_untrimmed, n_150 and n_40 cycles of its windows, so its fits
 * stay where CI puts them when signoff sim --at sets longer windows)
-.param n_rst=3.3 n_untrimmed=107 n_150=136 n_40=100 n_full=39.7
+.param n_rst=3.3 n_untrimmed=107 n_150=146 n_40=100 n_full=39.7
 .param t_rst={n_rst*per} t_req={(n_rst+n_untrimmed)*per} t_r40={(n_rst+n_untrimmed+n_150)*per}
 .param t_r150={(n_rst+n_untrimmed+n_150+n_40)*per} t_end={(n_rst+n_untrimmed+n_150+n_40+n_full)*per}
 
@@ -39,8 +39,8 @@ Rinn inn0 inn 10k
 
 * device under test, loaded by the ADC's 2 pF a side
 Xdut vdd vss inp inn outp outn clk ibias range_sel cal_req rst_n done
-+ code1_6 code1_5 code1_4 code1_3 code1_2 code1_1 code1_0
-+ code2_6 code2_5 code2_4 code2_3 code2_2 code2_1 code2_0 balf_chip
++ code1_7 code1_6 code1_5 code1_4 code1_3 code1_2 code1_1 code1_0
++ code2_7 code2_6 code2_5 code2_4 code2_3 code2_2 code2_1 code2_0 balf_chip
 XCadcp outp vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XCadcn outn vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
@@ -51,7 +51,7 @@ XCadcn outn vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 .control
 set num_threads=1
-save vdd i(vdd) clk rst_n cal_req range_sel inp inn outp outn done xdut.xtop.v1p xdut.xtop.v1n xdut.xtop.s1p xdut.xtop.s1n xdut.xtop.s2p xdut.xtop.s2n xdut.xtop.vcmi xdut.xtop.vcm xdut.cal code1_0 code1_1 code1_2 code1_3 code1_4 code1_5 code1_6 code2_0 code2_1 code2_2 code2_3 code2_4 code2_5 code2_6
+save vdd i(vdd) clk rst_n cal_req range_sel inp inn outp outn done xdut.xtop.v1p xdut.xtop.v1n xdut.xtop.s1p xdut.xtop.s1n xdut.xtop.s2p xdut.xtop.s2n xdut.xtop.vcmi xdut.xtop.vcm xdut.cal code1_0 code1_1 code1_2 code1_3 code1_4 code1_5 code1_6 code1_7 code2_0 code2_1 code2_2 code2_3 code2_4 code2_5 code2_6 code2_7
 run
 
 * named vectors for the post script
@@ -67,6 +67,6 @@ let vcm = v(xdut.xtop.vcm)
 let cal = v(xdut.cal)
 set wr_singlescale
 set wr_vecnames
-wrdata whole.txt vdd idd clk rst_n cal_req range_sel inp inn outp outn v1p v1n s1p s1n s2p s2n vcmi vcm done cal code1_0 code1_1 code1_2 code1_3 code1_4 code1_5 code1_6 code2_0 code2_1 code2_2 code2_3 code2_4 code2_5 code2_6
+wrdata whole.txt vdd idd clk rst_n cal_req range_sel inp inn outp outn v1p v1n s1p s1n s2p s2n vcmi vcm done cal code1_0 code1_1 code1_2 code1_3 code1_4 code1_5 code1_6 code1_7 code2_0 code2_1 code2_2 code2_3 code2_4 code2_5 code2_6 code2_7
 .endc
 .end

@@ -9,8 +9,8 @@
 .include balf_clkgen.spice
 
 .subckt balf_top vdd vss inp inn outp outn clk ibias rng cal orst strobe1 strobe2 cmp1 cmp2
-+ code1_6 code1_5 code1_4 code1_3 code1_2 code1_1 code1_0 half1
-+ code2_6 code2_5 code2_4 code2_3 code2_2 code2_1 code2_0 half2
++ code1_7 code1_6 code1_5 code1_4 code1_3 code1_2 code1_1 code1_0 quarter1
++ code2_7 code2_6 code2_5 code2_4 code2_3 code2_2 code2_1 code2_0 quarter2
 
 * bias and references
 Xbias vdd vss ibias vcm vcmi ibp1 ibn1 ibp2 ibn2 balf_bias
@@ -23,13 +23,13 @@ Xsc vdd vss vcm vcmi inp inn s1p s1n v1p v1n s2p s2n outp outn p1 p1b p2 p2b p1e
 
 * integrator 1
 Xota1 vdd vss s1p s1n v1p v1n cmc1 cmref1 ibp1 ibn1
-+ code1_6 code1_5 code1_4 code1_3 code1_2 code1_1 code1_0 half1 balf_ota
++ code1_7 code1_6 code1_5 code1_4 code1_3 code1_2 code1_1 code1_0 quarter1 balf_ota
 Xcmfb1 vdd vss v1p v1n vcm cmref1 cmc1 q1 q1b q2 q2b balf_cmfb
 Xcmp1 vdd vss v1p v1n strobe1 cmp1 balf_comparator
 
 * integrator 2
 Xota2 vdd vss s2p s2n outp outn cmc2 cmref2 ibp2 ibn2
-+ code2_6 code2_5 code2_4 code2_3 code2_2 code2_1 code2_0 half2 balf_ota
++ code2_7 code2_6 code2_5 code2_4 code2_3 code2_2 code2_1 code2_0 quarter2 balf_ota
 Xcmfb2 vdd vss outp outn vcm cmref2 cmc2 q1 q1b q2 q2b balf_cmfb
 Xcmp2 vdd vss outp outn strobe2 cmp2 balf_comparator
 .ends balf_top

@@ -34,10 +34,10 @@ def synthetic(offset=-150e-6, request_cycle=3.9, with_done=True, transient=100e-
     columns["outp"] = 0.9 + differential / 2
     columns["outn"] = 0.9 - differential / 2
     for ota in (1, 2):
-        for bit in range(7):
+        for bit in range(8):
             columns[f"code{ota}_{bit}"] = np.zeros_like(time)
     columns["code1_1"] = level(cycle >= 60)
-    columns["code2_6"] = level(cycle >= 50)
+    columns["code2_7"] = level(cycle >= 50)
     columns["code2_0"] = level(cycle >= 70)
     return time, columns
 

@@ -53,14 +53,14 @@ def synthetic(offset_150=-40e-6, offset_40=70e-6, with_done=True):
     # 20 uA, plus 10 uA while clk is high
     columns["idd"] = 20e-6 + np.where(clk_high, 10e-6, 0.0)
 
-    # Codes: code1 ends at -5, code2 at +12; changes in calibration, one before
+    # Codes in half-LSB steps: code1 ends at -5, code2 at +12; changes in calibration, one before
     # reset release and one planted outside calibration at cycle 250
     for ota in (1, 2):
-        for bit in range(7):
+        for bit in range(8):
             columns[f"code{ota}_{bit}"] = np.zeros_like(time)
     columns["code1_0"] = level(cycle >= 110)
     columns["code1_2"] = level(cycle >= 120)
-    columns["code1_6"] = level(cycle >= 115)
+    columns["code1_7"] = level(cycle >= 115)
     columns["code2_2"] = level((cycle >= 5) & (cycle < 8) | (cycle >= 130))
     columns["code2_3"] = level(cycle >= 250)
     return time, columns
