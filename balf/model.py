@@ -34,6 +34,9 @@ THD_CYCLES = 32768
 SHAPE_SPAN = (0.1, 3.0)
 SEED = 1
 
+# the bench's output columns, with each trim code as a signed number of half LSBs
+COLUMNS = ["cycle", "vout", "v1", "done", "cal", "code1_half_lsb", "code2_half_lsb"]
+
 
 class ModelError(Exception):
     """The model can't be built or run, or its output can't give a figure."""
@@ -97,7 +100,7 @@ def read_output(path, cycles):
     except OSError as error:
         raise ModelError(f"can't read {path}: {error.strerror}") from None
     names = lines[0].split()
-    if names != ["cycle", "vout", "v1", "done", "cal", "code1", "code2"]:
+    if names != COLUMNS:
         raise ModelError(f"{path}: unexpected header {lines[0]!r}")
     try:
         table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])

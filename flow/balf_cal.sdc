@@ -21,7 +21,7 @@ set_false_path -hold -from $asynchronous
 # Every output must settle within a microsecond of its clock edge. cal moves on the
 # falling edge, so its budget counts from that edge.
 set output_budget 1000
-set other_outputs [get_ports {code1[*] code2[*] half1 half2 orst strobe1 strobe2 done rng}]
+set other_outputs [get_ports {code1[*] code2[*] quarter1 quarter2 orst strobe1 strobe2 done rng}]
 set_output_delay -clock clk -max [expr {$period - $output_budget}] $other_outputs
 set_output_delay -clock clk -min 0 $other_outputs
 set_output_delay -clock clk -clock_fall -max [expr {$period - $output_budget}] [get_ports cal]

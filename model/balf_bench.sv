@@ -11,8 +11,8 @@ module balf_bench;
   logic cal_req = 1'b0;
   logic range_sel = 1'b1;
   logic cmp1, cmp2;
-  logic [6:0] code1, code2;
-  logic half1, half2, cal, orst, strobe1, strobe2, done, rng;
+  logic [7:0] code1, code2;
+  logic quarter1, quarter2, cal, orst, strobe1, strobe2, done, rng;
   real vin = 0.0;
   real v1, vout;
 
@@ -27,6 +27,11 @@ module balf_bench;
   real next_vin;
   int next_range, next_request;
   string line;
+
+  // Trim code as a signed number of half LSBs
+  function automatic int half_lsbs(input logic [7:0] code);
+    return code[7] ? -int'(code[6:0]) : int'(code[6:0]);
+  endfunction
 
   // clk rises at half a period and falls at every whole one
   initial begin
@@ -54,7 +59,7 @@ module balf_bench;
       $display("balf_bench: can't write %s", out_path);
       $fatal(1);
     end
-    $fdisplay(output_file, "cycle vout v1 done cal code1 code2");
+    $fdisplay(output_file, "cycle vout v1 done cal code1_half_lsb code2_half_lsb");
     fork
       begin
         #(reset_ns) rst_n = 1'b1;
@@ -73,8 +78,7 @@ module balf_bench;
       // held output of the cycle, as the ADC takes it just before clk falls
       #(cycle * PERIOD_NS - 100.0 - $realtime);
       $fdisplay(output_file, "%0d %.9e %.9e %0d %0d %0d %0d", cycle, vout, v1, done, cal,
-                $signed({code1[6] ? -$signed({1'b0, code1[5:0]}) : $signed({1'b0, code1[5:0]})}),
-                $signed({code2[6] ? -$signed({1'b0, code2[5:0]}) : $signed({1'b0, code2[5:0]})}));
+                half_lsbs(code1), half_lsbs(code2));
       #(cycle * PERIOD_NS - 10.0 - $realtime) vin = next_vin;
       #(cycle * PERIOD_NS + PERIOD_NS / 4 - $realtime);
       range_sel = next_range[0];

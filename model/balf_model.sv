@@ -14,10 +14,10 @@ module balf_model (
     input  logic       cal,
     input  logic       orst,
     input  logic       rng,
-    input  logic [6:0] code1,
-    input  logic [6:0] code2,
-    input  logic       half1,
-    input  logic       half2,
+    input  logic [7:0] code1,
+    input  logic [7:0] code2,
+    input  logic       quarter1,
+    input  logic       quarter2,
     input  logic       strobe1,
     input  logic       strobe2,
     input  real        vin,
@@ -60,8 +60,8 @@ module balf_model (
   real flicker[1:2][FLICKER_POLES];
   real sample_in, sample_c5, sample_c6;
   bit  calibrating, orst_held, p1_ran, range_150;
-  logic [6:0] code_held[1:2];
-  logic half_held[1:2];
+  logic [7:0] code_held[1:2];
+  logic quarter_held[1:2];
 
   assign v1 = out[1];
   assign vout = out[2];
@@ -236,14 +236,16 @@ module balf_model (
     return curve_out[curve_points - 1];
   endfunction
 
-  // Trim DAC, sign-magnitude, input-referred. Sign 0 raises the output. Between code
-  // 1 and 63 the correction follows a straight line through the two measured steps.
-  function automatic real trim(input logic [6:0] code, input logic half);
+  // Trim DAC, sign-magnitude, input-referred. Sign 0 raises the output. The magnitude
+  // in LSBs is mag + half/2 + quarter/4. Above one LSB the correction follows a straight
+  // line through the two measured points, code 1 and code 63, and goes on past 63 to the
+  // 63.75 LSBs of every cell on.
+  function automatic real trim(input logic [7:0] code, input logic quarter);
     real magnitude, correction;
-    magnitude = $itor(code[5:0]) + (half ? 0.5 : 0.0);
+    magnitude = $itor(code[6:1]) + (code[0] ? 0.5 : 0.0) + (quarter ? 0.25 : 0.0);
     if (magnitude <= 1.0) correction = magnitude * lsb;
     else correction = lsb + (magnitude - 1.0) * (full_scale - lsb) / 62.0;
-    return code[6] ? -correction : correction;
+    return code[7] ? -correction : correction;
   endfunction
 
   // Noise
@@ -296,7 +298,7 @@ module balf_model (
 
   // OTA input besides the summing node: trim, added offset and noise
   function automatic real own_input(input int ota);
-    return trim(code_held[ota], half_held[ota]) + extra_offset[ota] + input_noise[ota];
+    return trim(code_held[ota], quarter_held[ota]) + extra_offset[ota] + input_noise[ota];
   endfunction
 
   // Capacitors of the selected range, one side (F)
@@ -342,8 +344,9 @@ module balf_model (
     charge[2] = charge[2] - (c4 + c6) * sum_node[2];
   endtask
 
-  // A bank of the integrating capacitor that leaves takes its charge with it and is
-  // held at zero charge; one that joins brings none
+  // Range change at the start of p1. A bank of the integrating capacitor that leaves
+  // takes its charge with it. Out of the bank's range its plates sit on vcmi and on the
+  // OTA output, so it joins carrying -out times its capacitance and the output holds.
   task automatic change_range(input bit to_150);
     int ota;
     real old_cap, new_cap;
@@ -353,22 +356,28 @@ module balf_model (
       new_cap = integrating(ota);
       range_150 = !to_150;
       if (new_cap < old_cap) charge[ota] -= (old_cap - new_cap) * (sum_node[ota] - out[ota]);
+      else charge[ota] -= (new_cap - old_cap) * out[ota];
     end
     range_150 = to_150;
   endtask
 
+  // OTA load in calibration, the 150 Hz configuration with the CA bank parked on vcm
+  function automatic real calibration_load(input int ota);
+    if (ota == 1) return units[1][CA] * unit_cap;
+    return (units[1][CB] + units_co) * unit_cap + ADC_LOAD_F;
+  endfunction
+
   // Open loop with the inputs on vcmi, backward Euler in four steps a phase
   task automatic open_loop();
     int ota, step;
-    real load, rate;
+    real rate;
     for (ota = 1; ota <= 2; ota++) begin
       sum_node[ota] = 0.0;
       if (orst_held) begin
         out[ota] = 0.0;
         continue;
       end
-      load = ota == 1 ? units[1][CA] * unit_cap : (units[1][CB] + units_co) * unit_cap + ADC_LOAD_F;
-      rate = gm * HALF_PERIOD / 4.0 / load;
+      rate = gm * HALF_PERIOD / 4.0 / calibration_load(ota);
       for (step = 0; step < 4; step++)
         out[ota] = balance(rate, 1.0, out[ota] + rate * own_input(ota));
     end
@@ -393,8 +402,8 @@ module balf_model (
       for (int pole = 0; pole < FLICKER_POLES; pole++) flicker[ota][pole] = 0.0;
     code_held[1] = '0;
     code_held[2] = '0;
-    half_held[1] = 1'b0;
-    half_held[2] = 1'b0;
+    quarter_held[1] = 1'b0;
+    quarter_held[2] = 1'b0;
     charge[1] = 0.0;
     charge[2] = 0.0;
     sum_node[1] = 0.0;
@@ -424,8 +433,8 @@ module balf_model (
     draw_input_noise();
     code_held[1] = code1;
     code_held[2] = code2;
-    half_held[1] = half1;
-    half_held[2] = half2;
+    quarter_held[1] = quarter1;
+    quarter_held[2] = quarter2;
     orst_held = orst;
     if (cal && !calibrating) begin
       sum_node[1] = 0.0;

@@ -1,11 +1,12 @@
 // Offset calibration of both BALF OTAs.
 //
 // A rising edge on cal_req puts the filter into its calibration configuration
-// and runs eight 10-cycle decisions on both OTAs at once (sign at code 0, six
-// SAR bits MSB first, one sign-sign LMS step against the half-LSB cell that
-// saturates at 63), so done rises 84 cycles after the request. The reset
-// state is the calibration configuration, held for 34 cycles after reset
-// release; a request made meanwhile is served when the hold ends.
+// and runs nine 10-cycle decisions on both OTAs at once. The sign is decided at
+// code 0, then seven SAR bits MSB first (mag5 to mag0 and the half-LSB bit), and
+// last one sign-sign LMS step of half an LSB, decided with the quarter-LSB cell
+// on and saturating at full scale, so done rises 94 cycles after the request.
+// The reset state is the calibration configuration, held for 34 cycles after
+// reset release; a request made meanwhile is served when the hold ends.
 
 `timescale 1ns / 1ps
 
@@ -16,10 +17,10 @@ module balf_cal (
     input  logic       range_sel,
     input  logic       cmp1,
     input  logic       cmp2,
-    output logic [6:0] code1,
-    output logic [6:0] code2,
-    output logic       half1,
-    output logic       half2,
+    output logic [7:0] code1,
+    output logic [7:0] code2,
+    output logic       quarter1,
+    output logic       quarter2,
     output logic       cal,
     output logic       orst,
     output logic       strobe1,
@@ -30,7 +31,7 @@ module balf_cal (
 
   localparam int HOLD_CYCLES = 34;
   localparam int DECISION_CYCLES = 10;
-  localparam int LMS_STEP = 7;
+  localparam int LMS_STEP = 8;
 
   localparam logic [2:0] HOLD = 3'd0;
   localparam logic [2:0] IDLE = 3'd1;
@@ -40,7 +41,7 @@ module balf_cal (
 
   logic [2:0] state;
   logic [5:0] count;
-  logic [2:0] step;
+  logic [3:0] step;
   logic       pending;
   logic       in_cal;
 
@@ -79,34 +80,36 @@ module balf_cal (
   assign request = request_sync & ~request_last;
 
   // Sequencer and code registers
+  //
+  // code[6:0] is the magnitude in half-LSB units, with the half cell as its LSB.
   logic       cmp1_keep, cmp2_keep;
-  logic [5:0] bit_mask;
-  logic [5:0] mag1_kept, mag2_kept;
+  logic [6:0] bit_mask;
+  logic [6:0] mag1_kept, mag2_kept;
 
-  assign cmp1_keep = (cmp1 == code1[6]);
-  assign cmp2_keep = (cmp2 == code2[6]);
+  assign cmp1_keep = (cmp1 == code1[7]);
+  assign cmp2_keep = (cmp2 == code2[7]);
 
-  // Magnitude bit under trial in steps 1 to 6 (step 1 is the MSB)
-  assign bit_mask  = 6'b100000 >> (step - 3'd1);
-  assign mag1_kept = cmp1_keep ? code1[5:0] : (code1[5:0] & ~bit_mask);
-  assign mag2_kept = cmp2_keep ? code2[5:0] : (code2[5:0] & ~bit_mask);
+  // Magnitude bit under trial in steps 1 to 7 (step 1 is mag5, step 7 half)
+  assign bit_mask  = 7'b1000000 >> (step - 4'd1);
+  assign mag1_kept = cmp1_keep ? code1[6:0] : (code1[6:0] & ~bit_mask);
+  assign mag2_kept = cmp2_keep ? code2[6:0] : (code2[6:0] & ~bit_mask);
 
   always_ff @(posedge clk or negedge reset_sync_n)
     if (!reset_sync_n) begin
-      state   <= HOLD;
-      count   <= '0;
-      step    <= '0;
-      pending <= 1'b0;
-      in_cal  <= 1'b1;
-      code1   <= '0;
-      code2   <= '0;
-      half1   <= 1'b0;
-      half2   <= 1'b0;
-      orst    <= 1'b1;
-      strobe1 <= 1'b0;
-      strobe2 <= 1'b0;
-      done    <= 1'b0;
-      rng     <= 1'b1;
+      state    <= HOLD;
+      count    <= '0;
+      step     <= '0;
+      pending  <= 1'b0;
+      in_cal   <= 1'b1;
+      code1    <= '0;
+      code2    <= '0;
+      quarter1 <= 1'b0;
+      quarter2 <= 1'b0;
+      orst     <= 1'b1;
+      strobe1  <= 1'b0;
+      strobe2  <= 1'b0;
+      done     <= 1'b0;
+      rng      <= 1'b1;
     end else begin
       case (state)
 
@@ -162,29 +165,29 @@ module balf_cal (
             strobe2 <= (count == 6'(DECISION_CYCLES - 2));
           end else begin
             count   <= '0;
-            step    <= step + 3'd1;
+            step    <= step + 4'd1;
             orst    <= 1'b1;
             strobe1 <= 1'b0;
             strobe2 <= 1'b0;
 
-            if (step == 3'd0) begin
-              // Sign decision, then trial of the MSB
-              code1 <= {cmp1, 6'b100000};
-              code2 <= {cmp2, 6'b100000};
-            end else if (step != 3'(LMS_STEP)) begin
+            if (step == 4'd0) begin
+              // Sign decision, then trial of mag5
+              code1 <= {cmp1, 7'b1000000};
+              code2 <= {cmp2, 7'b1000000};
+            end else if (step != 4'(LMS_STEP)) begin
               // Keep the trial bit while the residual keeps its sign
-              code1[5:0] <= mag1_kept | (bit_mask >> 1);
-              code2[5:0] <= mag2_kept | (bit_mask >> 1);
-              if (step == 3'd6) begin
-                half1 <= 1'b1;
-                half2 <= 1'b1;
+              code1[6:0] <= mag1_kept | (bit_mask >> 1);
+              code2[6:0] <= mag2_kept | (bit_mask >> 1);
+              if (step == 4'(LMS_STEP - 1)) begin
+                quarter1 <= 1'b1;
+                quarter2 <= 1'b1;
               end
             end else begin
-              // Sign-sign LMS step, saturating at 63
-              half1 <= 1'b0;
-              half2 <= 1'b0;
-              if (cmp1_keep && code1[5:0] != 6'd63) code1[5:0] <= code1[5:0] + 6'd1;
-              if (cmp2_keep && code2[5:0] != 6'd63) code2[5:0] <= code2[5:0] + 6'd1;
+              // Sign-sign LMS step of one half LSB, saturating at 127
+              quarter1 <= 1'b0;
+              quarter2 <= 1'b0;
+              if (cmp1_keep && code1[6:0] != 7'd127) code1[6:0] <= code1[6:0] + 7'd1;
+              if (cmp2_keep && code2[6:0] != 7'd127) code2[6:0] <= code2[6:0] + 7'd1;
               state <= FINISH;
             end
           end

@@ -1,6 +1,6 @@
 * Calibration logic in ngspice: Icarus through d_cosim, kit buffers on every output
 
-.subckt balf_cal_cosim vdd vss clk rst_n cal_req range_sel cmp1 cmp2 code1_6 code1_5 code1_4 code1_3 code1_2 code1_1 code1_0 code2_6 code2_5 code2_4 code2_3 code2_2 code2_1 code2_0 half1 half2 cal orst strobe1 strobe2 done rng
+.subckt balf_cal_cosim vdd vss clk rst_n cal_req range_sel cmp1 cmp2 code1_7 code1_6 code1_5 code1_4 code1_3 code1_2 code1_1 code1_0 code2_7 code2_6 code2_5 code2_4 code2_3 code2_2 code2_1 code2_0 quarter1 quarter2 cal orst strobe1 strobe2 done rng
 
 * Input thresholds at half the supply
 ain [%vd(clk vss) %vd(rst_n vss) %vd(cal_req vss) %vd(range_sel vss) %vd(cmp1 vss) %vd(cmp2 vss)]
@@ -9,19 +9,23 @@ ain [%vd(clk vss) %vd(rst_n vss) %vd(cal_req vss) %vd(range_sel vss) %vd(cmp1 vs
 
 * Logic, built by make into build/
 acore [d_clk d_rst_n d_cal_req d_range_sel d_cmp1 d_cmp2]
-+ [d_code1_6 d_code1_5 d_code1_4 d_code1_3 d_code1_2 d_code1_1 d_code1_0 d_code2_6 d_code2_5 d_code2_4 d_code2_3
-+ d_code2_2 d_code2_1 d_code2_0 d_half1 d_half2 d_cal d_orst d_strobe1 d_strobe2 d_done d_rng] balf_cal_logic
++ [d_code1_7 d_code1_6 d_code1_5 d_code1_4 d_code1_3 d_code1_2 d_code1_1 d_code1_0 d_code2_7 d_code2_6
++ d_code2_5 d_code2_4 d_code2_3 d_code2_2 d_code2_1 d_code2_0 d_quarter1 d_quarter2 d_cal d_orst d_strobe1
++ d_strobe2 d_done d_rng] balf_cal_logic
 .model balf_cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/balf_cal_cosim.vvp"]
 
 * Output levels with real edges
-aout [d_code1_6 d_code1_5 d_code1_4 d_code1_3 d_code1_2 d_code1_1 d_code1_0 d_code2_6 d_code2_5 d_code2_4 d_code2_3
-+ d_code2_2 d_code2_1 d_code2_0 d_half1 d_half2 d_cal d_orst d_strobe1 d_strobe2 d_done d_rng]
-+ [a_code1_6 a_code1_5 a_code1_4 a_code1_3 a_code1_2 a_code1_1 a_code1_0 a_code2_6 a_code2_5 a_code2_4 a_code2_3
-+ a_code2_2 a_code2_1 a_code2_0 a_half1 a_half2 a_cal a_orst a_strobe1 a_strobe2 a_done a_rng] balf_cal_out
+aout [d_code1_7 d_code1_6 d_code1_5 d_code1_4 d_code1_3 d_code1_2 d_code1_1 d_code1_0 d_code2_7 d_code2_6
++ d_code2_5 d_code2_4 d_code2_3 d_code2_2 d_code2_1 d_code2_0 d_quarter1 d_quarter2 d_cal d_orst d_strobe1
++ d_strobe2 d_done d_rng]
++ [a_code1_7 a_code1_6 a_code1_5 a_code1_4 a_code1_3 a_code1_2 a_code1_1 a_code1_0 a_code2_7 a_code2_6
++ a_code2_5 a_code2_4 a_code2_3 a_code2_2 a_code2_1 a_code2_0 a_quarter1 a_quarter2 a_cal a_orst a_strobe1
++ a_strobe2 a_done a_rng] balf_cal_out
 .model balf_cal_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + input_load=1f t_rise=5n t_fall=5n
 
 * Kit buffers, so every block downstream sees transistor edges
+xbuf_code1_7 a_code1_7 vss vss vdd vdd code1_7 sky130_fd_sc_hd__buf_1
 xbuf_code1_6 a_code1_6 vss vss vdd vdd code1_6 sky130_fd_sc_hd__buf_1
 xbuf_code1_5 a_code1_5 vss vss vdd vdd code1_5 sky130_fd_sc_hd__buf_1
 xbuf_code1_4 a_code1_4 vss vss vdd vdd code1_4 sky130_fd_sc_hd__buf_1
@@ -29,6 +33,7 @@ xbuf_code1_3 a_code1_3 vss vss vdd vdd code1_3 sky130_fd_sc_hd__buf_1
 xbuf_code1_2 a_code1_2 vss vss vdd vdd code1_2 sky130_fd_sc_hd__buf_1
 xbuf_code1_1 a_code1_1 vss vss vdd vdd code1_1 sky130_fd_sc_hd__buf_1
 xbuf_code1_0 a_code1_0 vss vss vdd vdd code1_0 sky130_fd_sc_hd__buf_1
+xbuf_code2_7 a_code2_7 vss vss vdd vdd code2_7 sky130_fd_sc_hd__buf_1
 xbuf_code2_6 a_code2_6 vss vss vdd vdd code2_6 sky130_fd_sc_hd__buf_1
 xbuf_code2_5 a_code2_5 vss vss vdd vdd code2_5 sky130_fd_sc_hd__buf_1
 xbuf_code2_4 a_code2_4 vss vss vdd vdd code2_4 sky130_fd_sc_hd__buf_1
@@ -36,8 +41,8 @@ xbuf_code2_3 a_code2_3 vss vss vdd vdd code2_3 sky130_fd_sc_hd__buf_1
 xbuf_code2_2 a_code2_2 vss vss vdd vdd code2_2 sky130_fd_sc_hd__buf_1
 xbuf_code2_1 a_code2_1 vss vss vdd vdd code2_1 sky130_fd_sc_hd__buf_1
 xbuf_code2_0 a_code2_0 vss vss vdd vdd code2_0 sky130_fd_sc_hd__buf_1
-xbuf_half1 a_half1 vss vss vdd vdd half1 sky130_fd_sc_hd__buf_1
-xbuf_half2 a_half2 vss vss vdd vdd half2 sky130_fd_sc_hd__buf_1
+xbuf_quarter1 a_quarter1 vss vss vdd vdd quarter1 sky130_fd_sc_hd__buf_1
+xbuf_quarter2 a_quarter2 vss vss vdd vdd quarter2 sky130_fd_sc_hd__buf_1
 xbuf_cal a_cal vss vss vdd vdd cal sky130_fd_sc_hd__buf_1
 xbuf_orst a_orst vss vss vdd vdd orst sky130_fd_sc_hd__buf_1
 xbuf_strobe1 a_strobe1 vss vss vdd vdd strobe1 sky130_fd_sc_hd__buf_1

@@ -5,11 +5,11 @@
 
 module balf_cal_cosim (
     input  wire [5:0]  inputs,
-    output wire [21:0] outputs
+    output wire [23:0] outputs
 );
 
-  wire [6:0] code1, code2;
-  wire half1, half2, cal, orst, strobe1, strobe2, done, rng;
+  wire [7:0] code1, code2;
+  wire quarter1, quarter2, cal, orst, strobe1, strobe2, done, rng;
 
   balf_cal core (
       .clk      (inputs[5]),
@@ -20,8 +20,8 @@ module balf_cal_cosim (
       .cmp2     (inputs[0]),
       .code1    (code1),
       .code2    (code2),
-      .half1    (half1),
-      .half2    (half2),
+      .quarter1 (quarter1),
+      .quarter2 (quarter2),
       .cal      (cal),
       .orst     (orst),
       .strobe1  (strobe1),
@@ -30,6 +30,6 @@ module balf_cal_cosim (
       .rng      (rng)
   );
 
-  assign outputs = {code1, code2, half1, half2, cal, orst, strobe1, strobe2, done, rng};
+  assign outputs = {code1, code2, quarter1, quarter2, cal, orst, strobe1, strobe2, done, rng};
 
 endmodule

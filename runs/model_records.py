@@ -38,7 +38,7 @@ def trimmed_offset(task):
                             offsets=PART_OFFSETS)
     model.calibrated_at(result, 200)
     window = result["vout"][200 + OFFSET_START:]
-    return float(np.mean(window)), int(result["code1"][-1]), int(result["code2"][-1])
+    return float(np.mean(window)), int(result["code1_half_lsb"][-1]), int(result["code2_half_lsb"][-1])
 
 
 def alias_gain(parameters, folder, tone, range_hz=150):
@@ -135,6 +135,7 @@ def main():
         f"{PART_OFFSETS[0] * 1e3:+.2f} mV and {PART_OFFSETS[1] * 1e3:+.2f} mV, calibrated {CALIBRATIONS} times with",
         "noise on and seeds 1 to 200, 150 Hz range. The offset is the mean output over "
         f"{OFFSET_CYCLES} cycles from {OFFSET_START} cycles after done, with zero input, in uV at the filter input.",
+        "The codes are signed numbers of half LSBs, negative with the sign bit set.",
         "",
         "| corner | runs | mean | sigma | min | max | OTA1 codes | OTA2 codes |",
         "|---|---|---|---|---|---|---|---|",

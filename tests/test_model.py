@@ -79,6 +79,28 @@ def test_figures_of_the_typed_in_corner(vvp, tmp_path):
     assert -120 < results["thd_db"] < -60
 
 
+def test_range_change_keeps_the_output(vvp, tmp_path):
+    # the CA bank joins carrying V1's charge, so a DC level stays within the finite gain's
+    # error; a bank that joined empty would halve V1 and move 0.3 V by about 0.1 V
+    rows = model.schedule(4000, 0.3, 1)
+    rows[1500:2800, 1] = 0
+    result = model.simulate(vvp, PARAMETERS, rows, tmp_path, "range", quiet=True)
+    vout = result["vout"]
+    assert vout[1490] == pytest.approx(0.3, abs=1e-3)
+    assert np.max(np.abs(vout[1490:] - vout[1490])) < 1e-4
+
+
+def test_codes_are_printed_in_half_lsbs(vvp, tmp_path):
+    # 1.23 mV is 22.3 half LSBs of the typed-in DAC and cancelled with the sign bit set;
+    # -0.57 mV is 10.3 half LSBs
+    result = model.simulate(vvp, PARAMETERS, model.schedule(150), tmp_path, "codes", quiet=True,
+                            offsets=(1.23e-3, -0.57e-3))
+    model.calibrated_at(result, 149)
+    assert result["code1_half_lsb"][-1] == -22
+    assert result["code2_half_lsb"][-1] == 10
+    assert np.all(result["code1_half_lsb"][:model.REQUEST_CYCLE] == 0)
+
+
 # parameter file
 
 def test_missing_parameter_fails(vvp, tmp_path):
@@ -159,14 +181,21 @@ def test_response_must_die_away():
 
 def test_output_with_a_short_row_fails(tmp_path):
     path = tmp_path / "short.out"
-    path.write_text("cycle vout v1 done cal code1 code2\n1 0 0 0 1 0 0\n2 0 0 0\n")
+    path.write_text("cycle vout v1 done cal code1_half_lsb code2_half_lsb\n1 0 0 0 1 0 0\n2 0 0 0\n")
     with pytest.raises(model.ModelError):
         model.read_output(path, 2)
 
 
+def test_output_with_codes_in_whole_lsbs_fails(tmp_path):
+    path = tmp_path / "old.out"
+    path.write_text("cycle vout v1 done cal code1 code2\n1 0 0 0 1 0 0\n")
+    with pytest.raises(model.ModelError, match="unexpected header"):
+        model.read_output(path, 1)
+
+
 def test_output_with_missing_rows_fails(tmp_path):
     path = tmp_path / "few.out"
-    path.write_text("cycle vout v1 done cal code1 code2\n1 0 0 0 1 0 0\n")
+    path.write_text("cycle vout v1 done cal code1_half_lsb code2_half_lsb\n1 0 0 0 1 0 0\n")
     with pytest.raises(model.ModelError, match="1 rows for 2 cycles"):
         model.read_output(path, 2)
 

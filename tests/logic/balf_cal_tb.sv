@@ -5,16 +5,17 @@
 module balf_cal_tb;
 
   localparam real PERIOD_NS = 1.0e9 / 32768.0;
-  localparam int CAL_CYCLES = 84;
-  localparam int RESET_CAL_CYCLES = 118;
+  localparam int CAL_CYCLES = 94;
+  localparam int RESET_CAL_CYCLES = 128;
+  localparam int DECISIONS = 9;
   localparam int TIMEOUT_CYCLES = 400;
 
   logic clk, rst_n, cal_req, range_sel, cmp1, cmp2;
-  logic [6:0] code1, code2;
-  logic half1, half2, cal, orst, strobe1, strobe2, done, rng;
+  logic [7:0] code1, code2;
+  logic quarter1, quarter2, cal, orst, strobe1, strobe2, done, rng;
 
-  logic [6:0] model_code1, model_code2;
-  logic model_clk, model_half1, model_half2, model_cal, model_orst, model_rng;
+  logic [7:0] model_code1, model_code2;
+  logic model_clk, model_quarter1, model_quarter2, model_cal, model_orst, model_rng;
   logic model_strobe1, model_strobe2;
   real vin = 0.0, v1, vout;
 
@@ -23,23 +24,23 @@ module balf_cal_tb;
   // The model sees the outputs only when they are known, so an unknown output
   // during the reset test does not turn its state into X.
   assign model_clk     = (clk === 1'b1);
-  assign model_code1   = $isunknown(code1) ? 7'd0 : code1;
-  assign model_code2   = $isunknown(code2) ? 7'd0 : code2;
-  assign model_half1   = (half1 === 1'b1);
-  assign model_half2   = (half2 === 1'b1);
-  assign model_cal     = (cal === 1'b1);
-  assign model_orst    = (orst === 1'b1);
-  assign model_rng     = (rng !== 1'b0);
-  assign model_strobe1 = (strobe1 === 1'b1);
-  assign model_strobe2 = (strobe2 === 1'b1);
+  assign model_code1    = $isunknown(code1) ? 8'd0 : code1;
+  assign model_code2    = $isunknown(code2) ? 8'd0 : code2;
+  assign model_quarter1 = (quarter1 === 1'b1);
+  assign model_quarter2 = (quarter2 === 1'b1);
+  assign model_cal      = (cal === 1'b1);
+  assign model_orst     = (orst === 1'b1);
+  assign model_rng      = (rng !== 1'b0);
+  assign model_strobe1  = (strobe1 === 1'b1);
+  assign model_strobe2  = (strobe2 === 1'b1);
 
   logic q1, q2;
   logic drive_comparators = 1'b1;
   logic cmp1_force, cmp2_force;
 
   balf_model model (.clk(model_clk), .cal(model_cal), .orst(model_orst), .rng(model_rng),
-                    .code1(model_code1), .code2(model_code2), .half1(model_half1),
-                    .half2(model_half2), .strobe1(model_strobe1), .strobe2(model_strobe2),
+                    .code1(model_code1), .code2(model_code2), .quarter1(model_quarter1),
+                    .quarter2(model_quarter2), .strobe1(model_strobe1), .strobe2(model_strobe2),
                     .vin(vin), .cmp1(q1), .cmp2(q2), .v1(v1), .vout(vout));
 
   assign cmp1 = drive_comparators ? q1 : cmp1_force;
@@ -98,7 +99,7 @@ module balf_cal_tb;
     if (checking && $realtime != reset_time && $realtime != last_fall)
       fail("cal changed away from a falling clock edge");
 
-  always @(code1 or code2 or half1 or half2 or orst or strobe1 or strobe2 or done or rng)
+  always @(code1 or code2 or quarter1 or quarter2 or orst or strobe1 or strobe2 or done or rng)
     if (checking && $realtime != reset_time && $realtime != last_rise)
       fail("an output changed away from a rising clock edge");
 
@@ -122,14 +123,17 @@ module balf_cal_tb;
     end
 
   // Decision sequence: one orst cycle, eight amplifying cycles, one strobe
-  // cycle, seen on every rising edge
-  int since_orst = 0, strobe_count = 0, half_cycles = 0;
+  // cycle, seen on every rising edge. The quarter cell is on from the orst
+  // cycle of the last decision to its strobe, and never before.
+  int since_orst = 0, strobe_count = 0, quarter_cycles = 0, decision = 0;
+
+  always @(posedge cal or negedge rst_n) decision = 0;
 
   always @(posedge clk) begin
     #1;
     if (checking && rst_n === 1'b1) begin
       if (strobe1 !== strobe2) fail("strobe1 and strobe2 differ");
-      if (half1 !== half2) fail("half1 and half2 differ");
+      if (quarter1 !== quarter2) fail("quarter1 and quarter2 differ");
       if (orst === 1'b1) begin
         if (strobe1 === 1'b1) fail("strobe with the outputs shorted");
         since_orst = 0;
@@ -138,10 +142,18 @@ module balf_cal_tb;
       end
       if (strobe1 === 1'b1) begin
         strobe_count++;
+        decision++;
         if (since_orst != 9) fail($sformatf("strobe %0d cycles after orst fell, expected 9", since_orst));
         if (cal !== 1'b1) fail("strobe outside calibration");
+        if ((quarter1 === 1'b1) != (decision == DECISIONS))
+          fail($sformatf("quarter %b at strobe %0d of a calibration", quarter1, decision));
       end
-      if (half1 === 1'b1) half_cycles++;
+      if (quarter1 === 1'b1) begin
+        quarter_cycles++;
+        if (cal !== 1'b1) fail("quarter high outside calibration");
+        if (decision != DECISIONS - 1 && !(decision == DECISIONS && strobe1 === 1'b1))
+          fail($sformatf("quarter high after %0d strobes, outside the last decision", decision));
+      end
       if (cal !== 1'b1 && orst === 1'b1) fail("orst high outside calibration");
     end
   end
@@ -176,27 +188,29 @@ module balf_cal_tb;
 
   // Trim DAC levels come from the model, with its own step and full scale
 
-  // Offset at a fractional position on the DAC's scale (sign as for cancels)
-  function automatic real at_code(input real position);
-    real magnitude, low, high;
+  function automatic real level(input int half_lsbs);
+    return model.trim({1'b0, 7'(half_lsbs)}, 1'b0);
+  endfunction
+
+  // Offset at a fractional position on the DAC's scale, in half LSBs (sign as for cancels)
+  function automatic real at_level(input real position);
+    real magnitude;
     int below;
     magnitude = position < 0 ? -position : position;
-    below = magnitude > 62.0 ? 62 : $rtoi(magnitude);
-    low = model.trim(7'(below), 1'b0);
-    high = model.trim(7'(below + 1), 1'b0);
-    magnitude = low + (magnitude - below) * (high - low);
+    below = magnitude > 126.0 ? 126 : $rtoi(magnitude);
+    magnitude = level(below) + (magnitude - below) * (level(below + 1) - level(below));
     return position < 0 ? -magnitude : magnitude;
   endfunction
 
-  // Expected code: the level nearest to the offset, so at most 63
+  // Expected code: the level nearest to the offset, so at most 127 half LSBs
   function automatic int nearest(input real offset);
     real magnitude, error, best_error;
     int best;
     magnitude = offset < 0 ? -offset : offset;
     best = 0;
     best_error = magnitude;
-    for (int code = 1; code <= 63; code++) begin
-      error = magnitude - model.trim(7'(code), 1'b0);
+    for (int code = 1; code <= 127; code++) begin
+      error = magnitude - level(code);
       if (error < 0) error = -error;
       if (error < best_error) begin
         best = code;
@@ -204,6 +218,12 @@ module balf_cal_tb;
       end
     end
     return offset < 0 ? -best : best;
+  endfunction
+
+  // A comparator offset moves every decision by its size over the OTA's gain in the
+  // eight amplifying cycles, so the codes cancel the OTA's offset less this much.
+  function automatic real input_referred(input int ota, input real cmp_offset);
+    return cmp_offset * model.calibration_load(ota) / (model.gm * 8.0 * PERIOD_NS * 1e-9);
   endfunction
 
   // Total input offset of each OTA. The model's transfer curve may cross zero
@@ -217,9 +237,14 @@ module balf_cal_tb;
     model.extra_offset[2] = total2 + model.input_for(0.0);
   endtask
 
-  // Offset in LSBs that a code cancels (sign 1 moves the output negative)
-  function automatic int cancels(input logic [6:0] code);
-    return code[6] ? int'(code[5:0]) : -int'(code[5:0]);
+  // Offset in half LSBs that a code cancels (sign 1 moves the output negative)
+  function automatic int cancels(input logic [7:0] code);
+    return code[7] ? int'(code[6:0]) : -int'(code[6:0]);
+  endfunction
+
+  // What is left at an OTA's input with the code that the model holds, noise off
+  function automatic real residual(input int ota);
+    return model.own_input(ota) - model.input_for(0.0);
   endfunction
 
   // A tolerance of 0 needs the model's noise off
@@ -231,16 +256,17 @@ module balf_cal_tb;
     model.cmp_offset[1] = cmp_offset1;
     model.cmp_offset[2] = cmp_offset2;
     strobe_count = 0;
-    half_cycles = 0;
+    quarter_cycles = 0;
 
     request_pulse(3);
     wait_done(cycles);
     if (cycles != CAL_CYCLES) fail($sformatf("done after %0d cycles, expected %0d", cycles, CAL_CYCLES));
-    if (strobe_count != 8) fail($sformatf("%0d strobes in a calibration, expected 8", strobe_count));
-    if (half_cycles != 10) fail($sformatf("half high for %0d cycles, expected 10", half_cycles));
+    if (strobe_count != DECISIONS)
+      fail($sformatf("%0d strobes in a calibration, expected %0d", strobe_count, DECISIONS));
+    if (quarter_cycles != 10) fail($sformatf("quarter high for %0d cycles, expected 10", quarter_cycles));
 
-    expect1 = nearest(total1);
-    expect2 = nearest(total2);
+    expect1 = nearest(total1 - input_referred(1, cmp_offset1));
+    expect2 = nearest(total2 - input_referred(2, cmp_offset2));
     if (cancels(code1) > expect1 + tolerance || cancels(code1) < expect1 - tolerance)
       fail($sformatf("OTA1 offset %0.1f uV, LSB %0.1f uV, noise %0d: code cancels %0d, expected %0d",
                      total1 * 1e6, model.lsb * 1e6, model.noise_on, cancels(code1), expect1));
@@ -250,22 +276,41 @@ module balf_cal_tb;
     wait_rises(3);
   endtask
 
+  // An offset a twentieth of a half LSB beside a decision level leaves either that
+  // twentieth (2.8 uV with the typed-in LSB) or a quarter LSB less it. A wrong last
+  // decision leaves a quarter LSB plus the twentieth, so the margin stays below it.
+  localparam real RESIDUAL_MARGIN_V = 1e-6;
+
+  task automatic check_residual(input real position);
+    real limit, left1, left2;
+    calibrate_and_check(at_level(position), at_level(-position), 0.0, 0.0, 0);
+    limit = model.lsb / 4 + RESIDUAL_MARGIN_V;
+    left1 = residual(1);
+    left2 = residual(2);
+    if (left1 > limit || left1 < -limit)
+      fail($sformatf("OTA1 offset at %0.2f half LSBs leaves %0.2f uV, limit %0.2f uV",
+                     position, left1 * 1e6, limit * 1e6));
+    if (left2 > limit || left2 < -limit)
+      fail($sformatf("OTA2 offset at %0.2f half LSBs leaves %0.2f uV, limit %0.2f uV",
+                     -position, left2 * 1e6, limit * 1e6));
+  endtask
+
   task automatic check_reset_state(input string when);
-    if (code1 !== 7'd0 || code2 !== 7'd0) fail({when, ": codes not cleared"});
+    if (code1 !== 8'd0 || code2 !== 8'd0) fail({when, ": codes not cleared"});
     if (cal !== 1'b1 || orst !== 1'b1) fail({when, ": not in the calibration configuration"});
-    if (half1 !== 1'b0 || half2 !== 1'b0 || strobe1 !== 1'b0 || strobe2 !== 1'b0)
-      fail({when, ": half or strobe high"});
+    if (quarter1 !== 1'b0 || quarter2 !== 1'b0 || strobe1 !== 1'b0 || strobe2 !== 1'b0)
+      fail({when, ": quarter or strobe high"});
     if (done !== 1'b0) fail({when, ": done high"});
     if (rng !== 1'b1) fail({when, ": rng low"});
   endtask
 
   // Reset test: count output bits that are ever unknown
-  logic [21:0] unknown_bits = '0;
+  logic [23:0] unknown_bits = '0;
 
   task automatic sample_unknowns();
-    logic [21:0] outputs;
-    outputs = {code1, code2, half1, half2, cal, orst, strobe1, strobe2, done, rng};
-    for (int i = 0; i < 22; i++)
+    logic [23:0] outputs;
+    outputs = {code1, code2, quarter1, quarter2, cal, orst, strobe1, strobe2, done, rng};
+    for (int i = 0; i < 24; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown_bits[i] = 1'b1;
   endtask
 
@@ -329,7 +374,7 @@ module balf_cal_tb;
     at_fall();
     rst_n = 1'b0;
     wait_rises(3);
-    set_offsets(at_code(13.3), at_code(-7.7));
+    set_offsets(at_level(26.6), at_level(-15.4));
     at_fall();
     rst_n = 1'b1;
     cal_req = 1'b1;
@@ -345,36 +390,50 @@ module balf_cal_tb;
                      cancels(code1), cancels(code2), nearest(offset1), nearest(offset2)));
 
     // Offset sweep at the file's LSB, comparator offsets of both signs. With the
-    // typed-in parameters the model's eight-cycle gain is about 540 on OTA1 and 225 on
-    // OTA2, which also drives Co and the ADC load, so 4 mV at a comparator is 7 and
-    // 18 uV at the OTA's input. The offsets sit a quarter step from every decision
-    // level to leave room for that.
-    for (int k = -63; k <= 63; k += 7) begin
-      calibrate_and_check(at_code(k + 0.25), at_code(-k - 0.75), 4e-3, -4e-3, 0);
-      calibrate_and_check(at_code(k - 0.75), at_code(k + 0.25), -4e-3, 4e-3, 0);
+    // typed-in parameters 4 mV at a comparator is 7 uV at OTA1's input and 18 uV at
+    // OTA2's, which also drives Co and the ADC load. The decision levels are a
+    // quarter LSB (28 uV) apart, so each offset sits midway between two of them
+    // once the comparator's share is taken off.
+    for (int k = -127; k <= 127; k += 14) begin
+      calibrate_and_check(at_level(k + 0.25) + input_referred(1, 4e-3),
+                          at_level(-k - 0.75) + input_referred(2, -4e-3), 4e-3, -4e-3, 0);
+      calibrate_and_check(at_level(k - 0.75) + input_referred(1, -4e-3),
+                          at_level(k + 0.25) + input_referred(2, 4e-3), -4e-3, 4e-3, 0);
     end
 
-    // LMS rounding near the middle of a step, both sides
-    calibrate_and_check(at_code(20.4), at_code(20.6), 0.0, 0.0, 0);
-    calibrate_and_check(at_code(-20.6), at_code(-20.4), 0.0, 0.0, 0);
-    calibrate_and_check(at_code(0.2), at_code(-0.2), 0.0, 0.0, 0);
-    calibrate_and_check(at_code(0.7), at_code(-0.7), 0.0, 0.0, 0);
+    // LMS rounding near the middle of a half-LSB step, both sides
+    calibrate_and_check(at_level(40.4), at_level(40.6), 0.0, 0.0, 0);
+    calibrate_and_check(at_level(-40.6), at_level(-40.4), 0.0, 0.0, 0);
+    calibrate_and_check(at_level(0.2), at_level(-0.2), 0.0, 0.0, 0);
+    calibrate_and_check(at_level(0.7), at_level(-0.7), 0.0, 0.0, 0);
 
-    // Saturation at full scale: no wrap past 63, with every step 91 uV
+    // Residual after calibration, just beside every level and every LMS threshold
+    // over four LSBs each way
+    for (int k = -8; k <= 8; k++) begin
+      check_residual(k - 0.05);
+      check_residual(k + 0.05);
+      if (k < 8) begin
+        check_residual(k + 0.45);
+        check_residual(k + 0.55);
+      end
+    end
+
+    // Saturation at full scale: no wrap past 127 half LSBs, with every step 91 uV
     model.lsb = 91e-6;
     model.full_scale = 63 * 91e-6;
     calibrate_and_check(6.5e-3, -6.5e-3, 0.0, 0.0, 0);
-    if (code1 !== 7'b1111111 || code2 !== 7'b0111111) fail("codes at +-6.5 mV, LSB 91 uV");
+    if (code1 !== 8'b11111111 || code2 !== 8'b01111111) fail("codes at +-6.5 mV, LSB 91 uV");
     calibrate_and_check(-6.5e-3, 6.5e-3, 4e-3, -4e-3, 0);
-    if (code1 !== 7'b0111111 || code2 !== 7'b1111111) fail("codes at -+6.5 mV, LSB 91 uV");
-    calibrate_and_check(at_code(62.7), at_code(-62.7), 0.0, 0.0, 0);
+    if (code1 !== 8'b01111111 || code2 !== 8'b11111111) fail("codes at -+6.5 mV, LSB 91 uV");
+    calibrate_and_check(at_level(126.6), at_level(-127.4), 0.0, 0.0, 0);
+    calibrate_and_check(at_level(127.7), at_level(-126.3), 0.0, 0.0, 0);
     model.lsb = file_lsb;
     model.full_scale = file_full_scale;
 
-    // Noise on, with run.sh's fixed seed: within one step of the nearest code
+    // Noise on, with run.sh's fixed seed: within one half-LSB code of the nearest
     model.noise_on = 1'b1;
-    for (int k = -60; k <= 60; k += 24)
-      calibrate_and_check(at_code(k + 0.3), at_code(-k / 2 - 0.7), 2e-3, -2e-3, 1);
+    for (int k = -120; k <= 120; k += 48)
+      calibrate_and_check(at_level(k + 0.25), at_level(-k / 2 - 0.75), 2e-3, -2e-3, 1);
     model.noise_on = 1'b0;
 
     // done falls at a second request, and a request in calibration is ignored
@@ -431,7 +490,7 @@ module balf_cal_tb;
     at_fall();
     rst_n = 1'b1;
     wait_rises(60);
-    if (done !== 1'b0 || cal !== 1'b0 || code1 !== 7'd0) fail("state after a reset in calibration");
+    if (done !== 1'b0 || cal !== 1'b0 || code1 !== 8'd0) fail("state after a reset in calibration");
 
     // Comparator stuck: codes saturate, no hang
     drive_comparators = 1'b0;
@@ -439,7 +498,7 @@ module balf_cal_tb;
     cmp2_force = 1'b0;
     request_pulse(2);
     wait_done(cycles);
-    if (cycles != CAL_CYCLES || code1 !== 7'b1111111 || code2 !== 7'b0111111)
+    if (cycles != CAL_CYCLES || code1 !== 8'b11111111 || code2 !== 8'b01111111)
       fail("calibration with stuck comparators");
     drive_comparators = 1'b1;
 
