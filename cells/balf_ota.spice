@@ -1,5 +1,5 @@
 * balf_ota: folded-cascode OTA, PMOS pair at vcmi, with its trim DAC
-.subckt balf_ota vdd vss inp inn outp outn cmc cmref ibp ibn sign mag5 mag4 mag3 mag2 mag1 mag0 half
+.subckt balf_ota vdd vss inp inn outp outn cmc cmref ibp ibn sign mag5 mag4 mag3 mag2 mag1 mag0 half quarter
 
 * bias diodes, 1 uA each from balf_bias
 XBP ibp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -91,5 +91,5 @@ XKP outp vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=12 mult=12
 XKN outn vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=12 mult=12
 
 * trim DAC on the folding nodes (fb feeds outp)
-XDAC vdd vss ibn vcasn fb fa sign mag5 mag4 mag3 mag2 mag1 mag0 half balf_trimdac
+XDAC vdd vss ibn vcasn fb fa sign mag5 mag4 mag3 mag2 mag1 mag0 half quarter balf_trimdac
 .ends balf_ota

@@ -1,16 +1,15 @@
 * balf_trimdac: sign-magnitude offset trim, M-2M current divider
-.subckt balf_trimdac vdd vss vbn vcasn foldp foldn sign mag5 mag4 mag3 mag2 mag1 mag0 half
+.subckt balf_trimdac vdd vss vbn vcasn foldp foldn sign mag5 mag4 mag3 mag2 mag1 mag0 half quarter
 
 * The reference is divided, not copied. Every ladder unit sits on vbn, so the
 * whole ladder carries the current of one 2/15.5 unit against the 2/8 diode,
 * about 0.48 uA. The unit length is set so that the coldest corner still
 * reaches a 6.3 mV range (LSB at least 100.8 uV) while the hottest stays
-* under 125 uV. It then splits into
-* Iref/2 ... Iref/64 for mag5..mag0, Iref/128 for half and Iref/128 of
-* termination. All 22 units are equal, so the ratios hold to their own
-* matching and not to a 7 nA copy of a 1 uA mirror. The lower unit of each
-* stage runs in triode, and the split still holds because every gate and
-* bulk is shared.
+* under 125 uV. It then splits into Iref/2 ... Iref/64 for mag5..mag0,
+* Iref/128 for half, Iref/256 for quarter and Iref/256 of termination. All
+* 25 units are equal, so the ratios hold to their own matching and not to a
+* 2 nA copy of a 1 uA mirror. The lower unit of each stage runs in triode,
+* and the split still holds because every gate and bulk is shared.
 
 * ladder, stage 5 (Iref/2)
 XU5a b5 vbn m5 vss sky130_fd_pr__nfet_01v8 w=2 l=15.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -42,11 +41,16 @@ XU0a b0 vbn m0 vss sky130_fd_pr__nfet_01v8 w=2 l=15.5 ad=0.58 as=0.58 pd=4.58 ps
 XU0b m0 vbn n5 vss sky130_fd_pr__nfet_01v8 w=2 l=15.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XR6 n6 vbn n5 vss sky130_fd_pr__nfet_01v8 w=2 l=15.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* half LSB and termination
+* half LSB
 XUha bh vbn mh vss sky130_fd_pr__nfet_01v8 w=2 l=15.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XUhb mh vbn n6 vss sky130_fd_pr__nfet_01v8 w=2 l=15.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR7 n7 vbn n6 vss sky130_fd_pr__nfet_01v8 w=2 l=15.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* quarter LSB and termination
+XUqa bq vbn mq vss sky130_fd_pr__nfet_01v8 w=2 l=15.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XUqb mq vbn n7 vss sky130_fd_pr__nfet_01v8 w=2 l=15.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XUta dump vbn mt vss sky130_fd_pr__nfet_01v8 w=2 l=15.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XUtb mt vbn n6 vss sky130_fd_pr__nfet_01v8 w=2 l=15.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XUtb mt vbn n7 vss sky130_fd_pr__nfet_01v8 w=2 l=15.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * dump held near the folding-node level, so on and off branches see the same drain
 XD vdd vcasn dump vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -59,9 +63,10 @@ XI2 mag2 vss vss vdd vdd mag2b sky130_fd_sc_hd__inv_1
 XI1 mag1 vss vss vdd vdd mag1b sky130_fd_sc_hd__inv_1
 XI0 mag0 vss vss vdd vdd mag0b sky130_fd_sc_hd__inv_1
 XIh half vss vss vdd vdd halfb sky130_fd_sc_hd__inv_1
+XIq quarter vss vss vdd vdd quarterb sky130_fd_sc_hd__inv_1
 XIs sign vss vss vdd vdd signb sky130_fd_sc_hd__inv_1
 
-* branch steering, long switches for low leakage against the 7 nA LSB
+* branch steering, long switches for low leakage against the 2 nA quarter cell
 XS5 b5 mag5 dacout vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XS5b b5 mag5b dump vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XS4 b4 mag4 dacout vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
@@ -76,6 +81,8 @@ XS0 b0 mag0 dacout vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.
 XS0b b0 mag0b dump vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XSh bh half dacout vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XShb bh halfb dump vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XSq bq quarter dacout vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XSqb bq quarterb dump vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * sign: sink from the folding node that feeds outp (sign 1) or outn (sign 0)
 XSP foldp sign dacout vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

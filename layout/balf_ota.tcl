@@ -261,6 +261,13 @@ proc tracks {} {
     }
 }
 
+proc bit_name {bit} {
+    if {[string is digit $bit]} {
+        return mag$bit
+    }
+    return [dict get {s sign h half q quarter} $bit]
+}
+
 proc centre {name} {
     global devices
     return [lindex $devices($name) 0]
@@ -400,9 +407,9 @@ lassign [channels ncas $above {vcasn}] top bottom
 # ladder units in ladder order between dummies, all 2/15.5 on vbn (ibn)
 set above {
     vss
-    {b5 b4 b3 b2 b1 b0 bh dump}
-    {m5 m4 m3 m2 m1 m0 mh mt}
-    {n1 n3 n5}
+    {b5 b4 b3 b2 b1 b0 bh bq dump}
+    {m5 m4 m3 m2 m1 m0 mh mq mt}
+    {n1 n3 n5 n7}
     {n2 n4 n6}
 }
 set y [expr {[row_y $bottom $above 0 n] - 8.25}]
@@ -428,8 +435,11 @@ place_row ladder n $y {
     {XR6 n 2 15.5 ibn n6 n5}
     {XUha n 2 15.5 ibn bh mh}
     {XUhb n 2 15.5 ibn mh n6}
+    {XR7 n 2 15.5 ibn n7 n6}
+    {XUqa n 2 15.5 ibn bq mq}
+    {XUqb n 2 15.5 ibn mq n7}
     {XUta n 2 15.5 ibn dump mt}
-    {XUtb n 2 15.5 ibn mt n6}
+    {XUtb n 2 15.5 ibn mt n7}
     {XDL1 n 2 15.5 vss vss vss}
 } 1
 ring ladder vss
@@ -440,19 +450,19 @@ set above {
     vss
     dacout
     dump
-    {b5 b4 b3 b2 b1 b0 bh}
+    {b5 b4 b3 b2 b1 b0 bh bq}
     fb
     fa
-    {mag5b mag4b mag3b mag2b mag1b mag0b halfb signb}
+    {mag5b mag4b mag3b mag2b mag1b mag0b halfb quarterb signb}
 }
 set y [row_y $bottom $above 1 n]
 set list {}
 lappend list [list XSN n 1 0.5 signb fa dacout [expr {[centre XU5a] - 8.0}]]
 lappend list [list XSP n 1 0.5 sign fb dacout [expr {[centre XU5a] - 6.0}]]
 lappend list [list XIsn n 0.65 0.15 sign signb vss [expr {[centre XU5a] - 4.0}]]
-foreach {bit unit} {5 XU5a 4 XU4a 3 XU3a 2 XU2a 1 XU1a 0 XU0a h XUha} {
-    set name [expr {$bit eq "h" ? "half" : "mag$bit"}]
-    set b [expr {$bit eq "h" ? "bh" : "b$bit"}]
+foreach {bit unit} {5 XU5a 4 XU4a 3 XU3a 2 XU2a 1 XU1a 0 XU0a h XUha q XUqa} {
+    set name [bit_name $bit]
+    set b b$bit
     set x [centre $unit]
     lappend list [list XS$bit n 0.5 0.5 $name $b dacout [expr {$x - 2.0}]]
     lappend list [list XS${bit}b n 0.5 0.5 ${name}b $b dump $x]
@@ -461,22 +471,22 @@ foreach {bit unit} {5 XU5a 4 XU4a 3 XU3a 2 XU2a 1 XU1a 0 XU0a h XUha} {
 place_row sw n $y $list
 ring sw vss
 lassign [channels sw $above {
-    {mag5 mag4 mag3 mag2 mag1 mag0 half sign}
-    {mag5b mag4b mag3b mag2b mag1b mag0b halfb signb}
+    {mag5 mag4 mag3 mag2 mag1 mag0 half quarter sign}
+    {mag5b mag4b mag3b mag2b mag1b mag0b halfb quarterb signb}
 }] top bottom
 
 # inverter pfets under their nfets, in one well on vdd
-set above {vdd {mag5b mag4b mag3b mag2b mag1b mag0b halfb signb}}
+set above {vdd {mag5b mag4b mag3b mag2b mag1b mag0b halfb quarterb signb}}
 set y [row_y $bottom $above 1 ph]
 set list {}
-foreach bit {s 5 4 3 2 1 0 h} {
-    set name [expr {$bit eq "h" ? "half" : ($bit eq "s" ? "sign" : "mag$bit")}]
+foreach bit {s 5 4 3 2 1 0 h q} {
+    set name [bit_name $bit]
     lappend list [list XI${bit}p ph 1 0.15 $name ${name}b vdd [centre XI${bit}n]]
 }
 place_row invp ph $y $list
 ring invp vdd
 lassign [channels invp $above {
-    {mag5 mag4 mag3 mag2 mag1 mag0 half sign}
+    {mag5 mag4 mag3 mag2 mag1 mag0 half quarter sign}
 }] top bottom
 
 foreach row {ptop pcas pair nsink ncas ladder sw invp} {
@@ -507,13 +517,12 @@ foreach {net rows_joined} {
 }
 
 # local risers inside the DAC
-foreach {bit unit} {5 XU5a 4 XU4a 3 XU3a 2 XU2a 1 XU1a 0 XU0a h XUha} {
-    set b [expr {$bit eq "h" ? "bh" : "b$bit"}]
-    riser $b [expr {[centre $unit] - 0.34}] {ladder sw}
+foreach {bit unit} {5 XU5a 4 XU4a 3 XU3a 2 XU2a 1 XU1a 0 XU0a h XUha q XUqa} {
+    riser b$bit [expr {[centre $unit] - 0.34}] {ladder sw}
 }
 riser dump [expr {[centre XUta] - 0.34}] {ladder sw}
-foreach bit {s 5 4 3 2 1 0 h} {
-    set name [expr {$bit eq "h" ? "half" : ($bit eq "s" ? "sign" : "mag$bit")}]
+foreach bit {s 5 4 3 2 1 0 h q} {
+    set name [bit_name $bit]
     riser $name [expr {[centre XI${bit}n] + 0.5}] {sw invp}
     riser ${name}b [expr {[centre XI${bit}n] - 0.9}] {sw invp}
 }
@@ -558,7 +567,7 @@ tracks
 # ---------------------------------------------------------------- ports
 
 set index 0
-foreach net {vdd vss inp inn outp outn cmc cmref ibp ibn sign mag5 mag4 mag3 mag2 mag1 mag0 half} {
+foreach net {vdd vss inp inn outp outn cmc cmref ibp ibn sign mag5 mag4 mag3 mag2 mag1 mag0 half quarter} {
     incr index
     if {[info exists risers($net)]} {
         lassign [lindex $risers($net) 0] x y0 y1
