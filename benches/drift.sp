@@ -6,9 +6,10 @@ balf_ota trimmed offset drift: code set at 27 C, null read again at 0 C and 70 C
 .include ../cells/balf_cmfb.spice
 
 * The filter's output offset is twice OTA1's residual (integrator 1 has no
-* damping), so we trim one OTA the way calibration ends, to the code nearest
-* its null at 27 C, hold that code and read the null again at both ends of
-* the temperature range. Process, supply and mismatch stay those of the run.
+* damping), so we trim one OTA the way calibration ends, to the 8-bit code
+* nearest its null at 27 C (half-LSB steps), hold that code and read the null
+* again at both ends of the temperature range. Process, supply and mismatch
+* stay those of the run.
 
 .param vdd=1.8
 .param tclk={1/32768}
@@ -39,6 +40,7 @@ Vm2 m2s 0 0
 Vm1 m1s 0 0
 Vm0 m0s 0 0
 Vhalf hs 0 0
+Vquarter qs 0 0
 Xbs sgns 0 0 vdd vdd sign sky130_fd_sc_hd__buf_2
 Xb5 m5s 0 0 vdd vdd mag5 sky130_fd_sc_hd__buf_2
 Xb4 m4s 0 0 vdd vdd mag4 sky130_fd_sc_hd__buf_2
@@ -47,6 +49,7 @@ Xb2 m2s 0 0 vdd vdd mag2 sky130_fd_sc_hd__buf_2
 Xb1 m1s 0 0 vdd vdd mag1 sky130_fd_sc_hd__buf_2
 Xb0 m0s 0 0 vdd vdd mag0 sky130_fd_sc_hd__buf_2
 Xbh hs 0 0 vdd vdd half sky130_fd_sc_hd__buf_2
+Xbq qs 0 0 vdd vdd quarter sky130_fd_sc_hd__buf_2
 
 * differential input: centre + span * triangle, 10 kOhm a side
 Vcentre centre 0 0
@@ -58,7 +61,7 @@ Rip inps inp 10k
 Rin inns inn 10k
 
 * OTA1 with its CMFB and C4 of the 40 Hz range as the next stage
-XO vdd 0 inp inn outp outn cmc cmref ibp ibn sign mag5 mag4 mag3 mag2 mag1 mag0 half balf_ota
+XO vdd 0 inp inn outp outn cmc cmref ibp ibn sign mag5 mag4 mag3 mag2 mag1 mag0 half quarter balf_ota
 XF vdd 0 outp outn vcm cmref cmc q1 q1b q2 q2b balf_cmfb
 XLP outp 0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=8 mult=8
 XLN outn 0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=8 mult=8
@@ -114,38 +117,33 @@ let xm = (xup + xdn)/2
 set xm1 = "$&xm"
 destroy all
 
-* nearest code on a straight DAC line, magnitude saturated at 63 as the logic does
-let lsb = ($xm1 - $xp1)/2
-let steps = $x0/lsb
-let code = floor(steps + 0.5)
-if code > 63
-  let code = 63
+* nearest code on a straight DAC line in half-LSB steps, magnitude saturated
+* at 127 as the logic does
+let halfstep = ($xm1 - $xp1)/4
+let code = floor($x0/halfstep + 0.5)
+if code > 127
+  let code = 127
 end
-if code < -63
-  let code = -63
+if code < -127
+  let code = -127
 end
-set lsb27 = "$&lsb"
+set half27 = "$&halfstep"
 set trimcode = "$&code"
 let magnitude = abs(code)
 let signbit = 0
 if code < 0
   let signbit = 1
 end
-let bit5 = floor(magnitude/32) - 2*floor(magnitude/64)
-let bit4 = floor(magnitude/16) - 2*floor(magnitude/32)
-let bit3 = floor(magnitude/8) - 2*floor(magnitude/16)
-let bit2 = floor(magnitude/4) - 2*floor(magnitude/8)
-let bit1 = floor(magnitude/2) - 2*floor(magnitude/4)
-let bit0 = magnitude - 2*floor(magnitude/2)
+let word = floor(magnitude/2)
 alter vsign dc = signbit*vhigh
-alter vm5 dc = bit5*vhigh
-alter vm4 dc = bit4*vhigh
-alter vm3 dc = bit3*vhigh
-alter vm2 dc = bit2*vhigh
-alter vm1 dc = bit1*vhigh
-alter vm0 dc = bit0*vhigh
-let expected = $x0 - code*lsb
-alter vcentre dc = expected
+alter vm5 dc = (floor(word/32) - 2*floor(word/64))*vhigh
+alter vm4 dc = (floor(word/16) - 2*floor(word/32))*vhigh
+alter vm3 dc = (floor(word/8) - 2*floor(word/16))*vhigh
+alter vm2 dc = (floor(word/4) - 2*floor(word/8))*vhigh
+alter vm1 dc = (floor(word/2) - 2*floor(word/4))*vhigh
+alter vm0 dc = (word - 2*floor(word/2))*vhigh
+alter vhalf dc = (magnitude - 2*word)*vhigh
+alter vcentre dc = $x0 - code*halfstep
 alter vspan dc = 3m
 destroy all
 
@@ -161,40 +159,37 @@ let xm = (xup + xdn)/2
 set x27 = "$&xm"
 destroy all
 
-* one sign-sign step as the logic's LMS step, because the DAC is not a straight line
+* One sign-sign step of a half LSB, as the logic ends with the quarter cell
+* setting its threshold, because the DAC is not a straight line.
 let code = $trimcode
-if $x27 > $lsb27/2
+if $x27 > $half27/2
   let code = code + 1
 end
-if $x27 < -$lsb27/2
+if $x27 < -$half27/2
   let code = code - 1
 end
-if code > 63
-  let code = 63
+if code > 127
+  let code = 127
 end
-if code < -63
-  let code = -63
+if code < -127
+  let code = -127
 end
-let centre = $x27 - (code - $trimcode)*$lsb27
+let centre = $x27 - (code - $trimcode)*$half27
 set trimcode = "$&code"
 let magnitude = abs(code)
 let signbit = 0
 if code < 0
   let signbit = 1
 end
-let bit5 = floor(magnitude/32) - 2*floor(magnitude/64)
-let bit4 = floor(magnitude/16) - 2*floor(magnitude/32)
-let bit3 = floor(magnitude/8) - 2*floor(magnitude/16)
-let bit2 = floor(magnitude/4) - 2*floor(magnitude/8)
-let bit1 = floor(magnitude/2) - 2*floor(magnitude/4)
-let bit0 = magnitude - 2*floor(magnitude/2)
+let word = floor(magnitude/2)
 alter vsign dc = signbit*vhigh
-alter vm5 dc = bit5*vhigh
-alter vm4 dc = bit4*vhigh
-alter vm3 dc = bit3*vhigh
-alter vm2 dc = bit2*vhigh
-alter vm1 dc = bit1*vhigh
-alter vm0 dc = bit0*vhigh
+alter vm5 dc = (floor(word/32) - 2*floor(word/64))*vhigh
+alter vm4 dc = (floor(word/16) - 2*floor(word/32))*vhigh
+alter vm3 dc = (floor(word/8) - 2*floor(word/16))*vhigh
+alter vm2 dc = (floor(word/4) - 2*floor(word/8))*vhigh
+alter vm1 dc = (floor(word/2) - 2*floor(word/4))*vhigh
+alter vm0 dc = (word - 2*floor(word/2))*vhigh
+alter vhalf dc = (magnitude - 2*word)*vhigh
 alter vcentre dc = centre
 tran 2u 1.05m 0.15m
 let od = v(outp) - v(outn)
@@ -252,8 +247,8 @@ if trimmed_70_uv < lowest
   let lowest = trimmed_70_uv
 end
 let drift_uv_per_c = (highest - lowest)/70
-let lsb_27_uv = 1e6*$lsb27
-echo "trim_code = $trimcode"
+let lsb_27_uv = 2e6*$half27
+echo "trim_code_half_lsb = $trimcode"
 echo "lsb_27_uv = $&lsb_27_uv"
 echo "trimmed_0_uv = $&trimmed_0_uv"
 echo "trimmed_27_uv = $&trimmed_27_uv"

@@ -30,6 +30,7 @@ Vm2 m2s 0 PWL(0 0 1 0)
 Vm1 m1s 0 PWL(0 0 1 0)
 Vm0 m0s 0 PWL(0 0 1 0)
 Vhalf hs 0 0
+Vquarter qs 0 0
 Xbs sgns 0 0 vdd vdd sign sky130_fd_sc_hd__buf_2
 Xb5 m5s 0 0 vdd vdd mag5 sky130_fd_sc_hd__buf_2
 Xb4 m4s 0 0 vdd vdd mag4 sky130_fd_sc_hd__buf_2
@@ -38,6 +39,7 @@ Xb2 m2s 0 0 vdd vdd mag2 sky130_fd_sc_hd__buf_2
 Xb1 m1s 0 0 vdd vdd mag1 sky130_fd_sc_hd__buf_2
 Xb0 m0s 0 0 vdd vdd mag0 sky130_fd_sc_hd__buf_2
 Xbh hs 0 0 vdd vdd half sky130_fd_sc_hd__buf_2
+Xbq qs 0 0 vdd vdd quarter sky130_fd_sc_hd__buf_2
 
 * Input levels as a staircase, each held for a few clock periods, through
 * 10 kOhm a side and 30 units onto the OTA's inputs. Another 30 units from
@@ -55,7 +57,7 @@ XCFP inn outp sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=30 mult=30
 XCFN inp outn sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=30 mult=30
 
 * device under test and its CMFB
-XO vdd 0 inp inn outp outn cmc cmref ibp ibn sign mag5 mag4 mag3 mag2 mag1 mag0 half balf_ota
+XO vdd 0 inp inn outp outn cmc cmref ibp ibn sign mag5 mag4 mag3 mag2 mag1 mag0 half quarter balf_ota
 XF vdd 0 outp outn vcm cmref cmc q1 q1b q2 q2b balf_cmfb
 
 * next stage: C4 at 40 Hz, 8 units a side
