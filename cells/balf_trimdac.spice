@@ -11,6 +11,11 @@
 * 2 nA copy of a 1 uA mirror. The lower unit of each stage runs in triode,
 * and the split still holds because every gate and bulk is shared.
 
+* The kit's models do not divide the ladder exactly. The first split gives
+* mag5 about 1.3% more than half, so the step at the major carry (63 to 64
+* half-LSB) is 2.4 to 3.1 half-LSB over the corners, where the other carries
+* step by 0.8 to 1.3.
+
 * ladder, stage 5 (Iref/2)
 XU5a b5 vbn m5 vss sky130_fd_pr__nfet_01v8 w=2 l=15.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XU5b m5 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=15.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
