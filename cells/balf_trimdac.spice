@@ -6,19 +6,20 @@
 * about 0.48 uA. The unit length is set so that the coldest corner still
 * reaches a 6.3 mV range (LSB at least 100.8 uV) while the hottest stays
 * under 125 uV. It then splits into Iref/2 ... Iref/64 for mag5..mag0,
-* Iref/128 for half, Iref/256 for quarter and Iref/256 of termination. All
-* 25 units are equal, so the ratios hold to their own matching and not to a
-* 2 nA copy of a 1 uA mirror. The lower unit of each stage runs in triode,
+* Iref/128 for half, Iref/256 for quarter and Iref/256 of termination. The
+* 25 units are equal but for XU5b, so the ratios hold to their own matching
+* and not to a 2 nA copy of a 1 uA mirror. The lower unit of each stage runs in triode,
 * and the split still holds because every gate and bulk is shared.
 
-* The kit's models do not divide the ladder exactly. The first split gives
-* mag5 about 1.3% more than half, so the step at the major carry (63 to 64
-* half-LSB) is 2.4 to 3.1 half-LSB over the corners, where the other carries
-* step by 0.8 to 1.3.
+* The kit's models do not divide an equal ladder exactly: the first split
+* gives mag5 about 1.3% more than half, a step of 2.5 to 3 half-LSB at the
+* major carry (63 to 64 half-LSB). XU5b is narrowed to take that out. In the
+* ladder alone at nominal the carries then step by 0.65 to 1.35 half-LSB
+* over tt, ss 0 C and ff 70 C.
 
 * ladder, stage 5 (Iref/2)
 XU5a b5 vbn m5 vss sky130_fd_pr__nfet_01v8 w=2 l=15.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XU5b m5 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=15.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU5b m5 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.91 l=15.5 ad=0.554 as=0.554 pd=4.40 ps=4.40 $ 4.5% narrow: first-split error of the models
 XR1 n1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=15.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * stage 4

@@ -404,7 +404,7 @@ lassign [channels ncas $above {vcasn}] top bottom
 
 # ---------------------------------------------------------------- trim DAC
 
-# ladder units in ladder order between dummies, all 2/15.5 on vbn (ibn)
+# ladder units in ladder order between dummies, 2/15.5 on vbn (ibn) but XU5b at 1.91
 set above {
     vss
     {b5 b4 b3 b2 b1 b0 bh bq dump}
@@ -416,7 +416,7 @@ set y [expr {[row_y $bottom $above 0 n] - 8.25}]
 place_row ladder n $y {
     {XDL0 n 2 15.5 vss vss vss}
     {XU5a n 2 15.5 ibn b5 m5}
-    {XU5b n 2 15.5 ibn m5 vss}
+    {XU5b n 1.91 15.5 ibn m5 vss}
     {XR1 n 2 15.5 ibn n1 vss}
     {XU4a n 2 15.5 ibn b4 m4}
     {XU4b n 2 15.5 ibn m4 n1}
