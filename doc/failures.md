@@ -27,6 +27,16 @@ They are grouped by block and kept in the order they were found.
   6.3 mV needs at least 100.8 uV. The ladder units went to l=15.5, which puts the nominal step
   at 103.6 to 122.2 uV and the range at 6.44 mV or more over 0 to 70 C, 1.62 to 1.98 V and the
   three process corners (`runs/f3_trim_pvt.txt`). The margins left are about 2% at both ends.
+- **The 8-bit code skipped about two and a half half-LSB steps at its major carry.** With the
+  quarter cell in, the DC steps of the `ota` bench showed the step from 63 to 64 half-LSB at
+  2.5 to 3.0 half-LSB over the corners (DNL 1.49 to 2.01), where the other carries stepped by
+  0.8 to 1.3. The ladder alone with every leg's drain at one voltage gave the same, so it is
+  the kit's models dividing an equal M-2M ladder unevenly (mag5 takes 50.6% instead of 50%),
+  not the steering or the dump level. The old 7-bit code had the same error (0.88 LSB). An
+  OTA offset in that gap, about 3.5 mV, would have been left with up to about 120 uV at OTA1.
+  XU5b, the lower unit of the MSB leg, went from 2 um to 1.91 um wide, which puts the worst
+  carry at 0.30 to 0.39 half-LSB at the three corners (`signoff sim signoff/balf.toml ota
+  --corner tt,ss_cold,ff_hot --samples 0`, 25 December 2026).
 
 - **OTA1's output common mode sat 16 to 20 mV from vcm in one mismatch sample, so `whole`
   missed its start-up row (3355 us) once the offset fix below was in.** cmref came from one sink
