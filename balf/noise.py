@@ -25,8 +25,8 @@ OTAS = (1, 2)
 # integrator 1 and 2 subcircuits, and the unit capacitors that make up each
 # capacitor in the 150 Hz range
 UNIT_INSTANCES = {
-    "c1": ("balf_sc_int1", ("xc1", "xc1x")),
-    "c5": ("balf_sc_int1", ("xc5", "xc5x")),
+    "c1": ("balf_sc_int1", ("xc1",)),
+    "c5": ("balf_sc_int1", ("xc5",)),
     "ca": ("balf_sc_int1", ("xca",)),
     "c4": ("balf_sc_int2", ("xc4", "xc4x")),
     "c6": ("balf_sc_int2", ("xc6", "xc6x")),

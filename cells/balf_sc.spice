@@ -1,4 +1,4 @@
-* balf_sc: Fleischer-Laker biquad capacitors and switches, range bank, calibration switches
+* balf_sc: Fleischer-Laker biquad capacitors and switches, range banks, calibration switches
 
 * Unit capacitor is cap_mim_m3_1 4.3 um x 4.3 um (about 40 fF). Top plate (first pin) faces the
 * OTA side. Sampling in p1, charge transfer in p2 for both integrators. OTA-side plates switch on
@@ -10,47 +10,46 @@ XN a en b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP a enb b vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends balf_sc_tg
 
-* wide transmission gate, static range and reset switches
+* wide transmission gate, output shorts
 .subckt balf_sc_tgw a b en enb vdd vss
-XN a en b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ in series with CA, keeps its zero above 1 MHz
+XN a en b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output short, low resistance across CA and CB while they are cleared
 XP a enb b vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends balf_sc_tgw
 
+* bank transmission gate, CA's bank to OTA1's output
+.subckt balf_sc_tgb a b en enb vdd vss
+XN a en b vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ in series with the 81 pF bank, keeps its zero above 1 MHz
+XP a enb b vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
+.ends balf_sc_tgb
+
 * one side of integrator 1 (OTA1 summing node sum, output out on the far plate of CA)
 * sig: input sampled by C1; fb: filter output sampled by C5
-.subckt balf_sc_int1 sum out sig fb vcm vcmi p1 p1b p2 p2b p1e p2e rng rngb vdd vss
+.subckt balf_sc_int1 sum out sig fb vcm vcmi p1 p1b p2 p2b p1e p2e rng rngb cal calb vdd vss
 
 * shared OTA-side switches of C1 and C5
 XR1 right p1e vcmi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, injects least
 XR2 right p2e sum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, its charge is an input offset (R4)
 
-* C1, 8 units fixed + 7 units in the 150 Hz range
-XC1 right l1 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=8 mult=8
+* C1, 15 units in both ranges
+XC1 right l1 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=15 mult=15
 XS1a l1 sig p1 p1b vdd vss balf_sc_tg
 XS1b l1 vcm p2 p2b vdd vss balf_sc_tg
-XC1x rx1 lx1 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=7 mult=7
-XB1r rx1 rng right vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, adds no clocked charge
-XB1h rx1 rngb vcmi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XB1l lx1 l1 rng rngb vdd vss balf_sc_tg
-XB1v lx1 vcm rngb rng vdd vss balf_sc_tg
 
-* C5, 8 units fixed + 7 units in the 150 Hz range
-XC5 right l5 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=8 mult=8
+* C5, 15 units in both ranges
+XC5 right l5 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=15 mult=15
 XS5a l5 fb p1 p1b vdd vss balf_sc_tg
 XS5b l5 vcm p2 p2b vdd vss balf_sc_tg
-XC5x rx5 lx5 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=7 mult=7
-XB5r rx5 rng right vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XB5h rx5 rngb vcmi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XB5l lx5 l5 rng rngb vdd vss balf_sc_tg
-XB5v lx5 vcm rngb rng vdd vss balf_sc_tg
 
-* CA, 738 units fixed + 738 units in the 40 Hz range
+* CA, 738 units fixed + 2030 units in the 40 Hz range
+* The bank's bottom plate stays on out whenever cal is low, and in the 150 Hz range its
+* top plate waits on vcmi, so it carries V1's charge and joins at a change to 40 Hz
+* without moving the loop. In calibration it is parked between vcm and vcmi, off OTA1.
 XCA sum out sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=738 mult=738
-XCAx tx bx sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=738 mult=738
-XBAt tx rngb sum vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ near 0.2 V, low resistance in the feedback path
-XBAh tx rng vcmi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the unit at its zero-signal charge
-XBAb bx out rngb rng vdd vss balf_sc_tgw
-XBAv bx vcm rng rngb vdd vss balf_sc_tg
+XCAx tx bx sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=2030 mult=2030
+XBAt tx rngb sum vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ near 0.2 V, low resistance in the feedback path
+XBAh tx rng vcmi vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ the bank's return to vcmi in the 150 Hz range
+XBAb bx out calb cal vdd vss balf_sc_tgb
+XBAv bx vcm cal calb vdd vss balf_sc_tg
 
 * wire load estimates
 Cw1 right vss 10f $ estimate
@@ -98,10 +97,11 @@ Cw2 sum vss 20f $ estimate
 * local complements
 Xirng rng vss vss vdd vdd rngb sky130_fd_sc_hd__inv_1
 Xiorst orst vss vss vdd vdd orstb sky130_fd_sc_hd__inv_1
+Xical cal vss vss vdd vdd calb sky130_fd_sc_hd__inv_1
 
 * integrator 1: caps on s1p move v1n, so they sample inn and outp (V1 += K1 Vin - K5 Vout)
-X1p s1p v1n inn outp vcm vcmi p1 p1b p2 p2b p1e p2e rng rngb vdd vss balf_sc_int1
-X1n s1n v1p inp outn vcm vcmi p1 p1b p2 p2b p1e p2e rng rngb vdd vss balf_sc_int1
+X1p s1p v1n inn outp vcm vcmi p1 p1b p2 p2b p1e p2e rng rngb cal calb vdd vss balf_sc_int1
+X1n s1n v1p inp outn vcm vcmi p1 p1b p2 p2b p1e p2e rng rngb cal calb vdd vss balf_sc_int1
 
 * integrator 2: caps on s2p move outn; C4 is inverting, so it takes v1p (Vout += K4 V1 - K6 Vout)
 X2p s2p outn v1p outp vcm vcmi p1 p1b p2 p2b p1e p2e rng rngb vdd vss balf_sc_int2

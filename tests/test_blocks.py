@@ -30,12 +30,39 @@ def test_swapped_bank_switches_swap_the_ranges():
     assert blocks.capacitor_units((CASES / "swapped.spice").read_text()) == expected
 
 
+def test_units_of_a_bank_switched_by_cal():
+    # the CA bank's bottom plate follows cal, but its top-plate switch still names the range
+    expected = dict(SMALL, units_ca_150=20, units_ca_40=75, units_c1_150=7, units_c1_40=7,
+                    units_c5_150=7, units_c5_40=7)
+    text = (CASES / "bank.spice").read_text()
+    assert blocks.capacitor_units(text) == expected
+    with pytest.raises(blocks.BlocksError, match="calb to calb, neither rng"):
+        blocks.capacitor_units(text.replace("XBAt tx rngb sum", "XBAt tx calb sum"))
+
+
+CELLS = {
+    150: {"ca": 738, "cb": 738, "c1": 15, "c4": 30, "c5": 15, "c6": 30},
+    40: {"ca": 2768, "cb": 738, "c1": 15, "c4": 8, "c5": 15, "c6": 8},
+}
+
+
 def test_units_of_the_cells():
     text = (deck.ROOT / "cells" / "balf_sc.spice").read_text()
     units = blocks.capacitor_units(text)
     for band in (150, 40):
-        assert {cap: units[f"units_{cap}_{band}"] for cap in biquad.UNITS[band]} == biquad.UNITS[band]
+        assert {cap: units[f"units_{cap}_{band}"] for cap in CELLS[band]} == CELLS[band]
     assert units["units_co"] == 1000
+
+
+def test_cells_keep_the_ratios_of_the_fits():
+    # the fits of the held output take their poles from balf.filter
+    text = (deck.ROOT / "cells" / "balf_sc.spice").read_text()
+    units = blocks.capacitor_units(text)
+    for band in (150, 40):
+        found = {cap: units[f"units_{cap}_{band}"] for cap in CELLS[band]}
+        ratios = (found["c1"] / found["ca"], found["c4"] / found["cb"],
+                  found["c5"] / found["ca"], found["c6"] / found["cb"])
+        assert ratios == pytest.approx(biquad.ratios(band), rel=5e-4)
 
 
 def test_wrong_unit_fails():
@@ -76,7 +103,7 @@ def test_corner_from_the_header():
 def test_read_a_known_file():
     params = blocks.read(CASES / "good.txt")
     assert params["ota_lsb_v"] == 0.000111
-    assert params["units_ca_40"] == 1476 and isinstance(params["units_ca_40"], int)
+    assert params["units_ca_40"] == 2768 and isinstance(params["units_ca_40"], int)
     assert len(params["ota_curve"]) == 12
     assert params["ota_curve"][0] == (-0.0288, -1.698)
 

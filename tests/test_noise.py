@@ -149,8 +149,8 @@ def test_ota_with_a_resistor_fails():
 def test_unit_counts_of_the_cells():
     text = (deck.ROOT / "cells" / "balf_sc.spice").read_text()
     assert noise.unit_counts(text) == biquad.UNITS[150]
-    with pytest.raises(noise.NoiseError):
-        noise.unit_counts(text.replace("XC5x", "XC5y"))
+    with pytest.raises(noise.NoiseError, match="no capacitor xc5"):
+        noise.unit_counts(text.replace("XC5 ", "XC5y "))
 
 
 def test_unit_capacitance_from_the_log():
