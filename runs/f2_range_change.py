@@ -2,11 +2,12 @@
 
     PYTHONPATH=. python3 runs/f2_range_change.py > runs/f2_range_change.txt
 
-In the 150 Hz range the added half of CA (738 of 1476 units a side) is held at its zero-signal
-charge (balf_sc: XBAh to vcmi, XBAv to vcm). When the range changes to 40 Hz it joins the fixed
-half, which carries V1, so the two share charge and V1 falls to the fixed half's share of it.
+In the 150 Hz range of the earlier cells, the added half of CA (738 of 1476 units a side) was held
+at its zero-signal charge (XBAh to vcmi, XBAv to vcm). When the range changed to 40 Hz it joined the fixed
+half, which carries V1, so the two shared charge and V1 fell to the fixed half's share of it.
 At rest V1 equals the output in both ranges (K1 = K5 and K4 = K6), so the filter then moves by
-its 40 Hz response to that loss of state.
+its 40 Hz response to that loss of state. The cells now keep the bank on V1 in both ranges, which
+is the row with all of V1 kept.
 """
 
 import sys
@@ -17,6 +18,9 @@ from balf import filter as biquad
 
 CYCLES = 2000
 BAND = 10e-6
+# CA a side in the earlier cells; the 40 Hz ratios are the same now
+FIXED_UNITS = 738
+EARLIER_40_UNITS = 1476
 
 
 def after_change(level, share, cycles=CYCLES):
@@ -43,12 +47,11 @@ def summary(level, share):
 
 
 def main():
-    units = biquad.UNITS
-    share = units[150]["ca"] / units[40]["ca"]
+    share = FIXED_UNITS / EARLIER_40_UNITS
     print(__doc__.split("\n\n")[0].strip())
     print()
     print("Made by runs/f2_range_change.py, which gives the cause in its docstring.")
-    print(f"Shared state: V1 keeps {share:.3f} of itself (CA {units[150]['ca']} of {units[40]['ca']} units).")
+    print(f"Shared state: V1 keeps {share:.3f} of itself (CA {FIXED_UNITS} of {EARLIER_40_UNITS} units).")
     print("Output level 301.7 mV is the settled output of the nominal runs with vin_dc = 0.3 V")
     print("(runs/whole_long_*_dc_p03.txt); 100 uV is of the order of a trimmed offset.")
     print()

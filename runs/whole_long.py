@@ -2,6 +2,10 @@
 
     PYTHONPATH=. python3 runs/whole_long.py --corner tt --samples 3 --record runs/whole_long_tt.txt
     PYTHONPATH=. python3 runs/whole_long.py --analyse build/whole_long/tt --record ...   (no simulation)
+    PYTHONPATH=. python3 runs/whole_long.py --corner tt --samples 0 --both-ways --at vin_dc=0.3 ...
+
+With --both-ways the run is runs/range_change/whole_range.sp, which keeps the DC input to its end
+and goes back to 150 Hz for its last window, so both range changes are measured.
 """
 
 import argparse
@@ -14,8 +18,12 @@ import sys
 import time
 from pathlib import Path
 
-from balf import measure, waves
-from balf.settle import SETTLED_CYCLES, analyse
+import numpy as np
+from scipy import signal
+
+from balf import filter as biquad
+from balf import measure, waves, whole
+from balf.settle import BAND, SETTLED_CYCLES, analyse, settling_in_window
 from balf.whole import FIT_CYCLES
 
 CONFIG = "runs/whole_long.toml"
@@ -23,6 +31,9 @@ RAN = "whole_long_command.txt"
 # 250 cycles after done at 150 Hz and 700 at 40 Hz, so an 80 uV and a 40 uV transient are below
 # 1 uV at the end of its window; the untrimmed window stays as in CI
 SCHEDULE = {"n_150": 334, "n_40": 700, "n_full": 5}
+# 150 Hz long enough for a 0.3 V step to settle well inside 10 uV before the change, then room for a
+# 1 mV move to settle at 40 Hz and back at 150 Hz; the untrimmed window only has to outlast start-up
+BOTH_WAYS = {"n_untrimmed": 40, "n_150": 700, "n_40": 900, "n_back": 300}
 
 
 def runs_in(folder):
@@ -37,10 +48,11 @@ def runs_in(folder):
 
 
 def simulate(args, out):
-    bench = "whole_settling" if args.settling_only else "whole"
+    bench = "whole_range" if args.both_ways else "whole_settling" if args.settling_only else "whole"
     command = ["signoff", "sim", CONFIG, bench, "--corner", args.corner, "--samples", str(args.samples),
                "-j", str(args.jobs), "--out", str(out)]
-    for name, value in (SCHEDULE | dict(one.split("=", 1) for one in args.at)).items():
+    schedule = BOTH_WAYS if args.both_ways else SCHEDULE
+    for name, value in (schedule | dict(one.split("=", 1) for one in args.at)).items():
         command += ["--at", f"{name}={value}"]
     started = time.time()
     result = subprocess.run(command)
@@ -55,6 +67,61 @@ def count(settled):
     if settled[0] is None:
         return f"not settled, still moving {settled[2] * 1e6:.1f} uV a cycle at the window's end | {settled[1] * 1e6:.1f}"
     return f"{settled[0]:.0f} | {settled[1] * 1e6:.1f}"
+
+
+def own_step_cycles(level, bandwidth, count, band=BAND):
+    """Held samples that the ideal biquad's step from zero to level takes to stay within band."""
+    numerator, denominator = biquad.transfer(bandwidth)
+    deviation = level * signal.lfilter(numerator, denominator, np.ones(count)) - level
+    outside = np.nonzero(np.abs(deviation) > band)[0]
+    if outside.size and outside[-1] == count - 1:
+        return None
+    return int(outside[-1] + 1) if outside.size else 0
+
+
+def range_changes(path):
+    """Settled values around both range changes of a --both-ways run, and the settling after each."""
+    wave = waves.read(path, whole.COLUMNS)
+    found = whole.events(wave)
+    if found["range_40"] < found["done"]:
+        raise measure.MeasureError("range_sel fell before done, so there is no change from a settled 150 Hz output")
+    return change_figures(found["held_time"], found["held"], found["range_40"], found["range_150"])
+
+
+def change_figures(held_time, held, to_40, to_150):
+    """Settled value before each change and at the end, and the settling after the change to 40 Hz and back."""
+    end = held_time[-1] + 1e-9
+    levels = {"150": measure.offset(held_time, held, to_40, SETTLED_CYCLES),
+              "40": measure.offset(held_time, held, to_150, SETTLED_CYCLES),
+              "back": measure.offset(held_time, held, end, SETTLED_CYCLES)}
+    figures = {"levels": levels}
+    for name, start, stop, level, bandwidth in (("to_40", to_40, to_150, levels["40"], 40),
+                                                ("to_150", to_150, end, levels["back"], 150)):
+        inside = np.count_nonzero((held_time > start) & (held_time < stop))
+        if inside < 2 * SETTLED_CYCLES:
+            raise measure.MeasureError(f"{inside} held samples after the change {name.replace('_', ' ')} Hz, "
+                                       f"need {2 * SETTLED_CYCLES}")
+        figures[name] = settling_in_window(held_time, held - level, start, stop)
+        figures[f"own_{name}"] = own_step_cycles(level, bandwidth, inside)
+    return figures
+
+
+def settled_or_not(cycles):
+    return "not within 10 uV in its window" if cycles is None else str(cycles)
+
+
+def range_table(results):
+    lines = ["| run | settled at 150 Hz, uV | to 40 Hz: within 10 uV, cycles | largest deviation, uV "
+             "| own 40 Hz step: cycles | settled at 40 Hz, uV | back to 150 Hz: within 10 uV, cycles "
+             "| largest deviation, uV | own 150 Hz step: cycles | settled back at 150 Hz, uV |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for label, figures in results:
+        levels = figures["levels"]
+        lines.append(f"| {label} | {levels['150'] * 1e6:.2f} | {count(figures['to_40'])} "
+                     f"| {settled_or_not(figures['own_to_40'])} | {levels['40'] * 1e6:.2f} "
+                     f"| {count(figures['to_150'])} | {settled_or_not(figures['own_to_150'])} "
+                     f"| {levels['back'] * 1e6:.2f} |")
+    return "\n".join(lines)
 
 
 def table(results):
@@ -99,7 +166,10 @@ def main(argv=None):
     parser.add_argument("--record", help="write the record here, else print it")
     parser.add_argument("--settling-only", action="store_true",
                         help="run whole without its post script and fit nothing, for an input level")
+    parser.add_argument("--both-ways", action="store_true",
+                        help="run the range bench (DC input to the end, back to 150 Hz) and measure both changes")
     args = parser.parse_args(argv)
+    args.settling_only = args.settling_only or args.both_ways
 
     if args.analyse:
         out = Path(args.analyse)
@@ -112,6 +182,7 @@ def main(argv=None):
                                f"CPU minutes a run (one thread each).\n")
     try:
         results = [(label, analyse(data, args.settling_only)) for label, data in runs_in(out)]
+        changes = [(label, range_changes(data)) for label, data in runs_in(out)] if args.both_ways else []
     except (waves.WaveError, measure.MeasureError) as error:
         print(f"whole_long: {error}", file=sys.stderr)
         return 1
@@ -131,6 +202,11 @@ def main(argv=None):
                "fall, up to the last one more than 10 uV from the settled value. The own step is the same count "
                "for the ideal biquad's step from zero to the settled value, starting when cal falls.", "", ""]
     text = "\n".join(header) + table(results) + "\n"
+    if changes:
+        text += ("\nBoth range changes. Settled values are the mean of the last held samples before each change "
+                 "and at the run's end. Settling counts the held samples after the range_sel edge up to the last "
+                 "one more than 10 uV from the next settled value, and the own step is the ideal biquad's step "
+                 "from zero to that value in the new range.\n\n" + range_table(changes) + "\n")
     if args.record:
         Path(args.record).write_text(text)
     else:

@@ -1,0 +1,108 @@
+"""The trimmed offset split into OTA1's trim residual and the rest, from whole runs.
+
+    PYTHONPATH=. python3 runs/offset_parts.py --lsb-uv LSB RUN_FOLDER... > runs/offset_parts_CORNER.txt
+
+OTA1 integrates its residual onto CA for eight cycles before each strobe, so V1 at the strobes
+against the code under test is a line whose zero is the code that would null OTA1 exactly. With
+C1 = C5 an input error e of OTA1 moves the held output by 2e, so the rest of each range's offset
+is what the switches and OTA2 leave. LSB is the trim step at the run's corner (the ota or model
+bench prints it).
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from balf import measure, waves, whole
+
+DECISIONS = 8
+DECISION_CYCLES = 10
+# the last decision's strobe comes two clock edges before done
+STROBE_TO_DONE = 2
+GUARD = 100e-9
+# V1 beyond this is off the straight part of OTA1's transfer
+LINEAR_V = 0.3
+OTA1_GAIN = 2.0
+
+
+def signed_code(bits, half=False):
+    """Sign-magnitude code of bits [b0..b6] (b6 the sign), with the half cell in the code's direction."""
+    magnitude = sum(1 << bit for bit in range(6) if bits[bit]) + (0.5 if half else 0.0)
+    return -magnitude if bits[6] else magnitude
+
+
+def strobes(wave, found):
+    """(time, V1, code under test) at each of the eight strobes before done."""
+    logic = found["logic"]
+    rising = measure.edges(wave.time, wave["clk"], logic, "rise")
+    at_done = np.nonzero(rising <= found["done"])[0]
+    if at_done.size == 0:
+        raise measure.MeasureError("no rising clock edge before done")
+    last = at_done[-1] - STROBE_TO_DONE
+    first = last - DECISION_CYCLES * (DECISIONS - 1)
+    if first < 0 or rising[first] < found["request"]:
+        raise measure.MeasureError("the eight strobes do not all fall between the request and done")
+
+    v1 = wave["v1p"] - wave["v1n"]
+    found_strobes = []
+    for decision in range(DECISIONS):
+        instant = rising[first + DECISION_CYCLES * decision] - GUARD
+        index = np.searchsorted(wave.time, instant, side="right") - 1
+        bits = [wave[f"code1_{bit}"][index] >= logic for bit in range(7)]
+        found_strobes.append((instant, float(v1[index]), signed_code(bits, half=decision == DECISIONS - 1)))
+    return found_strobes
+
+
+def null_code(points, linear=LINEAR_V):
+    """Code at which V1 would be zero, and V1 per code, from a line through the points on the straight part."""
+    inside = [(code, value) for _, value, code in points if abs(value) <= linear]
+    codes = {code for code, _ in inside}
+    if len(codes) < 2:
+        raise measure.MeasureError(f"{len(codes)} codes with |V1| within {linear} V at the strobes, need 2")
+    slope, intercept = np.polyfit(*zip(*inside), 1)
+    # a positive code moves OTA1's output up; a falling line means the points were misread
+    if slope <= 0:
+        raise measure.MeasureError(f"V1 falls by {-slope:.4g} V a code at the strobes")
+    return -intercept / slope, slope
+
+
+def parts(offsets, final_code, null, lsb):
+    """OTA1's part (2e) and the rest of each range's offset, in volts."""
+    trim = OTA1_GAIN * lsb * (final_code - null)
+    return trim, {band: value - trim for band, value in offsets.items()}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="offset_parts")
+    parser.add_argument("--lsb-uv", type=float, required=True, help="trim step at the runs' corner (uV)")
+    parser.add_argument("folders", nargs="+", help="signoff sim run folders of the whole bench")
+    args = parser.parse_args(argv)
+
+    print("| run | code1 | code2 | offset_150_uv | offset_40_uv | OTA1 null code | V1 a code, mV "
+          "| OTA1 part 2e, uV | rest at 150 Hz, uV | rest at 40 Hz, uV |")
+    print("|---|---|---|---|---|---|---|---|---|---|")
+    for folder in args.folders:
+        runs = sorted(Path(folder).glob("spec/whole/*/whole.txt"))
+        if not runs:
+            print(f"offset_parts: no whole.txt under {folder}/spec/whole", file=sys.stderr)
+            return 1
+        for path in runs:
+            try:
+                wave = waves.read(path, whole.COLUMNS)
+                figures = whole.analyse(wave)
+                null, slope = null_code(strobes(wave, whole.events(wave)))
+            except (waves.WaveError, measure.MeasureError) as error:
+                print(f"offset_parts: {path}: {error}", file=sys.stderr)
+                return 1
+            offsets = {150: figures["offset_150_uv"] * 1e-6, 40: figures["offset_40_uv"] * 1e-6}
+            trim, rest = parts(offsets, figures["code1"], null, args.lsb_uv * 1e-6)
+            print(f"| {path.parent.name} | {figures['code1']} | {figures['code2']} "
+                  f"| {offsets[150] * 1e6:.1f} | {offsets[40] * 1e6:.1f} | {null:.2f} | {slope * 1e3:.1f} "
+                  f"| {trim * 1e6:.1f} | {rest[150] * 1e6:.1f} | {rest[40] * 1e6:.1f} |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

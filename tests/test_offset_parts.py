@@ -1,0 +1,51 @@
+"""OTA1's trim residual from V1 at the strobes (runs/offset_parts.py)."""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from balf import measure
+
+SPEC = importlib.util.spec_from_file_location(
+    "offset_parts", Path(__file__).resolve().parents[1] / "runs" / "offset_parts.py")
+offset_parts = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(offset_parts)
+
+
+def test_signed_code():
+    assert offset_parts.signed_code([1, 0, 1, 0, 0, 0, 0]) == 5
+    assert offset_parts.signed_code([1, 0, 1, 0, 0, 0, 1]) == -5
+    assert offset_parts.signed_code([0, 0, 0, 0, 0, 1, 1], half=True) == -32.5
+    assert offset_parts.signed_code([0] * 7, half=True) == 0.5
+
+
+def search(null, per_code=0.06, start_codes=(0, -32, -16, -8, -4, -2, -3)):
+    """Strobes of a search whose V1 is per_code (V) times the distance to null, clipped at 1 V."""
+    codes = list(start_codes) + [start_codes[-1] - 0.5]
+    return [(0.0, max(-1.0, min(1.0, per_code * (code - null))), code) for code in codes]
+
+
+def test_null_code_of_a_known_line():
+    null, slope = offset_parts.null_code(search(-3.3))
+    assert null == pytest.approx(-3.3, abs=1e-9)
+    assert slope == pytest.approx(0.06, rel=1e-9)
+    # the clipped strobes are left out, so a steeper line gives the same null
+    assert offset_parts.null_code(search(-3.3, per_code=0.2))[0] == pytest.approx(-3.3, abs=1e-9)
+
+
+def test_null_code_fails_on_too_few_points_or_a_falling_line():
+    with pytest.raises(measure.MeasureError, match="need 2"):
+        offset_parts.null_code(search(-3.3, per_code=5.0))
+    falling = [(time, -value, code) for time, value, code in search(-3.3)]
+    with pytest.raises(measure.MeasureError, match="falls"):
+        offset_parts.null_code(falling)
+
+
+def test_parts_of_known_offsets():
+    # final code one third of an LSB above the null: OTA1 gives 2 x 37 uV
+    trim, rest = offset_parts.parts({150: 100e-6, 40: -20e-6}, -3, -10 / 3, 111e-6)
+    assert trim == pytest.approx(74e-6, rel=1e-9)
+    assert rest == {150: pytest.approx(26e-6, rel=1e-9), 40: pytest.approx(-94e-6, rel=1e-9)}
+    trim, _ = offset_parts.parts({150: 0.0, 40: 0.0}, -4, -10 / 3, 111e-6)
+    assert trim == pytest.approx(-148e-6, rel=1e-9)
