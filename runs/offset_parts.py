@@ -3,7 +3,7 @@
     PYTHONPATH=. python3 runs/offset_parts.py --lsb-uv LSB RUN_FOLDER... > runs/offset_parts_CORNER.txt
 
 OTA1 integrates its residual onto CA for eight cycles before each strobe, so V1 at the strobes
-against the code under test is a line whose zero is the code that would null OTA1 exactly. With
+against the code under test crosses zero at the code that would null OTA1 exactly. With
 C1 = C5 an input error e of OTA1 moves the held output by 2e, so the rest of each range's offset
 is what the switches and OTA2 leave. LSB is the trim step at the run's corner (the ota or model
 bench prints it).
@@ -56,16 +56,28 @@ def strobes(wave, found):
 
 
 def null_code(points, linear=LINEAR_V):
-    """Code at which V1 would be zero, and V1 per code, from a line through the points on the straight part."""
-    inside = [(code, value) for _, value, code in points if abs(value) <= linear]
-    codes = {code for code, _ in inside}
-    if len(codes) < 2:
-        raise measure.MeasureError(f"{len(codes)} codes with |V1| within {linear} V at the strobes, need 2")
-    slope, intercept = np.polyfit(*zip(*inside), 1)
+    """Code at which V1 would be zero, and V1 per code, from the two strobes nearest to zero.
+
+    A pair on both sides of zero is interpolated, otherwise the two nearest are extrapolated;
+    OTA1's compression and the DAC's step errors make a line through more strobes worse.
+    """
+    inside = sorted(((abs(value), code, value) for _, value, code in points if abs(value) <= linear))
+    if len({code for _, code, _ in inside}) < 2:
+        raise measure.MeasureError(f"{len({code for _, code, _ in inside})} codes with |V1| within {linear} V "
+                                   "at the strobes, need 2")
+    below = [(code, value) for _, code, value in inside if value < 0]
+    above = [(code, value) for _, code, value in inside if value >= 0]
+    if below and above:
+        pair = [below[0], above[0]]
+    else:
+        first = inside[0][1:]
+        pair = [first, next((code, value) for _, code, value in inside if code != first[0])]
+    (code0, value0), (code1, value1) = pair
+    slope = (value1 - value0) / (code1 - code0)
     # a positive code moves OTA1's output up; a falling line means the points were misread
     if slope <= 0:
         raise measure.MeasureError(f"V1 falls by {-slope:.4g} V a code at the strobes")
-    return -intercept / slope, slope
+    return code0 - value0 / slope, slope
 
 
 def parts(offsets, final_code, null, lsb):

@@ -34,6 +34,17 @@ def test_null_code_of_a_known_line():
     assert offset_parts.null_code(search(-3.3, per_code=0.2))[0] == pytest.approx(-3.3, abs=1e-9)
 
 
+def test_null_code_from_the_pair_around_zero():
+    # a compressed far strobe would bend a line through all of them
+    points = [(0.0, 0.018, -3.0), (0.0, -0.012, -3.5), (0.0, -0.2, -6.0)]
+    null, slope = offset_parts.null_code(points)
+    assert null == pytest.approx(-3.3, abs=1e-9)
+    assert slope == pytest.approx(0.06, rel=1e-9)
+    # no pair around zero: the two nearest are extrapolated
+    null, _ = offset_parts.null_code([(0.0, 0.03, -2.0), (0.0, 0.06, -1.5), (0.0, 0.25, 2.0)])
+    assert null == pytest.approx(-2.5, abs=1e-9)
+
+
 def test_null_code_fails_on_too_few_points_or_a_falling_line():
     with pytest.raises(measure.MeasureError, match="need 2"):
         offset_parts.null_code(search(-3.3, per_code=5.0))
