@@ -66,7 +66,7 @@ Xsc vdd 0 vcm vcmi inp inn s1p s1n v1p v1n s2p s2n outp outn p1 p1b p2 p2b p1e p
 + rng lo lo balf_sc
 
 * OTA1, pins a1p a1n, probes into the network side v1p v1n
-X1 vdd 0 s1p s1n a1p a1n cmc1 cmref1 ibp1 ibn1 lo lo lo lo lo lo lo lo balf_ota
+X1 vdd 0 s1p s1n a1p a1n cmc1 cmref1 ibp1 ibn1 lo lo lo lo lo lo lo lo lo balf_ota
 XF1 vdd 0 v1p v1n vcm cmref1 cmc1 p1 p1b p2 p2b balf_cmfb
 XK1 vdd 0 v1p v1n lo k1 balf_comparator
 E1p v1p a1p c1vp 0 1
@@ -75,7 +75,7 @@ G1p 0 v1p c1ip 0 1
 G1n 0 v1n c1in 0 1
 
 * OTA2, pins a2p a2n, probes into the filter outputs
-X2 vdd 0 s2p s2n a2p a2n cmc2 cmref2 ibp2 ibn2 lo lo lo lo lo lo lo lo balf_ota
+X2 vdd 0 s2p s2n a2p a2n cmc2 cmref2 ibp2 ibn2 lo lo lo lo lo lo lo lo lo balf_ota
 XF2 vdd 0 outp outn vcm cmref2 cmc2 p1 p1b p2 p2b balf_cmfb
 XK2 vdd 0 outp outn lo k2 balf_comparator
 E2p outp a2p c2vp 0 1

@@ -51,13 +51,13 @@ Xsc vdd 0 vcm vcmi inp inn s1p s1n v1p v1n s2p s2n outp outn p1 p1b p2 p2b p1e p
 
 * OTA1 with its CMFB and comparator, noise input in series with its p input
 Vt1 g1p s1p 0 AC 1
-X1 vdd 0 g1p s1n v1p v1n cmc1 cmref1 ibp1 ibn1 lo lo lo lo lo lo lo lo balf_ota
+X1 vdd 0 g1p s1n v1p v1n cmc1 cmref1 ibp1 ibn1 lo lo lo lo lo lo lo lo lo balf_ota
 XF1 vdd 0 v1p v1n vcm cmref1 cmc1 p1 p1b p2 p2b balf_cmfb
 XK1 vdd 0 v1p v1n lo k1 balf_comparator
 
 * OTA2, the same, on the filter outputs
 Vt2 g2p s2p 0 AC 1
-X2 vdd 0 g2p s2n outp outn cmc2 cmref2 ibp2 ibn2 lo lo lo lo lo lo lo lo balf_ota
+X2 vdd 0 g2p s2n outp outn cmc2 cmref2 ibp2 ibn2 lo lo lo lo lo lo lo lo lo balf_ota
 XF2 vdd 0 outp outn vcm cmref2 cmc2 p1 p1b p2 p2b balf_cmfb
 XK2 vdd 0 outp outn lo k2 balf_comparator
 
