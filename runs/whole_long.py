@@ -34,6 +34,8 @@ SCHEDULE = {"n_150": 334, "n_40": 700, "n_full": 5}
 # 150 Hz long enough for a 0.3 V step to settle well inside 10 uV before the change, then room for a
 # 1 mV move to settle at 40 Hz and back at 150 Hz; the untrimmed window only has to outlast start-up
 BOTH_WAYS = {"n_untrimmed": 40, "n_150": 700, "n_40": 900, "n_back": 300}
+# the ideal step is not bound to a window; a 0.3 V step at 40 Hz needs about 1950 cycles
+OWN_STEP_CYCLES = 10000
 
 
 def runs_in(folder):
@@ -102,7 +104,9 @@ def change_figures(held_time, held, to_40, to_150):
             raise measure.MeasureError(f"{inside} held samples after the change {name.replace('_', ' ')} Hz, "
                                        f"need {2 * SETTLED_CYCLES}")
         figures[name] = settling_in_window(held_time, held - level, start, stop)
-        figures[f"own_{name}"] = own_step_cycles(level, bandwidth, inside)
+        after = np.searchsorted(held_time, start, side="right")
+        figures[f"step_{name}"] = float(held[after] - held[after - 1])
+        figures[f"own_{name}"] = own_step_cycles(level, bandwidth, OWN_STEP_CYCLES)
     return figures
 
 
@@ -111,14 +115,15 @@ def settled_or_not(cycles):
 
 
 def range_table(results):
-    lines = ["| run | settled at 150 Hz, uV | to 40 Hz: within 10 uV, cycles | largest deviation, uV "
-             "| own 40 Hz step: cycles | settled at 40 Hz, uV | back to 150 Hz: within 10 uV, cycles "
+    lines = ["| run | settled at 150 Hz, uV | to 40 Hz: step, uV | within 10 uV, cycles | largest deviation, uV "
+             "| own 40 Hz step: cycles | settled at 40 Hz, uV | back to 150 Hz: step, uV | within 10 uV, cycles "
              "| largest deviation, uV | own 150 Hz step: cycles | settled back at 150 Hz, uV |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for label, figures in results:
         levels = figures["levels"]
-        lines.append(f"| {label} | {levels['150'] * 1e6:.2f} | {count(figures['to_40'])} "
-                     f"| {settled_or_not(figures['own_to_40'])} | {levels['40'] * 1e6:.2f} "
+        lines.append(f"| {label} | {levels['150'] * 1e6:.2f} | {figures['step_to_40'] * 1e6:+.1f} "
+                     f"| {count(figures['to_40'])} | {settled_or_not(figures['own_to_40'])} "
+                     f"| {levels['40'] * 1e6:.2f} | {figures['step_to_150'] * 1e6:+.1f} "
                      f"| {count(figures['to_150'])} | {settled_or_not(figures['own_to_150'])} "
                      f"| {levels['back'] * 1e6:.2f} |")
     return "\n".join(lines)
@@ -204,7 +209,8 @@ def main(argv=None):
     text = "\n".join(header) + table(results) + "\n"
     if changes:
         text += ("\nBoth range changes. Settled values are the mean of the last held samples before each change "
-                 "and at the run's end. Settling counts the held samples after the range_sel edge up to the last "
+                 "and at the run's end. The step is the first held sample after the range_sel edge less the last "
+                 "one before it. Settling counts the held samples after the edge up to the last "
                  "one more than 10 uV from the next settled value, and the own step is the ideal biquad's step "
                  "from zero to that value in the new range.\n\n" + range_table(changes) + "\n")
     if args.record:

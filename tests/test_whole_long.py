@@ -44,6 +44,9 @@ def test_known_moves_both_ways():
     assert figures["to_40"][1] == pytest.approx(500e-6, rel=1e-6)
     assert figures["to_150"][0] == cycles_to(200e-6, 0.95)
     assert figures["to_150"][1] == pytest.approx(200e-6, rel=1e-6)
+    # the first sample after each change against the last one before it
+    assert figures["step_to_40"] == pytest.approx(540e-6, rel=1e-6)
+    assert figures["step_to_150"] == pytest.approx(-230e-6 - 500e-6 * 0.99 ** 1499, rel=1e-6)
 
 
 def test_moves_of_the_other_sign_and_order():
@@ -84,3 +87,10 @@ def test_a_missing_or_garbled_run_fails(tmp_path):
     garbled.write_text("time vdd\n0 x\n")
     with pytest.raises(waves.WaveError):
         whole_long.range_changes(garbled)
+
+
+def test_own_step_is_not_cut_by_the_window():
+    # the window after each change is shorter than the ideal 40 Hz step from zero
+    figures = whole_long.change_figures(*run(0.3, 100e-6, 0.0, 100e-6, 0.0))
+    assert figures["own_to_40"] == whole_long.own_step_cycles(0.3, 40, 3000) > 1500
+    assert figures["own_to_150"] == whole_long.own_step_cycles(0.3, 150, 3000) > 300
