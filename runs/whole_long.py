@@ -171,6 +171,7 @@ def main(argv=None):
     parser.add_argument("--record", help="write the record here, else print it")
     parser.add_argument("--settling-only", action="store_true",
                         help="run whole without its post script and fit nothing, for an input level")
+    parser.add_argument("--note", help="a line for the record's header, such as the cells that were simulated")
     parser.add_argument("--both-ways", action="store_true",
                         help="run the range bench (DC input to the end, back to 150 Hz) and measure both changes")
     args = parser.parse_args(argv)
@@ -195,6 +196,8 @@ def main(argv=None):
     made = "PYTHONPATH=. python3 " + shlex.join(["runs/whole_long.py", *(argv if argv is not None else sys.argv[1:])])
     header = [f"`whole` with long windows, {datetime.date.today().isoformat()}, written by runs/whole_long.py", "",
               f"    {made}"]
+    if args.note:
+        header += ["", args.note]
     if (out / RAN).exists():
         header += ["", (out / RAN).read_text().strip()]
     else:
