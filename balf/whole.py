@@ -14,11 +14,17 @@ COLUMNS = ["vdd", "idd", "clk", "rst_n", "cal_req", "range_sel", "inp", "inn", "
 WINDOW_CYCLES = 16
 # The deck's own schedule (n_untrimmed, n_150, n_40). Each fit ends this many cycles after the
 # event before its window, so a run with longer windows is fitted exactly where CI fits it.
-FIT_CYCLES = {"untrimmed": 107, 150: 146, 40: 100}
+FIT_CYCLES = {"untrimmed": 147, 150: 146, 40: 100}
 # range_sel is synchronised, so rng moves a few cycles after the pin
 RANGE_SKIP = 5
 COMMON_MODE_TOLERANCE = 20e-3
 UNTRIMMED_ACCURACY = 0.05
+# The untrimmed fit leaves out the first 63 held samples after cal falls (it starts about 100
+# cycles after reset release): the restart from the reset hold carries a transient of the size
+# of the untrimmed OTA offsets, and where the settled value is much smaller (268 uV against
+# about 900 uV at tt sample 4) a fit from the first samples moved by 14 uV for poles 3% off,
+# over its 5%. From the 64th sample the same fit moves by 7.6 uV.
+UNTRIMMED_SKIP = 63
 # 5% of the offset row's 200 uV, for poles 3% off
 OFFSET_ACCURACY = 10e-6
 # rms residual allowed in the trimmed fits: four times the largest in the long runs (0.25 uV).
@@ -82,7 +88,7 @@ def fits(found, spread=False):
     return {
         # the untrimmed offset is printed only, and its mV transient leaves it a few percent uncertain
         "untrimmed": measure.settled_value(held_time, held, *windows["untrimmed"], biquad.poles(150),
-                                           relative=UNTRIMMED_ACCURACY, spread=spread),
+                                           skip=UNTRIMMED_SKIP, relative=UNTRIMMED_ACCURACY, spread=spread),
         150: measure.settled_value(held_time, held, *windows[150], biquad.poles(150), tolerance=OFFSET_RESIDUAL,
                                    accuracy=OFFSET_ACCURACY, spread=spread),
         40: measure.settled_value(held_time, held, *windows[40], biquad.poles(40), skip=RANGE_SKIP,

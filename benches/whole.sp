@@ -8,7 +8,7 @@ BALF whole circuit: power-up, untrimmed filtering, calibration, both ranges, ful
 * schedule in clock cycles: reset release, then the untrimmed, 150 Hz, 40 Hz and full-scale windows
 * (balf/whole.py fits the first n_untrimmed, n_150 and n_40 cycles of its windows, so its fits
 * stay where CI puts them when signoff sim --at sets longer windows)
-.param n_rst=3.3 n_untrimmed=107 n_150=146 n_40=100 n_full=39.7
+.param n_rst=3.3 n_untrimmed=147 n_150=146 n_40=100 n_full=39.7
 .param t_rst={n_rst*per} t_req={(n_rst+n_untrimmed)*per} t_r40={(n_rst+n_untrimmed+n_150)*per}
 .param t_r150={(n_rst+n_untrimmed+n_150+n_40)*per} t_end={(n_rst+n_untrimmed+n_150+n_40+n_full)*per}
 

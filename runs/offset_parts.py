@@ -5,8 +5,8 @@
 OTA1 integrates its residual onto CA for eight cycles before each strobe, so V1 at the strobes
 against the code under test crosses zero at the code that would null OTA1 exactly. With
 C1 = C5 an input error e of OTA1 moves the held output by 2e, so the rest of each range's offset
-is what the switches and OTA2 leave. LSB is the trim step at the run's corner (the ota or model
-bench prints it).
+is what the switches and OTA2 leave. LSB is the trim step of the code's mag0 bit at the run's
+corner (the ota or model bench prints it); codes are counted in half-LSB steps, as whole prints them.
 """
 
 import argparse
@@ -17,7 +17,7 @@ import numpy as np
 
 from balf import measure, waves, whole
 
-DECISIONS = 8
+DECISIONS = 9
 DECISION_CYCLES = 10
 # the last decision's strobe comes two clock edges before done
 STROBE_TO_DONE = 2
@@ -27,14 +27,15 @@ LINEAR_V = 0.3
 OTA1_GAIN = 2.0
 
 
-def signed_code(bits, half=False):
-    """Sign-magnitude code of bits [b0..b6] (b6 the sign), with the half cell in the code's direction."""
-    magnitude = sum(1 << bit for bit in range(6) if bits[bit]) + (0.5 if half else 0.0)
-    return -magnitude if bits[6] else magnitude
+def signed_code(bits, quarter=False):
+    """Code of bits [b0..b7] in half-LSB steps (b0 the half bit, b7 the sign), with the quarter cell
+    in the code's direction."""
+    magnitude = sum(1 << bit for bit in range(7) if bits[bit]) + (0.5 if quarter else 0.0)
+    return -magnitude if bits[7] else magnitude
 
 
 def strobes(wave, found):
-    """(time, V1, code under test) at each of the eight strobes before done."""
+    """(time, V1, code under test) at each of the nine strobes before done."""
     logic = found["logic"]
     rising = measure.edges(wave.time, wave["clk"], logic, "rise")
     at_done = np.nonzero(rising <= found["done"])[0]
@@ -43,15 +44,15 @@ def strobes(wave, found):
     last = at_done[-1] - STROBE_TO_DONE
     first = last - DECISION_CYCLES * (DECISIONS - 1)
     if first < 0 or rising[first] < found["request"]:
-        raise measure.MeasureError("the eight strobes do not all fall between the request and done")
+        raise measure.MeasureError("the nine strobes do not all fall between the request and done")
 
     v1 = wave["v1p"] - wave["v1n"]
     found_strobes = []
     for decision in range(DECISIONS):
         instant = rising[first + DECISION_CYCLES * decision] - GUARD
         index = np.searchsorted(wave.time, instant, side="right") - 1
-        bits = [wave[f"code1_{bit}"][index] >= logic for bit in range(7)]
-        found_strobes.append((instant, float(v1[index]), signed_code(bits, half=decision == DECISIONS - 1)))
+        bits = [wave[f"code1_{bit}"][index] >= logic for bit in range(8)]
+        found_strobes.append((instant, float(v1[index]), signed_code(bits, quarter=decision == DECISIONS - 1)))
     return found_strobes
 
 
@@ -81,14 +82,14 @@ def null_code(points, linear=LINEAR_V):
 
 
 def parts(offsets, final_code, null, lsb):
-    """OTA1's part (2e) and the rest of each range's offset, in volts."""
-    trim = OTA1_GAIN * lsb * (final_code - null)
+    """OTA1's part (2e) and the rest of each range's offset, in volts; codes in half-LSB steps."""
+    trim = OTA1_GAIN * lsb / 2 * (final_code - null)
     return trim, {band: value - trim for band, value in offsets.items()}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="offset_parts")
-    parser.add_argument("--lsb-uv", type=float, required=True, help="trim step at the runs' corner (uV)")
+    parser.add_argument("--lsb-uv", type=float, required=True, help="mag0 trim step at the runs' corner (uV)")
     parser.add_argument("folders", nargs="+", help="signoff sim run folders of the whole bench")
     args = parser.parse_args(argv)
 

@@ -8,7 +8,7 @@ from balf import measure, waves, whole
 
 PERIOD = 1 / 32768
 POINTS = 100
-CYCLES = 420
+CYCLES = 480
 VDD = 1.8
 
 
@@ -16,7 +16,7 @@ def level(condition):
     return np.where(condition, VDD, 0.0)
 
 
-def synthetic(offset_150=-40e-6, offset_40=70e-6, with_done=True):
+def synthetic(offset_150=-40e-6, offset_40=70e-6, with_done=True, restart=0.0):
     """A whole-bench record with known figures (see test_known_figures)."""
     time = np.arange(CYCLES * POINTS + 1) * PERIOD / POINTS
     cycle = time / PERIOD
@@ -26,14 +26,16 @@ def synthetic(offset_150=-40e-6, offset_40=70e-6, with_done=True):
     columns["vdd"] = VDD * np.clip(cycle / 10, 0, 1)               # 10% at 1 cycle
     columns["clk"] = level(clk_high)
     columns["rst_n"] = level(cycle >= 12.5)
-    columns["cal_req"] = level((cycle >= 99.75) & (cycle < 103.75))
-    columns["done"] = level((cycle >= 184.001) & with_done)
-    columns["cal"] = level((cycle < 46.5) | (cycle >= 102.5) & (cycle < 184.5))
-    columns["range_sel"] = level((cycle < 300.25) | (cycle >= 380.25))
+    columns["cal_req"] = level((cycle >= 159.75) & (cycle < 163.75))
+    columns["done"] = level((cycle >= 244.001) & with_done)
+    columns["cal"] = level((cycle < 46.5) | (cycle >= 162.5) & (cycle < 244.5))
+    columns["range_sel"] = level((cycle < 360.25) | (cycle >= 440.25))
 
     # Held values while clk is high, something else while it is low
-    held = np.select([cycle < 99.75, cycle < 184.5, cycle < 300.25],
+    held = np.select([cycle < 159.75, cycle < 244.5, cycle < 360.25],
                      [1.0e-3, 0.0, offset_150], offset_40)
+    # a restart step in the untrimmed window's first 60 cycles, which its fit leaves out
+    held = held + np.where((cycle > 46.5) & (cycle < 106.5), restart, 0.0)
     differential = np.where(clk_high, held, 5e-3)
     vcm = columns["vdd"] / 2
     columns["outp"] = vcm + differential / 2
@@ -54,15 +56,15 @@ def synthetic(offset_150=-40e-6, offset_40=70e-6, with_done=True):
     columns["idd"] = 20e-6 + np.where(clk_high, 10e-6, 0.0)
 
     # Codes in half-LSB steps: code1 ends at -5, code2 at +12; changes in calibration, one before
-    # reset release and one planted outside calibration at cycle 250
+    # reset release and one planted outside calibration at cycle 310
     for ota in (1, 2):
         for bit in range(8):
             columns[f"code{ota}_{bit}"] = np.zeros_like(time)
-    columns["code1_0"] = level(cycle >= 110)
-    columns["code1_2"] = level(cycle >= 120)
-    columns["code1_7"] = level(cycle >= 115)
-    columns["code2_2"] = level((cycle >= 5) & (cycle < 8) | (cycle >= 130))
-    columns["code2_3"] = level(cycle >= 250)
+    columns["code1_0"] = level(cycle >= 170)
+    columns["code1_2"] = level(cycle >= 180)
+    columns["code1_7"] = level(cycle >= 175)
+    columns["code2_2"] = level((cycle >= 5) & (cycle < 8) | (cycle >= 190))
+    columns["code2_3"] = level(cycle >= 310)
     return time, columns
 
 
@@ -87,6 +89,21 @@ def test_known_figures(tmp_path):
     assert figures["supply_ua"] == pytest.approx(25.0, abs=0.05)
     assert figures["code1"] == -5
     assert figures["code2"] == 12
+
+
+def test_untrimmed_fit_leaves_out_the_restart(tmp_path):
+    # a 5 mV step that ends 60 cycles after cal falls is not in the fit; one that ends later is
+    path = write(tmp_path / "whole.txt", *synthetic(restart=5e-3))
+    figures = whole.analyse(waves.read(path, whole.COLUMNS))
+    assert figures["offset_untrimmed_uv"] == pytest.approx(1000.0, abs=0.01)
+    time, columns = synthetic()
+    cycle = time / PERIOD
+    step = np.where((cycle > 46.5) & (cycle < 120.5) & ((cycle % 1.0) < 0.5), 5e-3, 0.0)
+    columns["outp"] = columns["outp"] + step / 2
+    columns["outn"] = columns["outn"] - step / 2
+    path = write(tmp_path / "whole.txt", time, columns)
+    with pytest.raises(measure.MeasureError, match="free response"):
+        whole.analyse(waves.read(path, whole.COLUMNS))
 
 
 def test_offset_picks_worse_range_either_way(tmp_path):
@@ -134,10 +151,10 @@ def test_fit_cycles_are_the_deck_schedule():
 
 
 def test_longer_window_keeps_the_fit(tmp_path):
-    # The 150 Hz fit ends 150 cycles after the request (cycle 249.75); what follows is ignored
+    # The 150 Hz fit ends 146 cycles after the request (cycle 305.75); what follows is ignored
     time, columns = synthetic()
     cycle = time / PERIOD
-    late = (cycle >= 260) & (cycle < 300.25)
+    late = (cycle >= 320) & (cycle < 360.25)
     columns["outp"] = columns["outp"] + np.where(late, 250e-6, 0.0)
     columns["outn"] = columns["outn"] - np.where(late, 250e-6, 0.0)
     path = write(tmp_path / "whole.txt", time, columns)
@@ -148,7 +165,7 @@ def test_longer_window_keeps_the_fit(tmp_path):
 
 
 def stepped(tmp_path, size, at_cycle):
-    """The synthetic record with the held output stepping by size at at_cycle (40 Hz window from 300.25)."""
+    """The synthetic record with the held output stepping by size at at_cycle (40 Hz window from 360.25)."""
     time, columns = synthetic()
     cycle = time / PERIOD
     late = cycle >= at_cycle
@@ -158,18 +175,18 @@ def stepped(tmp_path, size, at_cycle):
 
 
 def test_step_in_40_hz_window_fails(tmp_path):
-    # A 5 uV jump 40 cycles into the 40 Hz window (it ends at the range change, cycle 380.25)
+    # A 5 uV jump 40 cycles into the 40 Hz window (it ends at the range change, cycle 440.25)
     with pytest.raises(measure.MeasureError, match="free response"):
-        whole.analyse(waves.read(stepped(tmp_path, -5e-6, 340.5), whole.COLUMNS))
+        whole.analyse(waves.read(stepped(tmp_path, -5e-6, 400.5), whole.COLUMNS))
 
 
 def test_step_in_150_hz_window_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="free response"):
-        whole.analyse(waves.read(stepped(tmp_path, 5e-6, 230.5), whole.COLUMNS))
+        whole.analyse(waves.read(stepped(tmp_path, 5e-6, 290.5), whole.COLUMNS))
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: a 3 uV step in the 40 Hz window leaves under 1 uV rms, "
                                        "inside the tolerance, and moves the fit by tens of uV")
 def test_small_step_in_40_hz_window_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
-        whole.analyse(waves.read(stepped(tmp_path, -3e-6, 340.5), whole.COLUMNS))
+        whole.analyse(waves.read(stepped(tmp_path, -3e-6, 400.5), whole.COLUMNS))
