@@ -7,7 +7,7 @@ from balf import measure, settle, waves, whole
 
 PERIOD = 1 / 32768
 POINTS = 20
-CYCLES = 905
+CYCLES = 965
 VDD = 1.8
 
 
@@ -15,7 +15,7 @@ def level(condition):
     return np.where(condition, VDD, 0.0)
 
 
-def long_record(path, range_40=420.25, filter_step=False, restart_40=False):
+def long_record(path, range_40=480.25, filter_step=False, restart_40=False):
     """A whole-bench record with long windows and known settling (see test_known_settling)."""
     time = np.arange(CYCLES * POINTS + 1) * PERIOD / POINTS
     cycle = time / PERIOD
@@ -24,25 +24,26 @@ def long_record(path, range_40=420.25, filter_step=False, restart_40=False):
     columns["vdd"] = VDD * np.clip(cycle, 0, 1)
     columns["clk"] = level(clk_high)
     columns["rst_n"] = level(cycle >= 3.5)
-    columns["cal_req"] = level(cycle >= 70.25)
-    columns["done"] = level(cycle >= 155.001)
-    columns["cal"] = level((cycle < 40.5) | (cycle >= 72.5) & (cycle < 155.5))
-    columns["range_sel"] = level((cycle < range_40) | (cycle >= 900.25))
+    # the untrimmed window runs 90 cycles, so whole's fit from its 64th held sample has enough
+    columns["cal_req"] = level(cycle >= 130.25)
+    columns["done"] = level(cycle >= 215.001)
+    columns["cal"] = level((cycle < 40.5) | (cycle >= 132.5) & (cycle < 215.5))
+    columns["range_sel"] = level((cycle < range_40) | (cycle >= 960.25))
 
     # After the restart -40 uV plus 30 uV * 0.95^m, after the range change 55 uV plus 20 uV * 0.98^m
-    after_done = np.floor(cycle - 155.5)
+    after_done = np.floor(cycle - 215.5)
     after_range = np.floor(cycle - range_40)
-    held = np.select([cycle < 70.25, cycle < 155.5, cycle < range_40],
+    held = np.select([cycle < 130.25, cycle < 215.5, cycle < range_40],
                      [1e-3, 0.0, -40e-6 + 30e-6 * 0.95 ** np.maximum(after_done, 0)],
                      55e-6 + 20e-6 * 0.98 ** np.maximum(after_range, 0))
     if restart_40:
         # range_sel falls during calibration: 55 uV minus 30 uV * 0.95^m from the restart
-        held = np.where(cycle >= 155.5, 55e-6 - 30e-6 * 0.95 ** np.maximum(after_done, 0), held)
+        held = np.where(cycle >= 215.5, 55e-6 - 30e-6 * 0.95 ** np.maximum(after_done, 0), held)
     if filter_step:
         # the biquad's own step from zero to -40 uV after the restart, and 55 uV flat at 40 Hz
         numerator, denominator = biquad.transfer(150)
         response = signal.lfilter(numerator, denominator, np.ones(CYCLES))
-        restarted = (cycle >= 155.5) & (cycle < range_40)
+        restarted = (cycle >= 215.5) & (cycle < range_40)
         held = np.where(restarted, -40e-6 * response[np.maximum(after_done, 0).astype(int)], held)
         held = np.where(cycle >= range_40, 55e-6, held)
     differential = np.where(clk_high, held, 5e-3)
@@ -80,7 +81,7 @@ def test_known_settling(tmp_path):
     assert rows["untrimmed"] is None
     assert rows[150]["settled"] == pytest.approx(-40e-6, abs=1e-9)
     assert rows[40]["settled"] == pytest.approx(55e-6, abs=0.01e-6)
-    # the held sample at 155.5 is still the short's zero, then 30 uV * 0.95^m is above 10 uV up to m = 21
+    # the held sample at 215.5 is still the short's zero, then 30 uV * 0.95^m is above 10 uV up to m = 21
     assert figures["done"] == (23, pytest.approx(40e-6, abs=0.01e-6))
     # 20 uV * 0.98^m is above 10 uV up to m = 34
     assert figures["range"] == (35, pytest.approx(20e-6, abs=0.01e-6))
@@ -103,7 +104,7 @@ def test_fitted_beside_settled(tmp_path):
 
 
 def test_restart_into_40_hz(tmp_path):
-    path = long_record(tmp_path / "whole.txt", range_40=120.25, restart_40=True)
+    path = long_record(tmp_path / "whole.txt", range_40=180.25, restart_40=True)
     figures = settle.analyse(path, settling_only=True)
     assert figures["restart_range"] == 40
     assert figures["rows"][150] is None and figures["range"] is None
@@ -121,8 +122,8 @@ def test_restart_into_40_hz(tmp_path):
 
 
 def test_short_run_is_refused(tmp_path):
-    # the range changes 136 cycles after the request, as in CI
-    path = long_record(tmp_path / "whole.txt", range_40=206.25)
+    # the range changes 136 cycles after the request, before CI's 150 Hz window ends
+    path = long_record(tmp_path / "whole.txt", range_40=266.25)
     with pytest.raises(measure.MeasureError, match="not a long run"):
         settle.analyse(path, settling_only=True)
 
@@ -133,7 +134,7 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_whole_refuses_a_range_change_during_calibration(tmp_path):
-    path = long_record(tmp_path / "whole.txt", range_40=120.25, restart_40=True)
+    path = long_record(tmp_path / "whole.txt", range_40=180.25, restart_40=True)
     with pytest.raises(measure.MeasureError, match="during calibration"):
         whole.analyse(waves.read(path, whole.COLUMNS))
 

@@ -174,6 +174,18 @@ The offset row (200 uV, five mismatch samples a corner) took three attempts at t
   last); the 150 Hz and 40 Hz cuts passed their checks and stand. The CPU
   time came instead from the KLU solver (`runs/f4_klu.txt`).
 
+- **With the 8-bit logic and the larger CA bank, two of five tt samples failed the untrimmed fit's
+  pole check.** The added devices moved the mismatch draws, and tt samples 1 and 4 came out with
+  small untrimmed offsets (12 and 268 uV) beside a restart transient of the size of the OTAs'
+  own offsets (about 900 uV at the output in sample 4), so over 107 cycles the fit moved by 3.5
+  and 17.6 uV for poles 3% off, over its 3 uV floor and its 5%. A larger bias-divider current
+  and the bank left off V1 gave the same failures, so neither the design change nor vcmi's
+  settling was the cause. 147 cycles alone left sample 4 at 14.0 uV against 13.4. The window is
+  now 147 cycles and its fit leaves out the first 63 held samples after `cal` falls, where the
+  restart transient is largest; the fits then move by at most 1.3 and 7.6 uV, and all five tt
+  samples pass (`signoff sim signoff/balf.toml whole --corner tt`, 25 December 2026). It costs
+  40 cycles in each `whole` run.
+
 - **With reltol=2e-3 the held output jumped and two trim codes moved.** The looser tolerance
   had cut a `whole` run by a fifth and moved two tt samples by at most 2.3 uV. A long run at
   ff_hot (1149 cycles) showed single-cycle jumps of 8 to 15 uV in the held output of sample 2,
