@@ -82,3 +82,16 @@ def netlist_lines(text):
         else:
             joined.append(line)
     return joined
+
+
+def derived(source, swaps, title, header):
+    """A one-off record's deck from a sign-off bench: each swap must match exactly once in source,
+    and the first line becomes title, followed by header (comment lines saying what made it)."""
+    source = Path(source)
+    text = source.read_text()
+    for old, new in swaps.items():
+        if text.count(old) != 1:
+            raise DeckError(f"{old!r} is not once in {source}")
+        text = text.replace(old, new)
+    _, _, rest = text.partition("\n")
+    return f"{title}\n{header}{rest}"

@@ -86,3 +86,19 @@ def test_missing_cosim_file_fails(kit, tmp_path):
     top.write_text('missing vvp\n.model logic d_cosim simulation="ivlng" sim_args=["/nowhere/logic.vvp"]\n.end\n')
     with pytest.raises(deck.DeckError, match="/nowhere/logic.vvp"):
         deck.for_signoff(top, header(tmp_path), tmp_path / "cells.spice", tmp_path)
+
+
+def test_derived_deck(tmp_path):
+    source = tmp_path / "bench.sp"
+    source.write_text("Bench: a title\nR1 a b 10k\nR2 b c 10k\n.end\n")
+    text = deck.derived(source, {"R1 a b 10k": "R1 a b 20k"}, "Record: a title", "* made here\n")
+    assert text == "Record: a title\n* made here\nR1 a b 20k\nR2 b c 10k\n.end\n"
+
+
+def test_derived_deck_refuses_a_swap_not_found_once(tmp_path):
+    source = tmp_path / "bench.sp"
+    source.write_text("Bench\nR1 a b 10k\nR2 b c 10k\n")
+    with pytest.raises(deck.DeckError, match="not once"):
+        deck.derived(source, {"R9 x y 1k": ""}, "Record", "")
+    with pytest.raises(deck.DeckError, match="not once"):
+        deck.derived(source, {" 10k": " 1k"}, "Record", "")
