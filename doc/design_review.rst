@@ -3,7 +3,9 @@ BALF design review
 
 The plan's design review found the faults R1 to R9 by working concrete cases through the plan
 by hand; a second review of the plan (cases S1 to S4) came later and was taken along with the
-first transistor build. The table keeps each case, what was changed, and the bench or recorded
+first transistor build. F1 to F6 are later findings, and G1 to G8 come from the review of the plan for the finer trim, the 40 Hz range at C1 = C5 = 15 units and
+the range change without its move (G3 to G6 concern the load mode and the gm-tracking trim step,
+which come next). The table keeps each case, what was changed, and the bench or recorded
 run that covers it. Files under ``runs/`` hold the recorded runs with the command that made each
 one; a status names the sign-off run it was read from.
 
@@ -53,19 +55,22 @@ one; a status names the sign-off run it was read from.
        corner for ``dac_lsb_uv``. Status: met, offsets at ff_hot 13.9 to 76.0 uV with both
        codes printed, and ``dac_lsb_uv`` 96.3 to 111.9 uV (sign-off run of 24 December 2026, first
        cut). On the drawn OTA with the larger sinks and pair, ff_hot gives 32.8 to 119.8 uV and
-       the step 104.5 to 121.9 uV (clean-clone CI run, 24 December 2026).
+       the step 104.5 to 121.9 uV (clean-clone CI run, 24 December 2026). With the 8-bit
+       codes, G7's 40 Hz range and the narrowed MSB unit: offsets at ff_hot 5.2 to 66.1 uV and the step 104.0 to 121.3 uV (clean-clone CI run of commit be4cade, 25 December 2026).
    * - R4
      - Charge injected by integrator 1's summing-node switches is not seen by calibration and
        becomes an input offset of delta-q over C5. With C5 = 4 units at 40 Hz it reached
        62 uV sigma.
      - serious
-     - At 40 Hz integrator 1 doubles CA and keeps C1 = C5 = 8 units; minimum OTA-side switches
+     - C1 = C5 = 15 units in both ranges, and 40 Hz from CA times 3.75 (G7; before, the 40 Hz
+       range doubled CA and kept C1 = C5 = 8 units); minimum OTA-side switches
        shared by C1 and C5; every bank unit has its own range switches; delta-q budget 5 aC
        sigma between the sides.
      - ``whole`` measures both ranges and prints the larger offset over five mismatch samples;
        ``runs/r4_switch_mismatch.txt`` gives the threshold spread and gate charge of the
        candidate switch sizes, from which the delta-q of each size follows. Status: met,
-       offsets 30.4 to 164.8 uV over both ranges and all corners on the drawn OTA (clean-clone
+       offsets 1.4 to 67.2 uV over both ranges and all corners with C1 = C5 = 15 units in
+       both ranges (clean-clone CI run of commit be4cade, 25 December 2026). Before that, offsets 30.4 to 164.8 uV over both ranges and all corners on the drawn OTA (clean-clone
        CI run, 24 December 2026; 13.9 to 109.1 uV on the first cut) after the early phases got
        slow turn-off drivers. With abrupt edges each minimum
        switch leaves about 20 aC sigma against the 5 aC budget, and tt sample 5 reached 273.6
@@ -82,9 +87,9 @@ one; a status names the sign-off run it was read from.
        term and uses the corner's unit capacitance.
      - ``noise`` at every corner prints the held-output term apart (``noise_held_uvrms``), from
        ``.noise`` of OTA2 in hold to 100 MHz, and takes the unit capacitance at the corner from
-       the kit. Status: met. The estimate is 46.5 uVrms at tt, 43.0 at ss_cold and 53.6 at
-       ff_hot against 60 (``signoff sim signoff/balf.toml noise --corner tt,ss_cold,ff_hot
-       --samples 0`` with the drawn OTA, 24 December 2026; terms in the noise estimate below).
+       the kit. Status: met. The estimate is 43.3 uVrms at tt, 39.2 at ss_cold and 49.9 at
+       ff_hot against 60 with the drawn OTA and the CA bank of G2 (netlist of commit b82fb49,
+       25 December 2026; terms in the noise estimate below), 46.5, 43.0 and 53.6 before it.
        With Co at 500 units it was 54.9, 51.5 and 62.3 uVrms (held term 30.6 to 35.6), because
        OTA2's output noise in hold is about 2.5 times the kT/C of its load. OTA2's margins with
        the larger load are in the ``loop`` rows (case S3).
@@ -106,14 +111,17 @@ one; a status names the sign-off run it was read from.
      - ``ota`` at every corner (``dac_lsb_uv``) and at tt (``dac_range_mv``); 30 mismatch
        samples for the offset spread. The reference does not track gm yet. Status: met,
        offset sigma 0.70 mV and range 6.96 mV at tt on the drawn OTA with the ladder at l=15.5
-       (clean-clone CI run, 24 December 2026; 0.82 mV and 6.42 mV on the first cut).
+       (clean-clone CI run, 24 December 2026; 0.82 mV and 6.42 mV on the first cut). With
+       the quarter cell and the narrowed MSB unit: offset sigma 0.62 mV and range 6.86 mV at tt (clean-clone CI run of commit be4cade, 25 December 2026).
    * - R8
      - The LMS step adds one LSB at magnitude 63 and wraps, leaving 12 mV at the filter
        input.
      - moderate
-     - The magnitude saturates at 63.
+     - The magnitude saturates at full scale: 63 with the 7-bit codes, 127 half-LSB steps
+       with the 8-bit codes (G1).
      - ``logic`` bench, now around the real-number model: offsets of +6.5 mV and -6.5 mV at
-       an LSB of 91 uV (every step 91 uV) must give codes of +63 and -63; the planted fault
+       an LSB of 91 uV (every step 91 uV) must give codes of +127 and -127 half-LSB steps
+       (+63 and -63 with the 7-bit codes), both ways round; the planted fault
        ``lms_no_saturation`` removes the saturation and must fail the bench. Status: met.
    * - R9
      - BALF samples its input, so a tone near a multiple of 32.768 kHz folds into the band and
@@ -146,20 +154,29 @@ one; a status names the sign-off run it was read from.
        OTA1's input flicker from 0.05 to 150 Hz is 5.2 uVrms at tt and 5.6 at ff_hot, inside
        the plan's 15 uVrms (``signoff sim signoff/balf.toml noise --corner C --samples 0`` on
        the extracted OTA, 24 December 2026). Status: met. With the term added, the ff_hot
-       offset budget is 178.5 uV at 150 Hz and 191.0 uV at 40 Hz (see the offset budget below).
-       In the model, one part calibrated 200 times with noise and seeds 1 to 200 keeps a
-       trimmed offset with a sigma of 9.0, 8.6 and 10.0 uV at the filter input at tt, ss_cold
-       and ff_hot, and OTA1's code stays on one value at tt and ff_hot (``make
-       model-records``, ``runs/model_records.txt``, 25 December 2026).
+       offset budget was 178.5 uV at 150 Hz and 191.0 uV at 40 Hz, and with the 8-bit codes
+       of G1 and the 40 Hz range of G7 it is 123.4 uV in both (see the offset budget below).
+       In the model with the 7-bit codes, one part calibrated 200 times with noise and seeds 1
+       to 200 kept a trimmed offset with a sigma of 9.0, 8.6 and 10.0 uV at the filter input at
+       tt, ss_cold and ff_hot, with OTA1's code on one value at tt and ff_hot. With the 8-bit
+       codes (``make model-records``, ``runs/model_records.txt``, remade 25 December 2026) the
+       same part's OTA1 null lies near the quarter-LSB threshold at tt and ff_hot, so the
+       decision noise picks either neighbour (codes -23 and -22, -21 and -20 half-LSB) and the
+       offset takes two levels about two half-LSB steps apart at the filter input: sigma 44.3,
+       7.4 and 36.4 uV, from -64.7 to 88.1 uV in all. Either neighbour is a code that the
+       budget's rounding term allows, so the spread adds nothing to that bound, but repeated
+       calibrations of such a part differ by up to about 150 uV.
    * - S2
      - A host that raises ``cal_req`` right after reset gets a sign decision before the OTAs
        and the CMFB have settled, and the search can end near code 0.
      - serious
      - ``balf_cal`` holds the reset state for 34 cycles after ``rst_n`` rises and serves a
-       request that arrives meanwhile when the hold ends (118 cycles to ``done``).
-     - ``logic`` bench (request at reset release, 118 cycles) and the ``early`` transistor bench.
-       Status: fixed. ``early`` (request at reset release) gives 118 cycles and 26 to 91 uV
-       at tt, with the same codes as ``whole`` (``runs/s2_early_request.txt``).
+       request that arrives meanwhile when the hold ends (128 cycles to ``done`` with the
+       nine decisions of the 8-bit codes, 118 with the 7-bit ones).
+     - ``logic`` bench (request at reset release, 128 cycles) and the ``early`` transistor bench.
+       Status: fixed. ``early`` (request at reset release) gave 118 cycles and 26 to 91 uV
+       at tt with the 7-bit codes, with the same codes as ``whole``
+       (``runs/s2_early_request.txt``), and gives 128 cycles and 4.8 to 29.3 uV (clean-clone CI run of commit be4cade, 25 December 2026) with the 8-bit codes.
    * - S3
      - The OTAs are compensated by their load, and ``loop`` measured only the integrating
        phase, so the lighter load of the hold phase was not checked.
@@ -210,8 +227,7 @@ one; a status names the sign-off run it was read from.
        open, or the last decision's state) is not separated yet.
      - ``make whole-long`` at every corner (records as for F1), with ``vin_dc`` of +0.3 and
        -0.3 V (``runs/whole_long_C_dc_p03.txt``, ``..._dc_m03.txt``) and with the range
-       already at 40 Hz during calibration (``runs/whole_long_C_r40.txt``). Status: open.
-       At 0 V input, after ``done`` at 150 Hz the output stays within 10 uV of its final
+       already at 40 Hz during calibration (``runs/whole_long_C_r40.txt``). At 0 V input, after ``done`` at 150 Hz the output stays within 10 uV of its final
        value after 91 to 116 held samples at tt, 69 to 122 at ss_cold and 90 to 129 at
        ff_hot, against 72 to 97 for the filter's own step from zero to the same value; after
        a change to 40 Hz it takes 113 to 488 samples. With 0.3 V of differential DC input
@@ -226,22 +242,28 @@ one; a status names the sign-off run it was read from.
        within 10 uV after 393 cycles (``runs/f2_range_change.txt``, made by
        ``runs/f2_range_change.py``). At 0 V input the same sharing acts on the trimmed output
        level, which fits the slow settling after a range change there, but that share was not
-       separated in the transistor runs. Tried and reverted: the added half's bottom plate
-       on OTA1's output in both ranges (top plate on vcmi in the 150 Hz range), so it carries
-       V1's charge when it joins. At tt, nominal, with 0.3 V of input, the move after the
-       change fell from 100,980 uV to 985 uV, within 10 uV after 656 cycles
-       (``runs/f2_ca_tracking_tt_dc_p03.txt``); OTA1's 150 Hz margin rose to about 88 deg and
-       the noise estimate fell to 38.7 to 50.2 uVrms. But start-up took 487 to 490 us (303 to
-       404 before), one of five tt samples of ``whole`` failed its untrimmed fit's pole check
-       (cause not separated), and the same seeds gave other trim codes (up to 15 steps apart): removing devices
-       from ``balf_sc``, which comes before the OTAs in ``balf_top``, appears to shift the
-       mismatch draws of every later device (inferred from the netlist's order and the size of
-       the moves, not checked device by device), so every record with mismatch samples under
-       ``runs/`` would have to be made again. It stays the next
-       step for this finding, with the untrimmed fit's window checked against the slower
-       start-up. Nominal runs with the range already
-       at 40 Hz during calibration show no transient after ``done`` (within 0.1 uV), since the
-       nominal part has no offset to trim; the same run with mismatch samples was not made.
+       separated in the transistor runs. The fix tried first, the added half's bottom plate on
+       OTA1's output in both ranges (top plate on vcmi in the 150 Hz range), cut the move at tt
+       from 100,980 uV to 985 uV (``runs/f2_ca_tracking_tt_dc_p03.txt``) but put the bank on
+       OTA1's output during calibration (G2) and was reverted. It is now built with G2's
+       change: the bottom plate follows OTA1's output only while ``cal`` is low and is parked on
+       vcm while ``cal`` is high. The range change's move is gone; the settling after ``done``
+       with a DC input (the filter's own step from zero) stays, as does the restart state
+       above.
+       Since then, ``make whole-long ... LONG_FLAGS=--both-ways``: 700 cycles at 150 Hz, 900 at 40 Hz and
+       300 back at 150 Hz with a DC input, nominal part with +0.3 V at each corner
+       (``runs/whole_long_C_both_p03.txt``) and two mismatch samples with -0.3 V at tt
+       (``runs/whole_long_tt_both_m03.txt``), on the netlist of commit b82fb49. Status: the
+       range change is fixed; the settling after ``done`` is open. With +0.3 V the first held
+       sample after a change moves by 0.1 to 4.5 uV, the output stays within 22.5 to 49.5 uV of
+       the new range's level, and within 10 uV of it after 49 to 384 cycles at 40 Hz and 108 to
+       276 back at 150 Hz, against 1946 and 513 for each range's own step. With -0.3 V at tt
+       (samples 1 and 2): 2.3 and 3.1 uV, within 14.0 and 122.4 uV, settled after 234 and 505
+       cycles at 40 Hz and 2 and 137 back at 150 Hz. The two ranges' settled levels differ by up
+       to 28 uV, which is what the output moves by. Start-up stays inside its row with the bank
+       on vcmi in the 150 Hz range: 306 to 395 us over the 15 samples, 306 to 390 us at ss_cold (clean-clone CI run of commit be4cade, 25 December 2026).
+       The records with 0 V input above (``runs/whole_long_C.txt``, ``..._dc_p03.txt``,
+       ``..._dc_m03.txt``, ``..._r40.txt``) describe the netlist before G1, G2 and G7.
    * - F4
      - CI's wall time was over its 30-minute aim, and the noise, drift and drawn-OTA benches add to it.
      - moderate
@@ -272,8 +294,15 @@ one; a status names the sign-off run it was read from.
        13% faster than in the run of 00e4fab on the same circuits). ``ranges`` started 1191 s
        in and ended at 1932 s, and the faults ran after it until 2064 s. The next clean-clone
        run (commit c6aa052, documents changed only) gave the same figures in 1766 s with 10,420
-       CPU-seconds, and that of commit e534d4d in 1903 s with 11,273. Status: wall time met in
-       one of three runs, CPU inside the budget.
+       CPU-seconds, and that of commit e534d4d in 1903 s with 11,273. With the locked rows
+       reordered (``ranges`` and ``step`` first) and the 8-bit codes of G1, the clean-clone run
+       of commit be4cade took 2080 s with 14,246 CPU-seconds: ``ranges`` ran from the start to
+       905 s and no longer ends the sign-off, the last ``whole`` run ended at 1679 s, and the
+       project's ``early`` rows, which start after every locked row, ran until 1906 s with the
+       faults after them until 2012 s. 14,246 CPU-seconds need 1781 s on 8 cores even when
+       packed without a gap, so the wall time can come under 30 minutes only with less CPU
+       time, not by order alone. Status: wall time met in one of four runs, CPU at the edge of
+       the budget (G8).
    * - F5
      - Flicker noise seen by one 244 us decision is frozen into the trim code, and its variance
        falls only logarithmically with a longer decision, so repeats or longer decisions do not
@@ -282,8 +311,8 @@ one; a status names the sign-off run it was read from.
      - Four times the gate area in the folding sinks and 2.25 times in the input pair, at the
        same W/L. Chopping the OTA input between two half-decisions is not built.
      - The ``noise`` bench's decision term (case S1). Status: met. The term is 41.8 uV at the
-       filter input at ff_hot (65.5 uV before), which leaves 5 uV of margin in the 40 Hz budget
-       and 17 uV in the 150 Hz one.
+       filter input at ff_hot (65.5 uV before), which left 5 uV of margin in the 40 Hz budget
+       and 17 uV in the 150 Hz one; with G1 and G7 the budget is 123.4 uV in both ranges.
    * - F3
      - The trim step is a fixed current over the input pair's gm, so it follows absolute
        temperature. With the ladder units at l=16.8 it was 96.3 uV at ss_cold, under the
@@ -313,6 +342,98 @@ one; a status names the sign-off run it was read from.
        OTA2's offset does not reach the output offset. The budget below is recomputed.
      - ``model`` bench block runs (``ota_gm_s`` in each corner's ``model_parameters.txt``);
        ``whole`` over the mismatch samples. Status: budget met with the measured comparator.
+   * - G1
+     - With the half-LSB cell kept as a bit of the code and no smaller cell, the last LMS
+       decision compares at the SAR code itself, so the step always adds a half LSB and the
+       worst residual stays a full half LSB (up to 122 uV at the filter input at ff_hot).
+     - serious
+     - The ladder's Iref/128 termination split into a quarter-LSB cell and a new Iref/256
+       termination (one more M-2M stage of 2/15.5 units, one steering pair). The search is
+       the sign at code 0, six SAR bits, the half bit as a seventh SAR bit, then one
+       sign-sign LMS step of half an LSB decided with the quarter cell on; each code is eight
+       bits. XU5b, the MSB leg's lower unit, at 1.91 um against the models' first-split error
+       (failure notes).
+     - The ``ota`` bench's DC steps and their project rows ``dac_half_ratio``,
+       ``dac_quarter_ratio`` and ``dac_dnl``; the ``logic`` bench (saturation at full scale
+       both ways, R8); ``whole`` over the mismatch samples; ``runs/f3_trim_pvt.txt`` (step
+       103.0 to 122.3 uV, range at least 6.345 mV, DNL at most 0.44 half-LSB over 27 PVT
+       points). Status: fixed. ``done`` rises 94 cycles after the request in all 15
+       ``whole`` runs and 128 cycles after reset release in ``early``; the half cell's step is
+       0.511 to 0.516 and the quarter cell's 0.258 to 0.275 of the mag0 step, with the DNL at the
+       carries 0.298 to 0.388 half-LSB over the corners; the logic bench passes; the trimmed
+       offsets are 1.4 to 67.2 uV (clean-clone CI run of commit be4cade, 25 December 2026).
+   * - G2
+     - Keeping CA's added half on OTA1's output to carry V1's charge (the F2 fix) puts it in
+       parallel with CA while OTA1 calibrates, which halves the decision gain and doubles the
+       comparator term (19 to 38 uV at ff_hot, 71 uV with the larger bank of G7's fix).
+     - serious
+     - The bank's bottom plate follows OTA1's output only while ``cal`` is low; while ``cal``
+       is high it is parked on vcm (XBAv) with its top plate on vcmi, so OTA1 decides on CA
+       alone, as before, in both ranges.
+     - ``whole`` (offsets and codes over the mismatch samples), ``loop`` (OTA1's margin with
+       the bank on its output in both ranges), and the range-change records
+       ``runs/whole_long_C_both_p03.txt`` and ``runs/whole_long_tt_both_m03.txt``. Status:
+       fixed. OTA1's lowest margin is 60.75 deg (ff_hot, 62.33 deg at tt), with
+       the bank on its output in both ranges, and start-up took 306 to 395 us (clean-clone CI run of commit be4cade, 25 December 2026); the range
+       changes are in F2.
+   * - G3
+     - A load mode whose parity has one sense for both codes passes a blank word (all zeros or
+       all ones) and loads code 0 or full scale without a flag.
+     - serious
+     - For the load mode of the next issue: even parity on OTA1's code, odd on OTA2's.
+     - Status: open; the load mode is not built.
+   * - G4
+     - Codes loaded outside the calibration frame change while ``cal`` is low, which the
+       ``code_hold`` row counts as a failure.
+     - serious
+     - For the load mode of the next issue: a load runs inside the calibration frame.
+     - Status: open; the load mode is not built.
+   * - G5
+     - A code found at 27 C and loaded at 70 C carries the trim step's drift: 181 uV at 4.21
+       uV/C, so a part can pass 200 uV after its own calibration and fail it after a load.
+     - serious
+     - For the next issue: a trim step that tracks the input pair's gm, before the load mode.
+     - Status: open; the ``drift`` row stays pending.
+   * - G6
+     - A gm-tracking reference from a res_high_po resistor adds the resistor's own spread
+       (about +-12.5% at its corners, +0.5e-3/C), so the step's spread over the corners grows
+       from 1.17 to about 1.24 to 1.31 and its largest value moves to ss_cold.
+     - moderate
+     - For the next issue: centre the tt step near 104 uV and run ``make trim-pvt`` with the
+       resistor corners crossed against the transistor corners.
+     - Status: open; the reference is not built.
+   * - G7
+     - Half-size dummies or a CMOS R2 do not cut the summing-node injection: the term is a
+       mismatch, a dummy adds its own, half of the minimum switch is below the kit's smallest
+       device, and a PMOS at vcmi never conducts.
+     - moderate
+     - Neither is used. C1 = C5 = 15 units in both ranges, and 40 Hz comes from CA times 3.75
+       (738 + 2030 units a side) with C4 and C6 from 30 to 8 units, so the injected charge is
+       the same input offset in both ranges instead of 1.875 times larger at 40 Hz.
+     - ``model`` (f-3dB of both ranges and the shape row), ``whole`` over the mismatch
+       samples, and ``runs/offset_parts.py`` on the sign-off's ``whole`` runs
+       (``runs/offset_parts_ci.txt``): OTA1's part from V1 at the strobes, and the rest of each
+       range. Status: fixed. ``offset_trimmed_120`` is met at every corner and sample, 1.4 to 67.2
+       uV (164.8 uV before); f-3dB of the 40 Hz range is 39.959 to 39.960 Hz and the shape row
+       0.1193 dB (clean-clone CI run of commit be4cade, 25 December 2026). From the same runs, OTA1's part is -75.5 to +58.3 uV and the rest
+       -41.1 to +20.1 uV at 150 Hz and -44.4 to +46.4 uV at 40 Hz; before, the injection part
+       alone was about -31 to +42 uV at 150 Hz and 1.875 times that at 40 Hz. The two ranges'
+       rests still differ by up to 42.7 uV in one sample, for a reason not separated, and
+       OTA1's part holds the comparator term too (``runs/offset_parts_ci.txt``).
+   * - G8
+     - Extracted arrays and longer calibrations add CPU time to a CI that is already at the
+       edge of its 30 minutes.
+     - moderate
+     - The CPU time of each bench is measured in every clean-clone run (``runs/cpu_table.py``);
+       the long records with mismatch samples are made again once, after the
+       switched-capacitor core is drawn.
+     - README's CI section. Status: open. The clean-clone CI run of commit be4cade (25 December 2026) used 14,246 CPU-seconds, just inside the 14,400 that 30
+       minutes on 8 cores give, and took 2080 s of wall time. ``whole`` took 9,493 of them, 633
+       s a run on average against 558 in the run of commit fdd17fc: the calibration's ten more
+       cycles, the untrimmed window's 40 more (failure notes) and the spread from run to run,
+       which took ``ranges`` and ``step``, of the same length as before, 17% and 33% longer in the
+       same run.
+       ``ci_wall_time`` stays in ``signoff/pending``.
 
 Noise estimate
 --------------
@@ -334,9 +455,13 @@ OTA2's is removed at DC and passes above the band) and integrated from 0.05 Hz t
 C1, C5, C4 and C6 adds 4 kT/C a cycle (both sides and both phases) with the unit capacitance
 measured at the corner.
 
-Figures from ``signoff sim signoff/balf.toml noise --corner tt,ss_cold,ff_hot --samples 0``
-with the drawn OTA's extracted netlist and Co at 1000 units, 24 December 2026, in uVrms at the
-output (the CPU time is of one run of three sharing the machine):
+Figures from ``signoff sim signoff/balf.toml noise`` at tt and at ss_cold and ff_hot, with the
+drawn OTA's extracted netlist, on the netlist of commit b82fb49 (25 December 2026), in uVrms at
+the output (the CPU time is of one run among others sharing the machine). The CA bank now sits
+on OTA1's output in the 150 Hz range too (G2), and OTA1's sampled wideband term fell from 17.8,
+19.6 and 20.1 uVrms (24 December 2026) to the figures below, the totals from 46.5, 43.0 and
+53.6 uVrms; the larger load on OTA1's output narrowing its closed-loop bandwidth is the likely
+cause, not measured separately.
 
 .. list-table::
    :header-rows: 1
@@ -354,9 +479,9 @@ output (the CPU time is of one run of three sharing the machine):
      - 19.5
      - 26.1
    * - OTA1 wideband, sampled (``noise_ota1_thermal_uvrms``)
-     - 17.8
-     - 19.6
-     - 20.1
+     - 4.5
+     - 8.6
+     - 4.7
    * - OTA2 wideband, sampled (``noise_ota2_thermal_uvrms``)
      - 6.0
      - 5.2
@@ -370,17 +495,17 @@ output (the CPU time is of one run of three sharing the machine):
      - 7.3
      - 8.1
    * - Total (specification: 60)
-     - 46.5
-     - 43.0
-     - 53.6
+     - 43.3
+     - 39.2
+     - 49.9
    * - Unit capacitor at the corner (fF)
      - 39.6
      - 46.1
      - 33.8
    * - CPU time of the bench (s)
-     - 41.7
-     - 35.6
-     - 33.7
+     - 16.8
+     - 24.1
+     - 18.6
 
 The poly resistors of the bias divider make their full thermal noise in ``.noise`` (157.7
 nV/rtHz at vcm, the same as ideal resistors of the same value), but no flicker noise
@@ -391,13 +516,26 @@ Offset budget with the decision noise
 -------------------------------------
 
 The R3 budget at ff_hot, in uV at the filter input, with OTA1's decision noise from the
-``noise`` bench added. The rounding term is a worst case; the others are 3 sigma in
-quadrature. The rounding term is the drawn OTA's trim step at ff_hot (121.4 uV in
-``signoff run signoff/balf_ota.toml``), the decision noise is from ``signoff sim
-signoff/balf.toml noise --corner ff_hot --samples 0`` (24 December 2026), the comparator term is
-the comparator bench's sigma over the decision gain at ff_hot from the model's block runs
-(F6), and the other terms are the plan's allocations. At the comparator row's 4 mV the term
-would be 43.7 uV and the totals 190.8 and 201.4 uV.
+``noise`` bench added, recomputed for the 8-bit codes with the quarter-LSB decision, C1 = C5 =
+15 units in both ranges and CA's bank parked on vcm during calibration (G1, G2, G7). The
+rounding term is a worst case; the others are 3 sigma in quadrature.
+
+- Rounding: the last LMS decision compares at the SAR code m plus the quarter cell's step q and
+  keeps m or m + 1, so OTA1 ends within max(q, s - q), s being the half-LSB step from m to
+  m + 1, and C1 = C5 doubles that at the filter input. At ff_hot the ``ota`` bench's DC steps
+  give an LSB of 121.29 uV, q of 0.258 to 0.273 LSB (31.3 to 33.1 uV) and s of 0.511 LSB
+  (62.0 uV), so the term is 2 x 33.1 = 66.3 uV, against 121.4 uV (2 x LSB/2) before. At the
+  worst carry, where the ladder's DNL of 0.388 half-LSB makes s about 82.8 uV, it is 103.0 uV.
+  (``signoff sim signoff/balf.toml ota --corner ss_cold,ff_hot --samples 0``, 25 December 2026.)
+- Injection: the plan's 25 uV allocation for C5 = 15 units now holds in both ranges; the 40 Hz
+  range had 47 uV at C5 = 8 units.
+- Comparator: OTA1 decides on CA alone in both ranges, as before, so the term keeps the
+  decision gain of 549 at ff_hot (F6) and the comparator bench's 1.74 mV sigma.
+- Decision noise: ``decision_noise1_input_uv`` at ff_hot, 41.79 uV (``signoff sim
+  signoff/balf.toml noise --corner ss_cold,ff_hot --samples 0``, 25 December 2026).
+
+At the comparator row's 4 mV the comparator term would be 43.7 uV and the total 135.7 uV; at
+the worst carry the total is 160.1 uV.
 
 .. list-table::
    :header-rows: 1
@@ -405,24 +543,31 @@ would be 43.7 uV and the totals 190.8 and 201.4 uV.
    * - Term
      - 150 Hz
      - 40 Hz
-   * - 2 x OTA1 rounding residual (LSB/2)
-     - 121.4
-     - 121.4
+   * - 2 x OTA1 rounding residual (quarter-LSB decision, max(q, s - q))
+     - 66.3
+     - 66.3
    * - 2 x DAC step error near the null
      - 23
      - 23
    * - Summing-node injection
      - 25
-     - 47
+     - 25
    * - 2 x comparator offset over the decision gain (1.74 mV sigma over 549, F6)
      - 19.0
      - 19.0
    * - 2 x OTA1 decision noise (``decision_noise1_input_uv``)
      - 41.8
      - 41.8
-   * - Total (specification: 200)
+   * - Total (specification: 200; stretch row: 120)
+     - 123.4
+     - 123.4
+   * - Before (7-bit codes, C1 = C5 = 8 units at 40 Hz)
      - 178.5
      - 191.0
+
+The budget stacks its worst case with 3-sigma terms, so it is a bound and not a prediction of
+the 120 uV row; CI's 15 samples are the evidence for that row (G7's status gives the measured
+split of each sample into OTA1's part and the rest).
 
 Crossed corners
 ---------------

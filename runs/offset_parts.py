@@ -1,12 +1,14 @@
 """The trimmed offset split into OTA1's trim residual and the rest, from whole runs.
 
     PYTHONPATH=. python3 runs/offset_parts.py --lsb-uv LSB RUN_FOLDER... > runs/offset_parts_CORNER.txt
+    PYTHONPATH=. python3 runs/offset_parts.py --lsb-uv tt=111.02 --lsb-uv ff_hot=121.29 ... RUN_FOLDER
 
 OTA1 integrates its residual onto CA for eight cycles before each strobe, so V1 at the strobes
 against the code under test crosses zero at the code that would null OTA1 exactly. With
 C1 = C5 an input error e of OTA1 moves the held output by 2e, so the rest of each range's offset
 is what the switches and OTA2 leave. LSB is the trim step of the code's mag0 bit at the run's
-corner (the ota or model bench prints it); codes are counted in half-LSB steps, as whole prints them.
+corner (the ota or model bench prints it), one for all runs or one for each corner, which is taken
+from the run's folder name; codes are counted in half-LSB steps, as whole prints them.
 """
 
 import argparse
@@ -87,11 +89,41 @@ def parts(offsets, final_code, null, lsb):
     return trim, {band: value - trim for band, value in offsets.items()}
 
 
+def lsb_for(run_name, steps):
+    """The mag0 step (V) for a run folder such as ss_cold_sample_2, from {corner or None: step}."""
+    if None in steps:
+        return steps[None]
+    corner = run_name.split("_sample_")[0]
+    if corner not in steps:
+        raise measure.MeasureError(f"no --lsb-uv for the corner of {run_name}")
+    return steps[corner]
+
+
+def parse_steps(values):
+    """{corner or None: step in V} from --lsb-uv values, each 'UV' or 'CORNER=UV'."""
+    steps = {}
+    for value in values:
+        corner, _, number = value.rpartition("=")
+        try:
+            steps[corner or None] = float(number) * 1e-6
+        except ValueError:
+            raise measure.MeasureError(f"--lsb-uv {value!r} is not a number of uV") from None
+    if None in steps and len(steps) > 1:
+        raise measure.MeasureError("--lsb-uv takes one step for all runs or one for each corner, not both")
+    return steps
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="offset_parts")
-    parser.add_argument("--lsb-uv", type=float, required=True, help="mag0 trim step at the runs' corner (uV)")
+    parser.add_argument("--lsb-uv", action="append", required=True, metavar="[CORNER=]UV",
+                        help="mag0 trim step (uV), for all runs or for one corner; repeat for each corner")
     parser.add_argument("folders", nargs="+", help="signoff sim run folders of the whole bench")
     args = parser.parse_args(argv)
+    try:
+        steps = parse_steps(args.lsb_uv)
+    except measure.MeasureError as error:
+        print(f"offset_parts: {error}", file=sys.stderr)
+        return 1
 
     print("| run | code1 | code2 | offset_150_uv | offset_40_uv | OTA1 null code | V1 a code, mV "
           "| OTA1 part 2e, uV | rest at 150 Hz, uV | rest at 40 Hz, uV |")
@@ -106,11 +138,12 @@ def main(argv=None):
                 wave = waves.read(path, whole.COLUMNS)
                 figures = whole.analyse(wave)
                 null, slope = null_code(strobes(wave, whole.events(wave)))
+                lsb = lsb_for(path.parent.name, steps)
             except (waves.WaveError, measure.MeasureError) as error:
                 print(f"offset_parts: {path}: {error}", file=sys.stderr)
                 return 1
             offsets = {150: figures["offset_150_uv"] * 1e-6, 40: figures["offset_40_uv"] * 1e-6}
-            trim, rest = parts(offsets, figures["code1"], null, args.lsb_uv * 1e-6)
+            trim, rest = parts(offsets, figures["code1"], null, lsb)
             print(f"| {path.parent.name} | {figures['code1']} | {figures['code2']} "
                   f"| {offsets[150] * 1e6:.1f} | {offsets[40] * 1e6:.1f} | {null:.2f} | {slope * 1e3:.1f} "
                   f"| {trim * 1e6:.1f} | {rest[150] * 1e6:.1f} | {rest[40] * 1e6:.1f} |")

@@ -62,3 +62,21 @@ def test_parts_of_known_offsets():
     assert rest == {150: pytest.approx(63e-6, rel=1e-9), 40: pytest.approx(-57e-6, rel=1e-9)}
     trim, _ = offset_parts.parts({150: 0.0, 40: 0.0}, -7, -19 / 3, 111e-6)
     assert trim == pytest.approx(-74e-6, rel=1e-9)
+
+
+def test_step_for_each_corner():
+    steps = offset_parts.parse_steps(["tt=111", "ss_cold=104"])
+    assert offset_parts.lsb_for("ss_cold_sample_2", steps) == pytest.approx(104e-6)
+    assert offset_parts.lsb_for("tt_sample_10", steps) == pytest.approx(111e-6)
+    assert offset_parts.lsb_for("tt", steps) == pytest.approx(111e-6)
+    with pytest.raises(measure.MeasureError, match="ff_hot_sample_1"):
+        offset_parts.lsb_for("ff_hot_sample_1", steps)
+    # one step for every run
+    assert offset_parts.lsb_for("ff_hot_sample_1", offset_parts.parse_steps(["121"])) == pytest.approx(121e-6)
+
+
+def test_garbled_or_mixed_steps_fail():
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        offset_parts.parse_steps(["tt=abc"])
+    with pytest.raises(measure.MeasureError, match="not both"):
+        offset_parts.parse_steps(["111", "tt=111"])

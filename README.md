@@ -7,8 +7,9 @@ response with its -3 dB point at 150 Hz or 40 Hz, chosen by the `range_sel` pin.
 fully differential Fleischer-Laker biquad on cap_mim_m3_1 arrays, clocked at 32.768 kHz, with
 two folded-cascode OTAs and switched-capacitor common-mode feedback. On a calibration request
 each OTA runs open loop with its inputs shorted at its operating common mode, and a
-successive-approximation search followed by one sign-sign LMS step sets its signed 7-bit trim
-current DAC. The residual input offset after calibration is the headline figure.
+successive-approximation search followed by one sign-sign LMS step sets its signed 8-bit trim
+current DAC (sign, six magnitude bits and a half-LSB bit), with the last decision made against a
+quarter-LSB cell. The residual input offset after calibration is the headline figure.
 
 ```
             range_sel  cal_req  rst_n      clk (32.768 kHz)
@@ -17,7 +18,7 @@ current DAC. The residual input offset after calibration is the headline figure.
         | balf_cal (SystemVerilog) |<--| balf_clkgen | p1 p2 p1e p2e (stopped in calibration)
         | SAR + LMS, code registers|   +-------------+ q1 q2 (CMFB, always running)
         +--------------------------+
-          | code1/2, half1/2, cal, orst, strobe1/2, done, rng
+          | code1/2, quarter1/2, cal, orst, strobe1/2, done, rng
           v
  inp --+--[C1]--> OTA1 --V1--[C4]--> OTA2 --+----------> outp, outn
  inn --+    CA (+bank) | DAC1    CB  | DAC2  +--[Co]      (ADC, 2 pF each)
@@ -29,47 +30,51 @@ current DAC. The residual input offset after calibration is the headline figure.
 ## Results
 
 Every figure in the table is from one run: the sign-off that `.ci/run` made on a clean clone of
-commit fdd17fc with an empty HOME, 25 December 2026, 8 cores, which ended in `SIGNOFF PASS`
+commit be4cade with an empty HOME, 25 December 2026, 8 cores, which ended in `SIGNOFF PASS`
 for both `signoff/balf.toml` and `signoff/balf_ota.toml` (the stretch rows are printed as notes
-and gate nothing; they stay listed in `signoff/pending`). Every bench of
+and gate nothing; the one not met stays listed in `signoff/pending`). Every bench of
 `signoff/balf.toml` simulates the drawn OTA with its trim DAC from the netlist that Magic extracts from its layout (capacitance only); the other blocks are
 schematics. Offsets are input-referred, the larger of the two ranges, over five fixed-seed
 mismatch samples at each corner (tt 27 C 1.8 V, ss_cold 0 C 1.62 V, ff_hot 70 C 1.98 V).
 
 | Figure | Limit | Result | Worst at |
 |---|---|---|---|
-| Offset after calibration | at most 200 uV | 30.4 to 164.8 uV | ss_cold sample 2 |
-| Offset after calibration, stretch row | at most 120 uV | 164.8 uV, 1 of 15 outside | ss_cold sample 2 |
-| Offset before calibration | printed | 399 to 1571 uV | |
-| Calibration time, request to `done` | at most 128 cycles | 84 cycles | every sample |
-| Start-up, supply ramp to common modes within 20 mV | at most 1000 us | 303 to 404 us | ff_hot sample 2 |
-| Supply current while filtering | at most 60 uA | 38.4 to 39.9 uA | tt sample 5 |
+| Offset after calibration | at most 200 uV | 1.4 to 67.2 uV | tt sample 4 |
+| Offset after calibration, stretch row | at most 120 uV | 67.2 uV, 0 of 15 outside | tt sample 4 |
+| Offset before calibration | printed | 7.6 to 1971 uV | |
+| Calibration time, request to `done` | at most 128 cycles | 94 cycles | every sample |
+| Start-up, supply ramp to common modes within 20 mV | at most 1000 us | 306 to 395 us | tt sample 3 |
+| Supply current while filtering | at most 60 uA | 38.3 to 39.6 uA | tt sample 5 |
 | Trim code changes outside calibration | 0 | 0 | |
-| Noise estimate, 0.05 Hz to fs/2 | at most 60 uVrms | 43.0 to 53.6 uVrms | ff_hot |
-| OTA1 / OTA2 phase margin, both phases and ranges | at least 55 deg | 60.3 / 88.1 deg | ff_hot |
-| OTA1 / OTA2 common-mode loop margin | at least 45 deg | 78.8 / 90.0 deg | ff_hot / tt |
-| OTA offset at code 0, sigma of 30 samples | at most 1.5 mV | 0.70 mV | tt |
-| Trim DAC step, input-referred | 80 to 125 uV | 104.5 to 121.9 uV | ff_hot |
-| Trim DAC range | at least 6.3 mV | 6.96 mV | tt |
-| Drift of the trimmed offset, 0 to 70 C (stretch row) | at most 2 uV/C | 0.41 to 4.21 uV/C, 2 of 4 outside | tt sample 4 |
+| Noise estimate, 0.05 Hz to fs/2 | at most 60 uVrms | 39.2 to 49.9 uVrms | ff_hot |
+| OTA1 / OTA2 phase margin, both phases and ranges | at least 55 deg | 60.8 / 88.1 deg | ff_hot |
+| OTA1 / OTA2 common-mode loop margin | at least 45 deg | 80.8 / 90.0 deg | ff_hot / tt |
+| OTA offset at code 0, sigma of 30 samples | at most 1.5 mV | 0.62 mV | tt |
+| Trim DAC step (mag0), input-referred | 80 to 125 uV | 104.0 to 121.3 uV | ff_hot |
+| Trim DAC range | at least 6.3 mV | 6.86 mV | tt |
+| Half-LSB / quarter-LSB cell over the mag0 step (project rows) | 0.4 to 0.6 / 0.2 to 0.3 | 0.511 to 0.516 / 0.258 to 0.275 | |
+| DNL of the 8-bit code at its carries (project row) | at most 0.5 half-LSB | 0.298 to 0.388 half-LSB | ff_hot |
+| Drift of the trimmed offset, 0 to 70 C (stretch row) | at most 2 uV/C | 0.49 to 3.75 uV/C, 2 of 4 outside | tt sample 4 |
 | Rise time ratio, 40 Hz over 150 Hz | 3.64 to 3.86 | 3.750 | tt |
-| Passband gain from the 150 Hz step | -0.2 to 0.2 dB | -0.0023 to -0.0004 dB | tt |
-| Calibration requested at reset release | at most 162 cycles, 200 uV | 118 cycles, 37.4 to 77.4 uV | tt sample 1 |
+| Passband gain from the 150 Hz step | -0.2 to 0.2 dB | -0.0016 to -0.0004 dB | ss_cold |
+| Calibration requested at reset release | at most 162 cycles, 200 uV | 128 cycles, 4.8 to 29.3 uV | tt sample 3 |
 | Non-overlap gap / early-phase lead | at least 10 ns / 2 ns | 12.3 ns / 5.6 ns | ff_hot |
 | Comparator offset sigma / decision time | 4 mV / 1 us | 1.74 mV / 14.2 ns | tt / ss_cold |
 | -3 dB frequency, 150 Hz range (model) | 142.5 to 157.5 Hz | 149.88 Hz | every corner |
-| -3 dB frequency, 40 Hz range (model) | 38 to 42 Hz | 39.966 to 39.967 Hz | ff_hot |
-| Shape difference of the two ranges, 0.1 to 3 f-3dB (model) | at most 0.2 dB | 0.121 dB | every corner |
-| THD at 0.8 Vpp and 50 Hz, 150 Hz range (model) | at most -60 dB | -95.3 to -93.1 dB | ff_hot |
-| Rise time of the model against the transistors, 150 Hz step | at most 3% | 0.014 to 0.023% | ff_hot |
+| -3 dB frequency, 40 Hz range (model) | 38 to 42 Hz | 39.959 to 39.960 Hz | ff_hot |
+| Shape difference of the two ranges, 0.1 to 3 f-3dB (model) | at most 0.2 dB | 0.119 dB | every corner |
+| THD at 0.8 Vpp and 50 Hz, 150 Hz range (model) | at most -60 dB | -96.1 to -93.7 dB | ff_hot |
+| Rise time of the model against the transistors, 150 Hz step | at most 3% | 0.019 to 0.037% | tt |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | |
-| Setup / hold slack of the routed logic, slow and fast, 5% derate | at least 0 ns | 4.25 / 0.093 ns | |
+| Setup / hold slack of the routed logic, slow and fast, 5% derate | at least 0 ns | 4.277 / 0.137 ns | |
 | Detailed-route violations of the logic | 0 | 0 | |
 
 The trim step and range over the whole space that the specification allows (0 to 70 C, 1.62 to
-1.98 V, three process corners, `runs/f3_trim_pvt.txt`) are 103.5 to 122.9 uV and at least 6.43
-mV; the crossed corners are in `runs/crossings/crossings.txt`. The fitted offsets agree with
-settled long runs within 4.0 uV at all three corners (`runs/whole_long_*.txt`).
+1.98 V, three process corners, `runs/f3_trim_pvt.txt`, 8-bit DAC) are 103.0 to 122.3 uV and at
+least 6.345 mV, with the DNL of the code's carries at most 0.44 half-LSB; the crossed corners are
+in `runs/crossings/crossings.txt` (7-bit DAC). On the netlist before the 8-bit codes, the
+fitted offsets agreed with settled long runs within 4.0 uV at all three corners
+(`runs/whole_long_tt.txt`, `..._ss_cold.txt`, `..._ff_hot.txt`).
 
 The noise figure is an estimate from `.noise` plus sampled kT/C (the `noise` bench says so in
 its output); ngspice has no periodic noise analysis. Its method and terms are in
@@ -77,30 +82,29 @@ its output); ngspice has no periodic noise analysis. Its method and terms are in
 
 Not met, or not built yet:
 
-- The drift of the trimmed offset (stretch row, 2 uV/C) is 0.41 to 4.21 uV/C over four tt
+- The drift of the trimmed offset (stretch row, 2 uV/C) is 0.49 to 3.75 uV/C over four tt
   samples, two of them outside. The trim step is a fixed current over the input pair's gm, so
   its input-referred size follows absolute temperature while the pair sits near weak
   inversion, and a trim code carries its correction with it; a reference that tracks the
   pair's gm is not built.
-- The 120 uV stretch row of the offset is missed by ss_cold sample 2 (164.8 uV, 150 Hz); the
-  200 uV row holds at every corner and sample.
-- After `done` the held output first settles like a step (design review, F2): at 0 V input it
-  stays within 10 uV of its final value after 69 to 129 conversions at 150 Hz, against 72 to
-  97 for the filter's own step from zero, and 113 to 488 conversions after a change to 40 Hz
-  (`runs/whole_long_tt.txt`, `..._ss_cold.txt`, `..._ff_hot.txt`). With a DC input the
-  restart is a step from zero to that level, and a range change with 0.3 V at the input moves
-  the output by about 100 mV for hundreds of cycles: the added half of the integrating
-  capacitor joins at its zero-signal charge and halves V1 (`runs/f2_range_change.txt`; a
-  change that cut the move to about 1 mV was tried and reverted, design review F2). A host
-  should wait that long after `done` or a range change before it reads offset-grade data.
-- CI's wall time is over its 30-minute aim in two of three clean-clone runs of the same
-  benches (1766, 1903 and 2120 s), while the CPU time stays inside the budget (finding F4, below).
+- After `done` the held output settles like a step from zero to its level (design review,
+  F2): at 0 V input, on the netlist before the 8-bit codes, it stayed within 10 uV of its final
+  value after 69 to 129 conversions at 150 Hz (`runs/whole_long_tt.txt`, `..._ss_cold.txt`,
+  `..._ff_hot.txt`), and with 0.3 V at the input the 150 Hz step takes about 514 conversions.
+  A host should wait that long after `done` before it reads offset-grade data. A range change
+  no longer moves the output: with 0.3 V of DC input, either sign, the first sample after a
+  change in either direction moves by at most 4.5 uV and the output stays within 123 uV of the
+  new range's level, settling inside 10 uV well before the range's own step would
+  (`runs/whole_long_{tt,ss_cold,ff_hot}_both_p03.txt`, `runs/whole_long_tt_both_m03.txt`).
+- CI's wall time is over its 30-minute aim: 2080 s in the clean-clone run of commit be4cade,
+  with 14,246 CPU-seconds against a budget of 14,400 (Continuous integration, below).
 
 ## The drawn OTA
 
 `layout/balf_ota.tcl` draws `balf_ota` with its trim DAC from the kit's Magic device
 generators: a common-centroid input pair with dummies, interdigitated folding sinks and
-cascodes, the DAC's ladder units in one matched row with dummies, the compensation MIM units,
+cascodes, the DAC's ladder units (down to the quarter-LSB cell and its Iref/256 termination)
+in one matched row with dummies, the compensation MIM units,
 guard rings and well ties, every port labelled on metal. It is 142.4 um by 157.9 um (22,485
 um², from the GDS's bounding box). `signoff/balf_ota.toml` checks it with the kit's KLayout DRC
 deck and Magic's full rules, LVS with Netgen and the `ota` bench on the extracted netlist, and
@@ -142,9 +146,9 @@ tones near multiples of fs (R9) and THD over amplitude in both ranges.
 (`flow/config.mk`, `flow/balf_cal.sdc`) with the kit's ss 1.60 V and ff 1.95 V Liberty files
 at -40 C, a 5% derate and a 0.1 ns hold margin. The `flow` bench (`balf/flow.py`) reads the worst
 setup and hold slack of each corner and the detailed router's violation count from the flow's
-own reports. `make flow` records the run in `runs/flow.txt`: 4.25 ns of setup slack (the 5 ns
-bound on the synchronised inputs' routes), 0.093 ns of hold slack, no violation, 339 cells and
-2965 um2 of cell area, 157 CPU-seconds on one thread.
+own reports. `make flow` records the run in `runs/flow.txt` (the 8-bit logic, 25 December
+2026): 4.277 ns of setup slack (the 5 ns bound on the synchronised inputs' routes), 0.137 ns of
+hold slack, no violation, 396 cells and 3256.9 um2 of cell area, 185 CPU-seconds on one thread.
 
 ## Datasheet
 
@@ -154,7 +158,9 @@ run's spec folder>` makes its plots from a run's folders.
 
 ## Commands
 
-The whole circuit at the typical corner, with its figures printed (five mismatch samples):
+Both commands below make the Python environment `.venv` first if it is missing (see
+Requirements). The whole circuit at the typical corner, with its figures printed (five mismatch
+samples):
 
     make whole
 
@@ -175,12 +181,13 @@ Long records outside CI, each written under `runs/`:
     make crossings               # each block's shortest bench at the crossed corners
     make whole-long CORNER=tt    # whole with long windows: settled beside fitted, settling (F1, F2)
     make whole-long CORNER=tt SAMPLES=0 JOBS=1 AT=vin_dc=0.3 NAME=tt_dc_p03 LONG_FLAGS=--settling-only
+    make whole-long CORNER=tt SAMPLES=0 JOBS=1 AT=vin_dc=0.3 NAME=tt_both_p03 LONG_FLAGS=--both-ways
     make model-records           # the model: repeated calibration, tones near fs, THD over amplitude
     make flow                    # the calibration logic through the OpenROAD flow (runs/flow.txt)
     make datasheet RUNS=build/signoff/balf/spec   # the datasheet's plots from a sign-off run
 
-A `whole-long` run takes about 30 CPU-minutes (one thread each, `runs/whole_long_*.txt` give
-each run's time).
+A `whole-long` run takes about 30 CPU-minutes, and one with `--both-ways` 36 to 46 (one thread
+each; `runs/whole_long_*.txt` give each run's time).
 
 ## Sign-off
 
@@ -212,60 +219,63 @@ signoff prints as notes, and CI's wall time), which gate nothing, and CI prints 
 
 ngspice 45 with d_cosim and Icarus Verilog 13, Magic and Netgen (extraction and LVS of the
 drawn OTA), KLayout (the kit's DRC deck and the layout picture), Yosys and OpenROAD with
-OpenROAD-flow-scripts in `$FLOW_HOME` (the logic's flow), all as installed on the design machines, the SKY130 kit in `$PDK_ROOT`, and Python 3.11 with numpy, scipy, pytest and
-matplotlib from PyPI (`requirements.txt`; CI installs them into `.venv`).
+OpenROAD-flow-scripts in `$FLOW_HOME` (the logic's flow), all as installed on the design machines, the SKY130 kit in `$PDK_ROOT`, and Python 3 with its venv module (Debian's
+python3-venv). The Python packages (numpy, scipy, pytest and matplotlib, `requirements.txt`) come
+from PyPI into `.venv`: `make venv` makes it when it is missing or older than `requirements.txt`,
+and every target that runs Python depends on it, so `make test` and `make whole` set it up on a
+fresh clone, and signoff's post scripts and command benches run `.venv/bin/python`.
 
 ## Continuous integration
 
-`.ci/run` installs what it uses, builds the logic and the layout, runs `make test`, runs the
-sign-off of both configurations, prints the CPU time of every bench (`runs/cpu_table.py`) and
-prints `signoff/pending`. In the clean-clone run of commit fdd17fc (25 December 2026, empty
-HOME, nothing else on the machine) it took 2120 s of wall time on 8 cores (35 minutes, over
-the 30-minute aim) and ended in `SIGNOFF PASS` for both configurations; the benches used
-12,773 CPU-seconds, inside the 14,400 that 30 minutes on 8 cores give. All four planted faults
-were caught: `ladder_gate_on_vss` fails LVS of the drawn OTA, `dac_sign_swapped` (the same sign
-slip in the schematic and the layout script) leaves the `ota` runs without a DAC step at every
-corner, `c4_bank_short` takes the model's 150 Hz f-3dB out of its row at every corner, and
-`lms_no_saturation` fails the logic bench. The seconds are each run's time from its folder,
-which moves from run to run on the same machine (`whole` took 9,679 CPU-seconds in the run of
-commit 00e4fab and 8,366 in this one, with the same circuits). The next clean-clone run, of
-commit c6aa052 (documents changed only), gave the same figure in every row and the same
-verdicts in 1766 s of wall time, with 10,420 CPU-seconds (`whole` 6,567), and the run of
-commit e534d4d (an R9 record and a plotting refactor added) did the same in 1903 s with 11,273
-CPU-seconds, so the 30-minute aim is met in some runs and missed in others.
+`.ci/run` installs what it uses, runs `make test` from the fresh clone (which makes `.venv`
+first, as on a new machine), builds the logic and the layout, runs the sign-off of both
+configurations, prints the CPU time of every bench (`runs/cpu_table.py`) and prints
+`signoff/pending`. In the clean-clone run of commit be4cade (25 December 2026, empty HOME,
+nothing else on the machine) it took 2080 s of wall time on 8 cores (34.7 minutes, over the
+30-minute aim) and ended in `SIGNOFF PASS` for both configurations, with 38 of 38 rows of
+`signoff/balf.toml`; the benches used 14,246 CPU-seconds, just inside the 14,400 that 30
+minutes on 8 cores give. All four planted faults were caught: `ladder_gate_on_vss` fails LVS of
+the drawn OTA, `dac_sign_swapped` (the same sign slip in the schematic and the layout script)
+leaves the `ota` runs without a DAC step at every corner, `c4_bank_short` takes the model's
+150 Hz f-3dB out of its row at every corner, and `lms_no_saturation` fails the logic bench (9
+failures). The seconds are each run's time from its folder, which moves from run to run on
+the same machine: in this run `ranges` and `step`, of the same length as before, took 17% and
+33% more than in the run of commit fdd17fc (2120 s, 12,773 CPU-seconds), and earlier runs of
+the 7-bit design took 1766 and 1903 s (commits c6aa052 and e534d4d).
 
-CPU time of each bench and corner in the run of commit fdd17fc (from the run folders, `runs/cpu_table.py`;
-seconds, one thread a run):
+CPU time of each bench and corner in the run of commit be4cade (from the run folders,
+`runs/cpu_table.py`; seconds, one thread a run; "ends at" is seconds from the first start):
 
-| bench | corner | runs | seconds | longest run |
-|---|---|---|---|---|
-| whole | tt / ss_cold / ff_hot | 5 each | 2777 / 2557 / 3032 | 631 |
-| ranges | tt | 1 | 741 | 741 |
-| early | tt | 4 | 969 | 256 |
-| step (transistors, block runs and model) | tt / ss_cold / ff_hot | 1 each | 286 / 265 / 329 | 329 |
-| ota | tt (30 samples and nominal) / ss_cold / ff_hot | 32 / 2 / 2 | 259 / 73 / 65 | 38 |
-| comparator | tt (20 samples and nominal) / ss_cold / ff_hot | 21 / 1 / 1 | 294 / 15 / 13 | 18 |
-| model (block runs and model) | tt / ss_cold / ff_hot | 1 each | 76 / 66 / 90 | 90 |
-| drift | tt | 4 | 166 | 42 |
-| flow | none | 1 | 131 | 131 |
-| loop | tt / ss_cold / ff_hot | 1 each | 63 / 57 / 41 | 63 |
-| noise | tt / ss_cold / ff_hot | 1 each | 43 / 26 / 30 | 43 |
-| clkgen | tt / ss_cold / ff_hot | 1 each | 7 / 7 / 7 | 7 |
-| logic | none | 1 | 3 | 3 |
-| faults (c4_bank_short, model) | tt / ss_cold / ff_hot | 1 each | 64 / 64 / 64 | 64 |
-| faults (dac_sign_swapped, ota) | tt / ss_cold / ff_hot | 1 each | 29 / 29 / 30 | 30 |
-| faults (lms_no_saturation, logic) | none | 1 | 3 | 3 |
+| bench | corner | runs | seconds | longest run | ends at |
+|---|---|---|---|---|---|
+| whole | tt / ss_cold / ff_hot | 5 each | 3452 / 2844 / 3197 | 725 | 1679 |
+| ranges | tt | 1 | 869 | 869 | 905 |
+| early | tt | 4 | 1197 | 304 | 1906 |
+| step (transistors, block runs and model) | tt / ss_cold / ff_hot | 1 each | 375 / 360 / 433 | 433 | 469 |
+| ota | tt (30 samples and nominal) / ss_cold / ff_hot | 32 / 2 / 2 | 197 / 51 / 50 | 29 | 1529 |
+| comparator | tt (20 samples and nominal) / ss_cold / ff_hot | 21 / 1 / 1 | 229 / 11 / 11 | 12 | 1602 |
+| model (block runs and model) | tt / ss_cold / ff_hot | 1 each | 56 / 74 / 65 | 74 | 1371 |
+| drift | tt | 4 | 127 | 35 | 1479 |
+| flow | none | 1 | 143 | 143 | 1657 |
+| loop | tt / ss_cold / ff_hot | 1 each | 74 / 38 / 51 | 74 | 1451 |
+| noise | tt / ss_cold / ff_hot | 1 each | 23 / 31 / 30 | 31 | 1400 |
+| clkgen | tt / ss_cold / ff_hot | 1 each | 6 / 6 / 6 | 6 | 1535 |
+| logic | none | 1 | 5 | 5 | 1514 |
+| faults (c4_bank_short, model) | tt / ss_cold / ff_hot | 1 each | 54 / 58 / 48 | 58 | 2012 |
+| faults (dac_sign_swapped, ota) | tt / ss_cold / ff_hot | 1 each | 26 / 25 / 23 | 26 | 1959 |
+| faults (lms_no_saturation, logic) | none | 1 | 6 | 6 | 1913 |
 
 `whole`, `ranges`, `early` and `step` use the KLU solver (`runs/f4_klu.txt`,
 `runs/f4_step_klu.txt`). The `ota` bench's mismatch samples measure the offset alone, which its
 sigma row needs; the DAC rows are judged at nominal, and the step over the 30 samples of the
-last run that measured it is in `runs/ota_mismatch_dac.txt` (109.0 to 116.7 uV). Looser
-simulator settings that were tried moved trim codes or broke the fits (`runs/f4_options.txt`).
-The wall time is set by the order of the runs: signoff starts them in the order of the locked
-limits' rows, so the 15 `whole` runs take the first two waves, `ranges` (741 s, the one
-transistor run of the 40 Hz step) starts 1191 s into the sign-off and ends at 1932 s with
-most cores idle, and the faults follow until 2064 s. The wall time stays open in
-`signoff/pending` (design review, F4).
+last run that measured it (7-bit DAC) is in `runs/ota_mismatch_dac.txt` (109.0 to 116.7 uV).
+Looser simulator settings that were tried moved trim codes or broke the fits
+(`runs/f4_options.txt`). signoff starts the runs in the order of the rows: the locked rows now
+start with `ranges` and `step`, so `ranges` runs from the start and no longer ends the
+sign-off alone; the 15 `whole` runs fill the cores until 1679 s, and the project's own rows,
+`early` among them, start after every locked row, so `early` and then the faults end the run.
+14,246 CPU-seconds need 1781 s on 8 cores even without a gap, so the wall time comes under 30
+minutes only with less CPU time; it stays open in `signoff/pending` (design review, F4 and G8).
 
 The project's tests keep one listed miss, which does not fail CI: a 3 uV jump in the held
 output inside `whole`'s 40 Hz window stays under the fit's 1 uV rms tolerance and can move the

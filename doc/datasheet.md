@@ -5,8 +5,9 @@ patch chip on SKY130. It sits between the instrumentation amplifier (IA) and a D
 passes a 1 Vpp differential signal at unity gain and gives a second-order Butterworth response
 with its -3 dB point at 150 Hz (diagnostic capture) or 40 Hz (monitoring). The filter is a
 fully differential Fleischer-Laker biquad on MIM capacitor arrays, clocked at 32.768 kHz, with
-two folded-cascode OTAs. On request each OTA trims its own offset with a signed 7-bit current
-DAC, so the filter adds little offset to the ADC's code range.
+two folded-cascode OTAs. On request each OTA trims its own offset with a signed 8-bit current
+DAC (sign, six magnitude bits and a half-LSB bit), so the filter adds little offset to the ADC's
+code range.
 
 Every figure below names the run that made it (the list is at the end) and says whether it
 comes from the transistors or from the real-number model. In the transistor runs the OTAs are
@@ -22,7 +23,7 @@ junction areas and estimated wire loads.
         | balf_cal (SystemVerilog) |<--| balf_clkgen | p1 p2 (stopped in calibration)
         | SAR + LMS, code registers|   +-------------+ q1 q2 (CMFB, always running)
         +--------------------------+
-          | code1/2, cal, orst, strobe1/2, done, rng
+          | code1/2, quarter1/2, cal, orst, strobe1/2, done, rng
           v
  inp --+--[C1]--> OTA1 --V1--[C4]--> OTA2 --+----------> outp, outn
  inn --+    CA (+bank) | DAC1    CB  | DAC2  +--[Co]      (to the ADC)
@@ -32,8 +33,13 @@ junction areas and estimated wire loads.
 ```
 
 Integrator 1 (OTA1, CA) takes the input through C1 and the output through C5; integrator 2
-(OTA2, CB) takes V1 through C4 and is damped by C6. The range pin switches banks of C1, C4, C5
-and C6 (150 Hz) and doubles CA (40 Hz), so both ranges have the same Q and unity DC gain.
+(OTA2, CB) takes V1 through C4 and is damped by C6. C1 and C5 are 15 units in both ranges. The
+range pin switches banks of C4 and C6 (30 units at 150 Hz, 8 at 40 Hz) and adds a bank of 2030
+units to CA's 738 at 40 Hz (3.75 times), so both ranges have the same Q and unity DC gain, and
+the charge that integrator 1's summing-node switches leave is the same input offset in both.
+While `cal` is low the bank's bottom plate follows OTA1's output in both ranges, so it carries
+V1's charge and joins the loop at a range change without moving it; during calibration it is
+parked on vcm, off OTA1's output.
 
 ## Pins
 
@@ -48,27 +54,36 @@ and C6 (150 Hz) and doubles CA (40 Hz), so both ranges have the same Q and unity
 | `cal_req` | digital in | a rising edge requests a calibration (synchronised inside) |
 | `rst_n` | digital in | active-low reset, asynchronous assertion |
 | `done` | digital out | high once a calibration has finished, low from an accepted request |
-| `code1_6..0`, `code2_6..0` | digital out | trim codes of OTA1 and OTA2, sign-magnitude (bit 6 is the sign) |
+| `code1_7..0`, `code2_7..0` | digital out | trim codes of OTA1 and OTA2, sign-magnitude in half-LSB steps: bit 7 is the sign, bits 6 to 1 the LSB count, bit 0 the half LSB (so -63.5 to +63.5 LSB) |
 
 ## Host sequence
 
 1. Ramp the supply with `rst_n` low, and start `ibias` and `clk`. The OTAs' common modes settle
-   within 303 to 404 us of the supply ramp (transistors, [CI]).
+   within 306 to 395 us of the supply ramp (transistors, [CI]).
 2. Release `rst_n`. For 34 cycles after the release BALF holds its calibration configuration
    (summing nodes on vcmi, outputs shorted) while the bias and the common-mode loops settle.
 3. Raise `cal_req`. A request during the 34-cycle hold, including one at the release itself, is
    served when the hold ends. A request while a calibration runs is ignored.
-4. `done` rises 84 cycles after the request is accepted, or 118 cycles after reset release for a
-   request made during the hold (transistors and the logic testbench, [CI]). The codes are then
-   held and never change until the next accepted request, whatever the input and the range do.
-5. The filter restarts from zero, so its output settles like a step: at 0 V input it stays
-   within 10 uV of its final value after 69 to 129 conversions at 150 Hz, and 113 to 488
-   conversions after a change to 40 Hz (transistors, [LONG]). Read offset-grade data only after
-   that. With a DC input the restart is a step to that level, and a range change with 0.3 V at
-   the input moves the output by about 100 mV for hundreds of cycles (see "Not met yet").
+4. `done` rises 94 cycles after the request is accepted, or 128 cycles after reset release for a
+   request made during the hold (transistors and the logic testbench, [CI]). The calibration is
+   nine 10-cycle decisions per OTA: the sign at code 0, six magnitude bits and the half-LSB bit
+   by successive approximation, then one sign-sign LMS step of half an LSB decided against a
+   quarter-LSB cell. The codes are then held and never change until the next accepted request,
+   whatever the input and the range do.
+5. The filter restarts from zero, so its output settles like a step from zero to the input
+   level: at 0 V input, with the netlist before the 8-bit codes, it stayed within 10 uV of its
+   final value after 69 to 129 conversions at 150 Hz ([LONG]), and with 0.3 V at the input the
+   150 Hz step takes about 514 conversions to come within 10 uV ([RANGE]). Read offset-grade data
+   only after that.
 
 `range_sel` may change at any time outside calibration; the range moves about three cycles
-after the pin. During calibration the filter is held in the 150 Hz configuration.
+after the pin. A range change leaves the output where it was: with 0.3 V of DC input, either
+sign, the first sample after a change in either direction moves by at most 4.5 uV, the output
+stays within 123 uV of the new range's level, and it is within 10 uV of that level after at
+most 505 conversions at 40 Hz and 276 at 150 Hz, against 1946 and 513 for each range's own step
+from zero to the same level (transistors, nominal part at every corner and two mismatch samples
+at tt, [RANGE]). The two ranges' trimmed levels differ by up to about 28 uV, so the output moves
+by that much after a change. During calibration the filter is held in the 150 Hz configuration.
 
 ### Output sampling
 
@@ -87,19 +102,19 @@ mismatch samples at each corner. Offsets are referred to the input.
 | Parameter | Range | Min | Typ (tt) | Max | Source |
 |---|---|---|---|---|---|
 | -3 dB frequency | 150 Hz | 149.88 | 149.88 | 149.88 | Hz, model, [CI] |
-| -3 dB frequency | 40 Hz | 39.966 | 39.967 | 39.967 | Hz, model, [CI] |
-| Largest difference of the normalised responses, 0.1 to 3 f-3dB | both | | 0.121 | 0.121 | dB, model, [CI] |
-| 10 to 90% step rise time | 150 Hz | 74.757 | 74.759 | 74.764 | cycles, transistors, [CI] |
-| 10 to 90% step rise time, model against transistors | 150 Hz | 0.014 | 0.017 | 0.023 | %, model, [CI] |
+| -3 dB frequency | 40 Hz | 39.959 | 39.960 | 39.960 | Hz, model, [CI] |
+| Largest difference of the normalised responses, 0.1 to 3 f-3dB | both | | 0.119 | 0.119 | dB, model, [CI] |
+| 10 to 90% step rise time | 150 Hz | 74.762 | 74.775 | 74.775 | cycles, transistors, [CI] |
+| 10 to 90% step rise time, model against transistors | 150 Hz | 0.019 | 0.037 | 0.037 | %, model, [CI] |
 | 10 to 90% step rise time | 40 Hz | | 280.3 | | cycles, transistors, tt, [CI] |
 | Rise time ratio, 40 Hz over 150 Hz | | | 3.750 | | transistors, [CI] |
-| Passband gain from the 150 Hz step | 150 Hz | -0.0023 | -0.0023 | -0.0004 | dB, transistors, [CI] |
-| THD at 0.8 Vpp differential, 50 Hz, noise on | 150 Hz | | -94.3 | -93.1 | dB, model, [CI] |
+| Passband gain from the 150 Hz step | 150 Hz | -0.0016 | -0.0007 | -0.0004 | dB, transistors, [CI] |
+| THD at 0.8 Vpp differential, 50 Hz, noise on | 150 Hz | | -95.0 | -93.7 | dB, model, [CI] |
 | THD at 0.8 Vpp differential, 50 Hz, noise off | 150 Hz | | -127.5 | -123.0 | dB, model, [REC] |
-| THD at 0.8 Vpp differential, 10 Hz, noise on | 40 Hz | | -87.5 | -86.3 | dB, model, [REC] |
-| Offset after calibration, larger of the two ranges | both | 30.4 | | 164.8 | uV, transistors, 15 samples, [CI] |
-| Offset before calibration | 150 Hz | 399 | | 1571 | uV, transistors, 15 samples, [CI] |
-| Integrated output noise, 0.05 Hz to fs/2 (estimate) | 150 Hz | 43.0 | | 53.6 | uVrms, [CI] |
+| THD at 0.8 Vpp differential, 10 Hz, noise on | 40 Hz | | -87.4 | -86.2 | dB, model, [REC] |
+| Offset after calibration, larger of the two ranges | both | 1.4 | | 67.2 | uV, transistors, 15 samples, [CI] |
+| Offset before calibration | 150 Hz | 7.6 | | 1971 | uV, transistors, 15 samples, [CI] |
+| Integrated output noise, 0.05 Hz to fs/2 (estimate) | 150 Hz | 39.2 | 43.3 | 49.9 | uVrms, [CI] |
 
 With noise on, the harmonic bins of the THD record hold mostly the filter's own noise at these
 levels; the model's distortion alone is the noise-off figure.
@@ -112,20 +127,23 @@ periodic noise analysis.
 
 | Parameter | Min | Typ (tt) | Max | Source |
 |---|---|---|---|---|
-| Calibration time, request to `done` | | 84 | 84 | cycles, transistors, [CI] |
-| Request at reset release, release to `done` | | 118 | | cycles, transistors, [CI] |
-| Trim DAC step, input-referred | 104.5 | | 121.9 | uV, transistors, [CI] |
-| Trim DAC range | 6.96 | | | mV, transistors, tt, [CI] |
-| Trimmed offset spread over 200 repeated calibrations of one part, sigma | 8.6 | 9.0 | 10.0 | uV, model, [REC] |
-| Drift of the trimmed offset, 0 to 70 C, calibrated at 27 C | 0.41 | | 4.21 | uV/C, transistors, 4 tt samples, [CI] |
+| Calibration time, request to `done` | | 94 | 94 | cycles, transistors, [CI] |
+| Request at reset release, release to `done` | | 128 | | cycles, transistors, [CI] |
+| Trim DAC step (one LSB, bit 1 of the code), input-referred | 104.0 | 111.0 | 121.3 | uV, transistors, [CI] |
+| Half-LSB cell (bit 0) over the LSB step | 0.511 | 0.515 | 0.516 | transistors, [CI] |
+| Quarter-LSB cell (last decision only) over the LSB step | 0.258 | | 0.275 | transistors, [CI] |
+| DNL at the code's carries | | 0.329 | 0.388 | half-LSB, transistors, [CI] |
+| Trim DAC range | 6.86 | | | mV, transistors, tt, [CI] |
+| Trimmed offset spread over 200 repeated calibrations of one part, sigma (two code levels where the part's null lies near the final threshold) | 7.4 | 44.3 | 44.3 | uV, model, [REC] |
+| Drift of the trimmed offset, 0 to 70 C, calibrated at 27 C | 0.49 | | 3.75 | uV/C, transistors, 4 tt samples, [CI] |
 
 ### Supply and area
 
 | Parameter | Min | Typ | Max | Source |
 |---|---|---|---|---|
-| Supply current while filtering | 38.4 | | 39.9 | uA at tt, transistors, 5 samples, [CI] |
+| Supply current while filtering | 38.3 | | 39.6 | uA at tt, transistors, 5 samples, [CI] |
 | Drawn OTA with its trim DAC (one of two) | | 142.4 x 157.9 | | um, GDS bounding box, 22,485 um2 |
-| Calibration logic, routed | | 2965 | | um2 of cells (339 cells), [FLOW] |
+| Calibration logic, routed | | 3256.9 | | um2 of cells (396 cells), [FLOW] |
 
 ## Aliasing
 
@@ -134,16 +152,17 @@ passband with the filter's gain at the folded frequency. A tone at 32.818 kHz co
 with a gain of 0.99, and pickup at exactly 32.768 kHz becomes an offset that depends on its phase
 and that calibration never sees (model, [REC]). On the transistors at tt, 100 uV at 32.768 kHz
 moved the trimmed offset by 99.8 uV with its peak at the sampling instant and by 0.3 uV with
-its zero crossing there, and left the codes as they were ([R9]). The IA must therefore attenuate its output
+its zero crossing there, and left the codes as they were ([R9], on the netlist before the 8-bit
+codes). The IA must therefore attenuate its output
 within the passband of every multiple of 32.768 kHz by whatever the channel needs below its
 in-band level. For example, to keep a 10 mVrms tone at the IA output below the filter's own
-noise of about 54 uVrms, the IA must give 45 dB at 32.768 kHz plus or minus 150 Hz and at its
+noise of about 50 uVrms, the IA must give 46 dB at 32.768 kHz plus or minus 150 Hz and at its
 multiples. A continuous-time pre-filter would do the same job and is not part of BALF.
 
 ## Plots
 
 Magnitude response of both ranges from the model at each corner, with points from a two-pole
-fit to the transistors' step at tt. The fits put f-3dB at 149.90 Hz and 39.99 Hz, within 0.06%
+fit to the transistors' step at tt. The fits put f-3dB at 149.84 Hz and 39.97 Hz, within 0.03%
 of the model (`make datasheet` on the [CI] run prints them):
 
 ![magnitude response](datasheet_response.png)
@@ -163,21 +182,21 @@ The drawn OTA with its trim DAC:
 
 ## Not met yet
 
-- The drift of the trimmed offset (stretch row of 2 uV/C) is 0.41 to 4.21 uV/C over four tt
+- The drift of the trimmed offset (stretch row of 2 uV/C) is 0.49 to 3.75 uV/C over four tt
   samples, two of them outside, because the trim step follows the input pair's gm over
   temperature.
-- The 120 uV stretch row of the trimmed offset is missed by one sample in 15 (164.8 uV at
-  ss_cold); the 200 uV row holds everywhere.
-- After `done` and after a range change the output needs the settling times above, and a range
-  change with a DC input moves the output by about 100 mV for hundreds of cycles, because the
-  added half of CA joins at its zero-signal charge. A fix was tried and not kept.
+- After `done` the output settles like a step from zero to its level (host sequence, step 5).
 
 ## Runs
 
-- [CI]: the sign-off in the clean-clone CI run of commit fdd17fc (25 December 2026), which
+- [CI]: the sign-off in the clean-clone CI run of commit be4cade (25 December 2026), which
   ended in `SIGNOFF PASS`. The plots come from the same run's folders (`make datasheet`).
 - [LONG]: `make whole-long` at each corner, `runs/whole_long_tt.txt`, `runs/whole_long_ss_cold.txt`
-  and `runs/whole_long_ff_hot.txt`.
+  and `runs/whole_long_ff_hot.txt`, made on the netlist before the 8-bit codes.
+- [RANGE]: `make whole-long ... LONG_FLAGS=--both-ways`, both range changes with a DC input on the
+  netlist of commit b82fb49: `runs/whole_long_tt_both_p03.txt`, `runs/whole_long_ss_cold_both_p03.txt`
+  and `runs/whole_long_ff_hot_both_p03.txt` (nominal part, +0.3 V), and
+  `runs/whole_long_tt_both_m03.txt` (two mismatch samples, -0.3 V).
 - [REC]: `make model-records`, `runs/model_records.txt`.
 - [FLOW]: `make flow`, `runs/flow.txt`.
 - [R9]: the one-off `whole` run with a tone at fs, `runs/r9/r9_tone.txt`.

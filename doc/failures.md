@@ -235,6 +235,12 @@ The offset row (200 uV, five mismatch samples a corner) took three attempts at t
   pole check, and the trim codes of the same seeds moved by up to 15 steps, by all appearances
   because the removed switches shift the mismatch draws of every device after `balf_sc` (not
   checked device by device), which would void every record with mismatch samples. It was reverted until those records can be made again.
+  It is now in, with the bank parked on vcm while `cal` is high (design review, G2), together
+  with the 8-bit codes and the larger bank that move the draws anyway. With 0.3 V of input the
+  first sample after either change moves by at most 4.5 uV and the output stays within
+  49.5 uV of the new range's level at every corner, and with -0.3 V on two tt samples by at
+  most 3.1 uV and 122.4 uV (`runs/whole_long_C_both_p03.txt`, `runs/whole_long_tt_both_m03.txt`). Start-up
+  stayed at 306 to 395 us over the three corners' mismatch samples.
 
 ## Noise
 
