@@ -576,10 +576,12 @@ Crossed corners
 that the specification's ranges allow beyond the three sign-off corners: fast and hot at 1.62 V
 (``ff_hot_low``, low R and C), slow transistors with low resistors and capacitors (``ss_cold_lowrc``,
 0 C, 1.62 V) and fast transistors with high ones (``ff_hot_highrc``, 70 C, 1.98 V). The OTA is
-the drawn one, extracted. In the run of 24 December 2026 at the configuration's default reltol
-(``runs/crossings/crossings.txt``) every block works and every figure is inside its row: trim
-step 104.7 to 121.8 uV and range at least 6.49 mV, lowest margins 60.4 deg (OTA1), 88.1 deg
-(OTA2) and 78.1 deg (common-mode loops), gap at least 12.5 ns with the early phases off at
-least 4.3 ns before, comparator decisions within 11.9 ns, and the 150 Hz step's rise 74.71 to
-74.77 cycles with its gain within 0.0011 dB. Nothing
-needed mending, so no crossing became a project row.
+the drawn one, extracted. In the run of 25 December 2026 on the netlist of commit 5cf1640 (8-bit
+DAC with the quarter cell, C1 = C5 = 15 units and CA's bank of G2 and G7), at the
+configuration's default reltol (``runs/crossings/crossings.txt``), every block works and every
+figure is inside its row: trim step 104.2 to 121.2 uV and range at least 6.40 mV, lowest
+margins 60.7 deg (OTA1), 88.1 deg (OTA2) and 80.1 deg (common-mode loops), gap at least 12.5
+ns with the early phases off at least 4.3 ns before, comparator decisions within 11.9 ns, and
+the 150 Hz step's rise 74.75 to 74.78 cycles with its gain within 0.001 dB. The run of 24
+December 2026, on the 7-bit DAC, gave a step of 104.7 to 121.8 uV and a range of at least 6.49
+mV. Nothing needed mending, so no crossing became a project row.

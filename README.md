@@ -72,7 +72,8 @@ mismatch samples at each corner (tt 27 C 1.8 V, ss_cold 0 C 1.62 V, ff_hot 70 C 
 The trim step and range over the whole space that the specification allows (0 to 70 C, 1.62 to
 1.98 V, three process corners, `runs/f3_trim_pvt.txt`, 8-bit DAC) are 103.0 to 122.3 uV and at
 least 6.345 mV, with the DNL of the code's carries at most 0.44 half-LSB; the crossed corners are
-in `runs/crossings/crossings.txt` (7-bit DAC). On the netlist before the 8-bit codes, the
+in `runs/crossings/crossings.txt` (step 104.2 to 121.2 uV, range at least 6.40 mV, every block's
+figures inside their rows). On the netlist before the 8-bit codes, the
 fitted offsets agreed with settled long runs within 4.0 uV at all three corners
 (`runs/whole_long_tt.txt`, `..._ss_cold.txt`, `..._ff_hot.txt`).
 
