@@ -301,8 +301,9 @@ one; a status names the sign-off run it was read from.
        project's ``early`` rows, which start after every locked row, ran until 1906 s with the
        faults after them until 2012 s. 14,246 CPU-seconds need 1781 s on 8 cores even when
        packed without a gap, so the wall time can come under 30 minutes only with less CPU
-       time, not by order alone. Status: wall time met in one of four runs, CPU at the edge of
-       the budget (G8).
+       time, not by order alone. The next run (commit 5cf1640, ``early``'s rows first among the
+       project's rows) took 2050 s with 14,872 CPU-seconds, ``early`` ending at 1899 s. Status:
+       wall time met in one of five runs, CPU over the budget in the last of them (G8).
    * - F5
      - Flicker noise seen by one 244 us decision is frozen into the trim code, and its variance
        falls only logarithmically with a longer decision, so repeats or longer decisions do not
@@ -432,8 +433,9 @@ one; a status names the sign-off run it was read from.
        s a run on average against 558 in the run of commit fdd17fc: the calibration's ten more
        cycles, the untrimmed window's 40 more (failure notes) and the spread from run to run,
        which took ``ranges`` and ``step``, of the same length as before, 17% and 33% longer in the
-       same run.
-       ``ci_wall_time`` stays in ``signoff/pending``.
+       same run. The run of commit 5cf1640 used 14,872 CPU-seconds, over the budget, and took
+       2050 s. ``ci_wall_time`` stays in ``signoff/pending``; the CPU time has to come down
+       before the wall time can.
 
 Noise estimate
 --------------

@@ -97,8 +97,9 @@ Not met, or not built yet:
   change in either direction moves by at most 4.5 uV and the output stays within 123 uV of the
   new range's level, settling inside 10 uV well before the range's own step would
   (`runs/whole_long_{tt,ss_cold,ff_hot}_both_p03.txt`, `runs/whole_long_tt_both_m03.txt`).
-- CI's wall time is over its 30-minute aim: 2080 s in the clean-clone run of commit be4cade,
-  with 14,246 CPU-seconds against a budget of 14,400 (Continuous integration, below).
+- CI's wall time is over its 30-minute aim: 2080 and 2050 s in the clean-clone runs of commits
+  be4cade and 5cf1640, with 14,246 and 14,872 CPU-seconds against a budget of 14,400
+  (Continuous integration, below).
 
 ## The drawn OTA
 
@@ -125,8 +126,10 @@ carries the OTA's DC gain (its slope at zero), offset, swing and compression. Ad
 OTA's input are the trim DAC's correction for the code and the OTA's seeded noise: flicker as
 a sum of first-order processes a factor of four apart, and thermal noise, as one charge
 transfer samples it while filtering and averaged over each phase while calibrating. In calibration each OTA integrates its residual onto its load with its gm until the
-comparator is strobed. A bank of CA that joins at a range change brings no charge, as in the
-circuit.
+comparator is strobed; OTA1's load there is CA alone, since the circuit parks CA's bank on vcm
+while `cal` is high. A bank of CA that joins at a range change carries V1's charge, as in the
+circuit, where its bottom plate follows OTA1's output whenever `cal` is low, so the output
+holds.
 
 The `model` bench (`balf/model.py`) takes every parameter from block simulations that it makes
 at the same corner (`balf/blocks.py`): the capacitor units of both ranges from the netlist that
@@ -242,7 +245,13 @@ leaves the `ota` runs without a DAC step at every corner, `c4_bank_short` takes 
 failures). The seconds are each run's time from its folder, which moves from run to run on
 the same machine: in this run `ranges` and `step`, of the same length as before, took 17% and
 33% more than in the run of commit fdd17fc (2120 s, 12,773 CPU-seconds), and earlier runs of
-the 7-bit design took 1766 and 1903 s (commits c6aa052 and e534d4d).
+the 7-bit design took 1766 and 1903 s (commits c6aa052 and e534d4d). The next clean-clone run,
+of commit 5cf1640 (`early`'s rows moved first among the project's rows, documents and records),
+gave the same figure in every row and the same verdicts in 2050 s of wall time with 14,872
+CPU-seconds, over the budget: `whole` took 10,372 of them (9,493 before), and `early` ended at
+1899 s against 1906 s. A run's CPU time grows by up to half when all 8 cores are busy: `step`
+took 223 to 252 s a run at the crossed corners with two runs at a time
+(`runs/crossings/crossings.txt`) and 336 to 433 s in CI.
 
 CPU time of each bench and corner in the run of commit be4cade (from the run folders,
 `runs/cpu_table.py`; seconds, one thread a run; "ends at" is seconds from the first start):
