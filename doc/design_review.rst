@@ -258,11 +258,12 @@ one; a status names the sign-off run it was read from.
        sample after a change moves by 0.1 to 4.5 uV, the output stays within 22.5 to 49.5 uV of
        the new range's level, and within 10 uV of it after 49 to 384 cycles at 40 Hz and 108 to
        276 back at 150 Hz, against 1946 and 513 for each range's own step. With -0.3 V at tt
-       (samples 1 and 2): 2.3 and 3.1 uV, within 14.0 and 122.4 uV, settled after 234 and 505
-       cycles at 40 Hz and 2 and 137 back at 150 Hz. The two ranges' settled levels differ by up
+       (samples 1 and 2): steps of 2.3 and 3.1 uV, the output within 14.0 and 87.8 uV of the
+       40 Hz level and settled after 234 and 505 cycles, and within 10.6 and 122.4 uV of the
+       150 Hz level and settled after 2 and 137 cycles on the way back. The two ranges' settled levels differ by up
        to 28 uV, which is what the output moves by. Start-up stays inside its row with the bank
        on vcmi in the 150 Hz range: 306 to 395 us over the 15 samples, 306 to 390 us at ss_cold (clean-clone CI run of commit be4cade, 25 December 2026).
-       The records with 0 V input above (``runs/whole_long_C.txt``, ``..._dc_p03.txt``,
+       The earlier records above (``runs/whole_long_C.txt``, ``..._dc_p03.txt``,
        ``..._dc_m03.txt``, ``..._r40.txt``) describe the netlist before G1, G2 and G7.
    * - F4
      - CI's wall time was over its 30-minute aim, and the noise, drift and drawn-OTA benches add to it.

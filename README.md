@@ -249,9 +249,10 @@ the 7-bit design took 1766 and 1903 s (commits c6aa052 and e534d4d). The next cl
 of commit 5cf1640 (`early`'s rows moved first among the project's rows, documents and records),
 gave the same figure in every row and the same verdicts in 2050 s of wall time with 14,872
 CPU-seconds, over the budget: `whole` took 10,372 of them (9,493 before), and `early` ended at
-1899 s against 1906 s. A run's CPU time grows by up to half when all 8 cores are busy: `step`
-took 223 to 252 s a run at the crossed corners with two runs at a time
-(`runs/crossings/crossings.txt`) and 336 to 433 s in CI.
+1899 s against 1906 s. A run's CPU time appears to grow by about half or more when all 8
+cores are busy: `step` took 223 to 252 s a run at the crossed corners with two runs at a time
+(`runs/crossings/crossings.txt`) and 336 to 433 s at the sign-off corners in CI (not the same
+corners, so this is an indication, not a measurement).
 
 CPU time of each bench and corner in the run of commit be4cade (from the run folders,
 `runs/cpu_table.py`; seconds, one thread a run; "ends at" is seconds from the first start):
