@@ -91,5 +91,5 @@ XKP outp vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=12 mult=12
 XKN outn vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=12 mult=12
 
 * trim DAC on the folding nodes (fb feeds outp)
-XDAC vdd vss ibn vcasn fb fa sign mag5 mag4 mag3 mag2 mag1 mag0 half quarter balf_trimdac
+XDAC vdd vss ibp vcasn fb fa sign mag5 mag4 mag3 mag2 mag1 mag0 half quarter balf_trimdac
 .ends balf_ota
