@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/balf.toml
 RTL := rtl/balf_cal.sv rtl/balf_cal_cosim.sv
 
-.PHONY: all venv layout layout-picture test pytest logic whole whole-long signoff trim-pvt crossings model-records datasheet clean
+.PHONY: all venv layout layout-picture test pytest logic whole whole-long signoff trim-pvt ota-mismatch-dac crossings model-records datasheet clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT ?= klayout
@@ -72,18 +72,36 @@ signoff: all
 
 # Long records outside CI; each writes its table under runs/
 
-# trim step and range over supply and temperature at the three process corners
+# trim step and range over supply and temperature at the three process corners, and at the
+# crossed corners of runs/crossings/crossings.toml (slow transistors with low resistors, fast with high)
 trim-pvt: all
 	signoff sim $(CONFIG) ota --corner tt,ss_cold,ff_hot --samples 0 --at temp=0,27,70 \
 		--at vdd=1.62,1.8,1.98 -j 2 --out build/trim_pvt > build/trim_pvt.log
-	{ echo "F3: trim step and range of the nominal OTA over supply and temperature (make trim-pvt)"; \
+	signoff sim runs/crossings/crossings.toml ota --corner ss_cold_lowrc,ff_hot_highrc --samples 0 \
+		--at temp=0,27,70 --at vdd=1.62,1.8,1.98 -j 2 --out build/trim_pvt_crossed > build/trim_pvt_crossed.log
+	{ echo "F3 and G6: trim step and range of the nominal OTA over supply and temperature (make trim-pvt)"; \
 	  echo "Each run is the ota bench without mismatch, on the drawn OTA's extracted netlist. A run's"; \
-	  echo "name gives the process and RC of a sign-off corner (tt, ss of ss_cold, ff of ff_hot), then"; \
-	  echo "the temperature and the supply. Made on $$(date +%F). The row lines say \"on the schematic\""; \
-	  echo "because the bench's CMFB and kit cells are schematics; the OTA itself is extracted."; \
-	  echo; grep '^row' build/trim_pvt.log; echo; \
-	  $(PYTHON) runs/sweep_table.py build/trim_pvt/spec/ota dac_lsb_uv dac_range_mv offset_mv; \
+	  echo "name gives the process and RC of a corner (tt, ss with high R and C of ss_cold, ff with low"; \
+	  echo "R and C of ff_hot, and crossed, ss with low R and C of ss_cold_lowrc, ff with high R and C of"; \
+	  echo "ff_hot_highrc), then the temperature and the supply. Made on $$(date +%F). The row lines say"; \
+	  echo "\"on the schematic\" because the bench's CMFB and kit cells are schematics; the OTA itself is"; \
+	  echo "extracted. The dac_range row is judged at tt, 27 C and 1.8 V alone; it is printed for all."; \
+	  echo; echo "Sign-off corners:"; grep '^row' build/trim_pvt.log; \
+	  echo; echo "Crossed corners:"; grep '^row' build/trim_pvt_crossed.log; echo; \
+	  $(PYTHON) runs/sweep_table.py build/trim_pvt/spec/ota dac_lsb_uv dac_range_mv offset_mv; echo; \
+	  $(PYTHON) runs/sweep_table.py build/trim_pvt_crossed/spec/ota dac_lsb_uv dac_range_mv offset_mv; \
 	} > runs/f3_trim_pvt.txt
+
+# trim step and range of every tt mismatch sample of the ota bench
+ota-mismatch-dac: all
+	$(PYTHON) runs/ota_mismatch_dac/make_deck.py
+	signoff sim runs/ota_mismatch_dac/ota_mismatch.toml ota_steps --corner tt --samples 30 -j 2 \
+		--out build/ota_mismatch_dac > build/ota_mismatch_dac.log
+	{ echo "The trim DAC's step and range over the 30 tt mismatch samples of the ota bench (make ota-mismatch-dac)"; \
+	  echo; echo "Each sample is the ota bench with the DAC measured as at nominal (runs/ota_mismatch_dac/ota_steps.sp),"; \
+	  echo "on the drawn OTA's extracted netlist. Made on $$(date +%F)."; echo; \
+	  $(PYTHON) runs/ota_mismatch_dac.py build/ota_mismatch_dac/spec/ota_steps; \
+	} > runs/ota_mismatch_dac.txt
 
 # each block's shortest bench at the crossed corners of runs/crossings/crossings.toml
 CROSSING_BENCHES := ota loop clkgen comparator step

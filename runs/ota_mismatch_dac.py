@@ -1,10 +1,10 @@
 """Table of the trim DAC's step and range over the tt mismatch samples of an ota run folder.
 
-    python3 runs/ota_mismatch_dac.py build/signoff/balf/spec/ota > runs/ota_mismatch_dac.txt
+    python3 runs/ota_mismatch_dac.py build/ota_mismatch_dac/spec/ota_steps   (make ota-mismatch-dac)
 
 Reads offset_mv, dac_lsb_uv and dac_range_mv from tt_sample_N/run.log (N = 1, 2, ...) and
-fails when a log or a figure is missing. It serves only runs made before the ota bench stopped
-measuring the DAC in its mismatch samples (runs/ota_mismatch_dac.txt names the one used).
+fails when a log or a figure is missing. The sign-off's ota bench measures the DAC at nominal
+only, so the samples come from runs/ota_mismatch_dac/ota_steps.sp, which measures it in each.
 """
 
 import re

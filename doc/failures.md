@@ -38,6 +38,16 @@ They are grouped by block and kept in the order they were found.
   carry at 0.30 to 0.39 half-LSB at the three corners (`signoff sim signoff/balf.toml ota
   --corner tt,ss_cold,ff_hot --samples 0`, 25 December 2026).
 
+- **The first gm-tracking reference moved the trim step by about 3% with the transistor
+  corner.** Its dV resistor was 0.35 um wide. The kit's res_high_po model takes the poly's
+  critical dimension from the transistor corner, and at that width dV was 28.88 mV at tt,
+  27.95 mV at ss and 29.88 mV at ff with the resistors at nominal (operating points of the
+  reference at 27 C from a scratch deck that is not kept). Over the sign-off and crossed
+  corners the step spread from 85.5 to 121.1 uV (the `ota` bench on the OTA's schematic, 0 to
+  70 C, 25 December 2026). The resistor is now two 1 um by 44.1 um pieces in series, which
+  leaves dV within 1.1% of tt at ss and ff (29.15, 29.47 and 29.80 mV). With it and the
+  replica's final 60/6 size, the step spreads from 89.2 to 120.5 uV over the same runs.
+
 - **OTA1's output common mode sat 16 to 20 mV from vcm in one mismatch sample, so `whole`
   missed its start-up row (3355 us) once the offset fix below was in.** cmref came from one sink
   unit into a twin of the output source, while the output source carries five sink units less
