@@ -51,6 +51,23 @@ proc device {name kind w l x y turn} {
     identify $name
 }
 
+# one generated poly resistor for each size, turned along x. The kit has
+# generators only for its fixed widths, so the 0.35 um one draws every width
+# with its limit lifted.
+proc resistor {name w l x y} {
+    global cells
+    set key "res/$w/$l"
+    if {![info exists cells($key)]} {
+        box values 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 gen_$name w $w l $l wmax $w guard 0
+        select cell gen_$name
+        set cells($key) [instance list celldef]
+        delete
+    }
+    getcell $cells($key) 90 child 0 0 parent [internal $x] [internal $y]
+    identify $name
+}
+
 # placement list of one row: {name kind w l gate drain source ?x?}
 # Single-finger devices stand in a row inside their own tap ring. Every pin
 # drops on metal2 to a metal3 track of its row, and a net that leaves the row
@@ -174,7 +191,7 @@ proc drops {row} {
         }
         set ch [expr {$t && (!$b || $what ne "g") ? "t" : "b"}]
         set ty $track_y($row,$ch,$net)
-        if {$what eq "ring"} {
+        if {$what in {ring at}} {
             lassign $name px py
             tile via1 $px $py 0.32 0.26
         } else {
@@ -275,10 +292,13 @@ proc centre {name} {
 
 # ---------------------------------------------------------------- OTA rows
 
-# tail, output sources, bias diode and CMFB reference, all 8/4
+# tail, output sources, bias diode, CMFB reference and the DAC's replica tail,
+# all 8/4 and mirrored round XBP and XBR2. The reference's XGI stands beside
+# XBC1 outside the dummies, since no place inside keeps the row symmetric.
 set y 0.0
 place_row ptop p $y {
     {XDT0 p 8 4 vdd vdd vdd}
+    {XGT1 p 8 4 ibp gs vdd}
     {XT1 p 8 4 ibp cs vdd}
     {XT2 p 8 4 ibp cs vdd}
     {XBR7a p 8 4 ibp cmref vdd}
@@ -295,11 +315,13 @@ place_row ptop p $y {
     {XBR7d p 8 4 ibp cmref vdd}
     {XT7 p 8 4 ibp cs vdd}
     {XT8 p 8 4 ibp cs vdd}
+    {XGT2 p 8 4 ibp gs vdd}
     {XDT1 p 8 4 vdd vdd vdd}
+    {XGI p 8 4 ibp gh vdd}
     {XBC1 p 8 8 ibp vcasn vdd}
 }
 ring ptop vdd
-lassign [channels ptop {vdd cs pa pb vcasn} {ibp cmc cmref}] top bottom
+lassign [channels ptop {vdd cs {pa gh} pb vcasn gs} {ibp cmc cmref}] top bottom
 
 # PMOS cascodes in ABBA order round the vcasp diode
 set above {vdd pa pb outn outp xp}
@@ -404,46 +426,50 @@ lassign [channels ncas $above {vcasn}] top bottom
 
 # ---------------------------------------------------------------- trim DAC
 
-# ladder units in ladder order between dummies, 2/15.5 on vbn (ibn) but XU5b at 1.91
+# ladder units in ladder order, then the reference's diode and mirror, all
+# between dummies (2/15.5 on vbt, XU5b at 1.91 and the mirror at 2/16)
 set above {
     vss
     {b5 b4 b3 b2 b1 b0 bh bq dump}
     {m5 m4 m3 m2 m1 m0 mh mq mt}
-    {n1 n3 n5 n7}
-    {n2 n4 n6}
+    {n1 n3 n5 n7 da}
+    {n2 n4 n6 vbt}
 }
-set y [expr {[row_y $bottom $above 0 n] - 8.25}]
+set y [expr {[row_y $bottom $above 0 n] - 8.5}]
 place_row ladder n $y {
     {XDL0 n 2 15.5 vss vss vss}
-    {XU5a n 2 15.5 ibn b5 m5}
-    {XU5b n 1.91 15.5 ibn m5 vss}
-    {XR1 n 2 15.5 ibn n1 vss}
-    {XU4a n 2 15.5 ibn b4 m4}
-    {XU4b n 2 15.5 ibn m4 n1}
-    {XR2 n 2 15.5 ibn n2 n1}
-    {XU3a n 2 15.5 ibn b3 m3}
-    {XU3b n 2 15.5 ibn m3 n2}
-    {XR3 n 2 15.5 ibn n3 n2}
-    {XU2a n 2 15.5 ibn b2 m2}
-    {XU2b n 2 15.5 ibn m2 n3}
-    {XR4 n 2 15.5 ibn n4 n3}
-    {XU1a n 2 15.5 ibn b1 m1}
-    {XU1b n 2 15.5 ibn m1 n4}
-    {XR5 n 2 15.5 ibn n5 n4}
-    {XU0a n 2 15.5 ibn b0 m0}
-    {XU0b n 2 15.5 ibn m0 n5}
-    {XR6 n 2 15.5 ibn n6 n5}
-    {XUha n 2 15.5 ibn bh mh}
-    {XUhb n 2 15.5 ibn mh n6}
-    {XR7 n 2 15.5 ibn n7 n6}
-    {XUqa n 2 15.5 ibn bq mq}
-    {XUqb n 2 15.5 ibn mq n7}
-    {XUta n 2 15.5 ibn dump mt}
-    {XUtb n 2 15.5 ibn mt n7}
+    {XU5a n 2 15.5 vbt b5 m5}
+    {XU5b n 1.91 15.5 vbt m5 vss}
+    {XR1 n 2 15.5 vbt n1 vss}
+    {XU4a n 2 15.5 vbt b4 m4}
+    {XU4b n 2 15.5 vbt m4 n1}
+    {XR2 n 2 15.5 vbt n2 n1}
+    {XU3a n 2 15.5 vbt b3 m3}
+    {XU3b n 2 15.5 vbt m3 n2}
+    {XR3 n 2 15.5 vbt n3 n2}
+    {XU2a n 2 15.5 vbt b2 m2}
+    {XU2b n 2 15.5 vbt m2 n3}
+    {XR4 n 2 15.5 vbt n4 n3}
+    {XU1a n 2 15.5 vbt b1 m1}
+    {XU1b n 2 15.5 vbt m1 n4}
+    {XR5 n 2 15.5 vbt n5 n4}
+    {XU0a n 2 15.5 vbt b0 m0}
+    {XU0b n 2 15.5 vbt m0 n5}
+    {XR6 n 2 15.5 vbt n6 n5}
+    {XUha n 2 15.5 vbt bh mh}
+    {XUhb n 2 15.5 vbt mh n6}
+    {XR7 n 2 15.5 vbt n7 n6}
+    {XUqa n 2 15.5 vbt bq mq}
+    {XUqb n 2 15.5 vbt mq n7}
+    {XUta n 2 15.5 vbt dump mt}
+    {XUtb n 2 15.5 vbt mt n7}
+    {XGD n 2 15.5 vbt vbt vss}
+    {XGM2 n 2 16 da vbt vss}
+    {XGM1 n 2 16 da da vss}
     {XDL1 n 2 15.5 vss vss vss}
 } 1
 ring ladder vss
-lassign [channels ladder $above {ibn}] top bottom
+lassign [channels ladder $above {vbt}] top bottom
 
 # steering switches under their ladder stage, each bit with its inverter's nfet
 set above {
@@ -489,7 +515,60 @@ lassign [channels invp $above {
     {mag5 mag4 mag3 mag2 mag1 mag0 half quarter sign}
 }] top bottom
 
-foreach row {ptop pcas pair nsink ncas ladder sw invp} {
+# replica pair in its own well on gs, three 20/6 fingers a side in ABBAAB
+# order between dummies, at the right under the switches
+set above {gs da vbt}
+set y [row_y $bottom $above 20 p]
+place_row rep p $y {
+    {XDG0 p 20 6 gs gs gs 68.0}
+    {XGA1 p 20 6 gh da gs}
+    {XGB1 p 20 6 gl vbt gs}
+    {XGB2 p 20 6 gl vbt gs}
+    {XGA2 p 20 6 gh da gs}
+    {XGA3 p 20 6 gh da gs}
+    {XGB3 p 20 6 gl vbt gs}
+    {XDG1 p 20 6 gs gs gs}
+}
+ring rep gs
+lassign [channels rep $above {gh gl}] top bottom
+
+# reference resistors left of the pair, turned along the row with their right
+# ends lined up and joined in series on metal1: {name w l right left}
+set res_pitch 2.3
+set res_right 59.0
+set list {
+    {XGL4 0.35 68 vss gl3}
+    {XGL3 0.35 68 gl2 gl3}
+    {XGL2 0.35 68 gl2 gl1}
+    {XGL1 0.35 68 gl gl1}
+    {XGR2 1 44.1 gl gr}
+    {XGR1 1 44.1 gh gr}
+}
+set k 0
+set last {}
+foreach entry $list {
+    lassign $entry name w l right left
+    set ry [expr {$y + ([llength $list] - 1) / 2.0 * $res_pitch - $k * $res_pitch}]
+    set ends [list [expr {$res_right - $l - 2.0}] $left $res_right $right]
+    resistor $name $w $l [expr {$res_right - $l / 2.0 - 1.0}] $ry
+    foreach {x net} $ends {x_last net_last} [lindex $last 1] {
+        if {$net eq $net_last} {
+            rect m1 [expr {$x - 0.13}] $ry [expr {$x + 0.13}] [lindex $last 0]
+        }
+    }
+    set last [list $ry $ends]
+    set terminals($name) $ry
+    incr k
+}
+dict set rows res [list n $y [expr {$res_right - 68 - 3.6}] [expr {$res_right + 1.6}] \
+    [expr {([llength $list] - 1) / 2.0 * $res_pitch + 1.0}]]
+ring res vss
+channels res {vss} {}
+lappend pins(res) [list vss at [list $res_right $terminals(XGL4)]]
+lappend pins(rep) [list gl at [list [expr {$res_right - 0.55}] $terminals(XGR2)]]
+lappend pins(rep) [list gh at [list [expr {$res_right + 0.55}] $terminals(XGR1)]]
+
+foreach row {ptop pcas pair nsink ncas ladder sw invp rep res} {
     drops $row
 }
 
@@ -498,9 +577,8 @@ foreach row {ptop pcas pair nsink ncas ladder sw invp} {
 set k 0
 foreach {net rows_joined} {
     vdd {ptop pcas ncas invp}
-    vss {nsink ncas ladder sw}
+    vss {nsink ncas ladder sw res}
     cs {ptop pair}
-    ibn {nsink ladder}
     cmref {ptop nsink}
     pa {ptop pcas}
     pb {ptop pcas}
@@ -521,11 +599,17 @@ foreach {bit unit} {5 XU5a 4 XU4a 3 XU3a 2 XU2a 1 XU1a 0 XU0a h XUha q XUqa} {
     riser b$bit [expr {[centre $unit] - 0.34}] {ladder sw}
 }
 riser dump [expr {[centre XUta] - 0.34}] {ladder sw}
+riser vbt [expr {[centre XGD] - 0.34}] {ladder rep}
+riser da [expr {[centre XGM1] - 0.34}] {ladder rep}
 foreach bit {s 5 4 3 2 1 0 h q} {
     set name [bit_name $bit]
     riser $name [expr {[centre XI${bit}n] + 0.5}] {sw invp}
     riser ${name}b [expr {[centre XI${bit}n] - 0.9}] {sw invp}
 }
+
+# replica tail and gate level down the right side
+riser gs 128.0 {ptop rep}
+riser gh 129.0 {ptop rep}
 
 # ---------------------------------------------------------------- compensation
 

@@ -106,8 +106,9 @@ Not met, or not built yet:
 `layout/balf_ota.tcl` draws `balf_ota` with its trim DAC from the kit's Magic device
 generators: a common-centroid input pair with dummies, interdigitated folding sinks and
 cascodes, the DAC's ladder units (down to the quarter-LSB cell and its Iref/256 termination)
-in one matched row with dummies, the compensation MIM units,
-guard rings and well ties, every port labelled on metal. It is 142.4 um by 157.9 um (22,485
+in one matched row with dummies, the DAC's reference (a replica of the input pair in its own
+well, its mirror beside the ladder and a row of poly resistors), the compensation MIM units,
+guard rings and well ties, every port labelled on metal. It is 144.4 um by 188.0 um (27,147
 um², from the GDS's bounding box). `signoff/balf_ota.toml` checks it with the kit's KLayout DRC
 deck and Magic's full rules, LVS with Netgen and the `ota` bench on the extracted netlist, and
 a planted fault (a ladder unit's gate on the wrong net) must fail LVS.

@@ -142,7 +142,7 @@ periodic noise analysis.
 | Parameter | Min | Typ | Max | Source |
 |---|---|---|---|---|
 | Supply current while filtering | 38.3 | | 39.6 | uA at tt, transistors, 5 samples, [CI] |
-| Drawn OTA with its trim DAC (one of two) | | 142.4 x 157.9 | | um, GDS bounding box, 22,485 um2 |
+| Drawn OTA with its trim DAC (one of two) | | 144.4 x 188.0 | | um, GDS bounding box, 27,147 um2 |
 | Calibration logic, routed | | 3256.9 | | um2 of cells (396 cells), [FLOW] |
 
 ## Aliasing
