@@ -516,7 +516,7 @@ lassign [channels invp $above {
 }] top bottom
 
 # replica pair in its own well on gs, three 20/6 fingers a side in ABBAAB
-# order between dummies, at the right under the switches
+# order between dummies, at the bottom right
 set above {gs da vbt}
 set y [row_y $bottom $above 20 p]
 place_row rep p $y {
@@ -533,7 +533,8 @@ ring rep gs
 lassign [channels rep $above {gh gl}] top bottom
 
 # reference resistors left of the pair, turned along the row with their right
-# ends lined up and joined in series on metal1: {name w l right left}
+# ends lined up and joined in series on metal1: {name w l right left}. The
+# 2.3 um pitch keeps the RPM layers of neighbours 0.84 um apart (rpm.2).
 set res_pitch 2.3
 set res_right 59.0
 set list {
@@ -557,16 +558,18 @@ foreach entry $list {
         }
     }
     set last [list $ry $ends]
-    set terminals($name) $ry
+    set res_y($name) $ry
     incr k
 }
-dict set rows res [list n $y [expr {$res_right - 68 - 3.6}] [expr {$res_right + 1.6}] \
+
+# tap ring about 0.3 um outside the RPM layer
+dict set rows res [list n $y [expr {$res_right - 71.6}] [expr {$res_right + 1.6}] \
     [expr {([llength $list] - 1) / 2.0 * $res_pitch + 1.0}]]
 ring res vss
 channels res {vss} {}
-lappend pins(res) [list vss at [list $res_right $terminals(XGL4)]]
-lappend pins(rep) [list gl at [list [expr {$res_right - 0.55}] $terminals(XGR2)]]
-lappend pins(rep) [list gh at [list [expr {$res_right + 0.55}] $terminals(XGR1)]]
+lappend pins(res) [list vss at [list $res_right $res_y(XGL4)]]
+lappend pins(rep) [list gl at [list [expr {$res_right - 0.55}] $res_y(XGR2)]]
+lappend pins(rep) [list gh at [list [expr {$res_right + 0.55}] $res_y(XGR1)]]
 
 foreach row {ptop pcas pair nsink ncas ladder sw invp rep res} {
     drops $row

@@ -69,6 +69,13 @@ They are grouped by block and kept in the order they were found.
   ff_hot, the trim step at tt moved from 111.1 to 111.3 uV and the offset sigma fell from 0.82
   to 0.70 mV. Pair fingers of 30/3 failed LU.3 (diffusion more than 15 um from the ring's taps),
   so the pair is drawn as six 20/3 fingers a side, and the MIM array moved right by 28 um.
+- **The kit has no Magic generator for the reference's 1 um poly resistors.** It generates
+  `sky130_fd_pr__res_high_po` only in its fixed widths (0.35, 0.69, 1.41, 2.85 and 5.73 um), and
+  a call for the plain device stops with "No import routine". The layout script draws every
+  reference resistor with the 0.35 um generator and lifts its width limit for XGR1 and XGR2.
+  Magic extracts those two as `sky130_fd_pr__res_high_po` at w=1 and the others as
+  `sky130_fd_pr__res_high_po_0p35`, each with its body on the substrate, which the tap rings
+  tie to vss, and Netgen matches them to the schematic.
 
 ## Offset after calibration
 
