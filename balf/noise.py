@@ -33,6 +33,11 @@ UNIT_INSTANCES = {
     "cb": ("balf_sc_int2", ("xcb",)),
 }
 UNIT_CAP = "sky130_fd_pr__cap_mim_m3_1"
+# resistor elements inside the kit's poly resistor subcircuits, each with its own noise vectors
+RESISTOR_ELEMENTS = {
+    "sky130_fd_pr__res_high_po": ("rhead", "rbody"),
+    "sky130_fd_pr__res_high_po_0p35": ("x0.rhead", "x0.rbody"),
+}
 
 
 class NoiseError(Exception):
@@ -116,7 +121,7 @@ def _master(words):
 
 
 def ota_devices(text, top=OTA):
-    """Transistors of the OTA (with its DAC) as (path inside the OTA, kit model)."""
+    """Transistors and poly resistors of the OTA (with its DAC) as (path inside the OTA, kit model)."""
     cells = subcircuits(text)
     if top not in cells:
         raise NoiseError(f"no .subckt {top} in the netlist")
@@ -133,7 +138,7 @@ def ota_devices(text, top=OTA):
             name = prefix + words[0].lower()
             if master in cells:
                 walk(master, name + ".")
-            elif re.fullmatch(r"sky130_fd_pr__[np]fet_\w+", master):
+            elif re.fullmatch(r"sky130_fd_pr__[np]fet_\w+", master) or master in RESISTOR_ELEMENTS:
                 devices.append((name, master))
             elif not master.startswith("sky130_fd_pr__cap_"):
                 raise NoiseError(f"{cell}: {words[0]} is a {master}, whose noise the bench does not collect")
@@ -178,11 +183,20 @@ def vector_name(ota, phase, path, model):
     return f"onoise.m.xp{phase}.x{ota}.{path}.m{model}"
 
 
+def device_vectors(ota, phase, path, model):
+    """(total, flicker) noise vector names of one device, one pair for each resistor element."""
+    if model in RESISTOR_ELEMENTS:
+        return [(f"onoise_r.xp{phase}.x{ota}.{path}.{element}", f"onoise_r.xp{phase}.x{ota}.{path}.{element}_1overf")
+                for element in RESISTOR_ELEMENTS[model]]
+    base = vector_name(ota, phase, path, model)
+    return [(base, base + ".1overf")]
+
+
 def wanted(ota, phase, devices):
     names = ["onoise_spectrum", "inoise_spectrum"]
-    for path, model in devices:
-        base = vector_name(ota, phase, path, model)
-        names += [base, base + ".1overf"]
+    for device in devices:
+        for pair in device_vectors(ota, phase, *device):
+            names += pair
     return names
 
 
@@ -200,8 +214,9 @@ class Spectrum:
             raise NoiseError(f"OTA{ota} in p{phase}: input noise not positive")
         self.output = raw["onoise_spectrum"] ** 2
         self.gain = raw["onoise_spectrum"] / raw["inoise_spectrum"]
-        self.ota = sum(raw[vector_name(ota, phase, *device)] ** 2 for device in devices)
-        self.flicker = sum(raw[vector_name(ota, phase, *device) + ".1overf"] ** 2 for device in devices)
+        pairs = [pair for device in devices for pair in device_vectors(ota, phase, *device)]
+        self.ota = sum(raw[total] ** 2 for total, _ in pairs)
+        self.flicker = sum(raw[flicker] ** 2 for _, flicker in pairs)
         self.thermal = np.clip(self.ota - self.flicker, 0.0, None)
 
     def closed_loop_gain(self, low=100.0, high=10e3):

@@ -146,6 +146,31 @@ def test_ota_with_a_resistor_fails():
         noise.ota_devices("* empty\n")
 
 
+def test_poly_resistors_are_collected_by_element():
+    devices = noise.ota_devices((CASES / "poly_ota.spice").read_text())
+    assert devices == [("xpa", "sky130_fd_pr__pfet_01v8"), ("xr1", "sky130_fd_pr__res_high_po"),
+                       ("xr2", "sky130_fd_pr__res_high_po_0p35")]
+    names = noise.wanted(1, 2, devices)
+    assert "onoise_r.xp2.x1.xr1.rbody_1overf" in names
+    assert "onoise_r.xp2.x1.xr2.x0.rhead" in names
+
+    # each element's total and flicker add to the OTA's own noise
+    freq = np.array([1.0, 10.0])
+    raw = {"frequency": freq, "onoise_spectrum": np.full(2, 3.0), "inoise_spectrum": np.full(2, 1.5)}
+    for name in names[2:]:
+        raw[name] = np.zeros(2)
+    raw["onoise.m.xp2.x1.xpa.msky130_fd_pr__pfet_01v8"] = np.full(2, 1.0)
+    raw["onoise_r.xp2.x1.xr1.rbody"] = np.full(2, 2.0)
+    raw["onoise_r.xp2.x1.xr2.x0.rhead"] = np.full(2, 1.0)
+    raw["onoise_r.xp2.x1.xr2.x0.rhead_1overf"] = np.full(2, 1.0)
+    spectrum = noise.Spectrum(raw, 1, 2, devices)
+    assert np.allclose(spectrum.ota, 6.0)
+    assert np.allclose(spectrum.flicker, 1.0)
+    del raw["onoise_r.xp2.x1.xr1.rbody_1overf"]
+    with pytest.raises(noise.NoiseError):
+        noise.Spectrum(raw, 1, 2, devices)
+
+
 def test_unit_counts_of_the_cells():
     text = (deck.ROOT / "cells" / "balf_sc.spice").read_text()
     assert noise.unit_counts(text) == biquad.UNITS[150]
