@@ -34,10 +34,12 @@ Vinn inn0 0 pwl(0 {vdd/2} {t_step} {vdd/2} {t_step+100n} {vdd/2-0.1}
 Rinp inp0 inp 10k
 Rinn inn0 inn 10k
 
-* device under test, loaded by the ADC's 2 pF a side
+* device under test, loaded by the ADC's 2 pF a side, no NVM load (load_req and the word on vss)
 Xdut vdd vss inp inn outp outn clk ibias range_sel cal_req rst_n done
 + code1_7 code1_6 code1_5 code1_4 code1_3 code1_2 code1_1 code1_0
-+ code2_7 code2_6 code2_5 code2_4 code2_3 code2_2 code2_1 code2_0 balf_chip
++ code2_7 code2_6 code2_5 code2_4 code2_3 code2_2 code2_1 code2_0
++ vss vss vss vss vss vss vss vss vss vss
++ vss vss vss vss vss vss vss vss vss load_error balf_chip
 XCadcp outp vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XCadcn outn vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 

@@ -13,6 +13,11 @@ module balf_bench;
   logic cmp1, cmp2;
   logic [7:0] code1, code2;
   logic quarter1, quarter2, cal, orst, strobe1, strobe2, done, rng;
+
+  // No NVM load
+  logic load_req = 1'b0;
+  logic [17:0] nvm_word = '0;
+  logic load_error;
   real vin = 0.0;
   real v1, vout;
 

@@ -1,32 +1,37 @@
 // Offset calibration of both BALF OTAs.
 //
-// A rising edge on cal_req puts the filter into its calibration configuration
-// and runs nine 10-cycle decisions on both OTAs at once. The sign is decided at
-// code 0, then seven SAR bits MSB first (mag5 to mag0 and the half-LSB bit), and
-// last one sign-sign LMS step of half an LSB, decided with the quarter-LSB cell
-// on and saturating at full scale, so done rises 94 cycles after the request.
-// The reset state is the calibration configuration, held for 34 cycles after
-// reset release; a request made meanwhile is served when the hold ends.
+// A rising edge on cal_req runs nine 10-cycle decisions on both OTAs at once in
+// the calibration configuration: the sign at code 0, then seven SAR bits MSB
+// first (mag5 to mag0 and the half-LSB bit), then one sign-sign LMS step of half
+// an LSB, decided with the quarter-LSB cell on and saturating at full scale, so
+// done rises 94 cycles after the request. A rising edge on load_req instead
+// writes the two codes of the NVM word within a short calibration frame, so done
+// rises four cycles after it, or sets load_error and calibrates if the word fails
+// its parity check. Reset holds the calibration configuration for 34 cycles, and
+// a request made meanwhile is served when the hold ends.
 
 `timescale 1ns / 1ps
 
 module balf_cal (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       cal_req,
-    input  logic       range_sel,
-    input  logic       cmp1,
-    input  logic       cmp2,
-    output logic [7:0] code1,
-    output logic [7:0] code2,
-    output logic       quarter1,
-    output logic       quarter2,
-    output logic       cal,
-    output logic       orst,
-    output logic       strobe1,
-    output logic       strobe2,
-    output logic       done,
-    output logic       rng
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        cal_req,
+    input  logic        load_req,
+    input  logic [17:0] nvm_word,
+    input  logic        range_sel,
+    input  logic        cmp1,
+    input  logic        cmp2,
+    output logic [7:0]  code1,
+    output logic [7:0]  code2,
+    output logic        quarter1,
+    output logic        quarter2,
+    output logic        cal,
+    output logic        orst,
+    output logic        strobe1,
+    output logic        strobe2,
+    output logic        done,
+    output logic        rng,
+    output logic        load_error
 );
 
   localparam int HOLD_CYCLES = 34;
@@ -38,12 +43,16 @@ module balf_cal (
   localparam logic [2:0] SETTLE = 3'd2;
   localparam logic [2:0] DECIDE = 3'd3;
   localparam logic [2:0] FINISH = 3'd4;
+  localparam logic [2:0] LOAD = 3'd5;
 
-  logic [2:0] state;
-  logic [5:0] count;
-  logic [3:0] step;
-  logic       pending;
-  logic       in_cal;
+  logic [2:0]  state;
+  logic [5:0]  count;
+  logic [3:0]  step;
+  logic        pending;
+  logic        load_pending;
+  logic        in_cal;
+  logic [17:0] word;
+  logic        word_good;
 
   // Reset synchroniser
   logic reset_meta, reset_sync_n;
@@ -59,25 +68,37 @@ module balf_cal (
 
   // Request and range synchronisers
   logic request_meta, request_sync, request_last;
+  logic load_meta, load_sync, load_last;
   logic range_meta, range_sync;
-  logic request;
+  logic request, load;
 
   always_ff @(posedge clk or negedge reset_sync_n)
     if (!reset_sync_n) begin
       request_meta <= 1'b0;
       request_sync <= 1'b0;
       request_last <= 1'b0;
+      load_meta    <= 1'b0;
+      load_sync    <= 1'b0;
+      load_last    <= 1'b0;
       range_meta   <= 1'b1;
       range_sync   <= 1'b1;
     end else begin
       request_meta <= cal_req;
       request_sync <= request_meta;
       request_last <= request_sync;
+      load_meta    <= load_req;
+      load_sync    <= load_meta;
+      load_last    <= load_sync;
       range_meta   <= range_sel;
       range_sync   <= range_meta;
     end
 
   assign request = request_sync & ~request_last;
+  assign load    = load_sync & ~load_last;
+
+  // NVM word check. OTA2's nine bits take odd parity, so a blank word of all
+  // zeros or all ones never passes.
+  assign word_good = (^word[8:0] == 1'b0) && (^word[17:9] == 1'b1);
 
   // Sequencer and code registers
   //
@@ -96,31 +117,39 @@ module balf_cal (
 
   always_ff @(posedge clk or negedge reset_sync_n)
     if (!reset_sync_n) begin
-      state    <= HOLD;
-      count    <= '0;
-      step     <= '0;
-      pending  <= 1'b0;
-      in_cal   <= 1'b1;
-      code1    <= '0;
-      code2    <= '0;
-      quarter1 <= 1'b0;
-      quarter2 <= 1'b0;
-      orst     <= 1'b1;
-      strobe1  <= 1'b0;
-      strobe2  <= 1'b0;
-      done     <= 1'b0;
-      rng      <= 1'b1;
+      state        <= HOLD;
+      count        <= '0;
+      step         <= '0;
+      pending      <= 1'b0;
+      load_pending <= 1'b0;
+      in_cal       <= 1'b1;
+      word         <= '0;
+      code1        <= '0;
+      code2        <= '0;
+      quarter1     <= 1'b0;
+      quarter2     <= 1'b0;
+      orst         <= 1'b1;
+      strobe1      <= 1'b0;
+      strobe2      <= 1'b0;
+      done         <= 1'b0;
+      rng          <= 1'b1;
+      load_error   <= 1'b0;
     end else begin
       case (state)
 
         // Start-up hold in the calibration configuration
         HOLD: begin
-          pending <= pending | request;
+          pending      <= pending | request;
+          load_pending <= load_pending | load;
           if (count == 6'(HOLD_CYCLES)) begin
-            count   <= '0;
-            pending <= 1'b0;
+            count        <= '0;
+            pending      <= 1'b0;
+            load_pending <= 1'b0;
             if (pending | request) begin
               state <= SETTLE;
+            end else if (load_pending | load) begin
+              state <= LOAD;
+              word  <= nvm_word;
             end else begin
               state  <= IDLE;
               in_cal <= 1'b0;
@@ -135,11 +164,12 @@ module balf_cal (
         // summing nodes still on vcmi and start filtering from tens of mV.
         IDLE: begin
           orst <= 1'b0;
-          if (request) begin
-            state  <= SETTLE;
+          if (request | load) begin
+            state  <= request ? SETTLE : LOAD;
             in_cal <= 1'b1;
             done   <= 1'b0;
             rng    <= 1'b1;
+            word   <= nvm_word;
           end else begin
             rng <= range_sync;
           end
@@ -148,13 +178,23 @@ module balf_cal (
         // One cycle for the CMFB with the summing nodes on vcmi. The codes
         // are cleared and the outputs shorted only here, after cal has risen
         // on the falling edge, so neither happens while the filter runs.
-        SETTLE: begin
-          state <= DECIDE;
-          count <= '0;
-          step  <= '0;
+        // A load writes its codes at the same point and ends as a calibration
+        // does, or starts one here if its word fails a check.
+        SETTLE, LOAD: begin
           orst <= 1'b1;
-          code1 <= '0;
-          code2 <= '0;
+          if (state == LOAD && word_good) begin
+            state      <= FINISH;
+            code1      <= word[7:0];
+            code2      <= word[16:9];
+            load_error <= 1'b0;
+          end else begin
+            state <= DECIDE;
+            count <= '0;
+            step  <= '0;
+            code1 <= '0;
+            code2 <= '0;
+            if (state == LOAD) load_error <= 1'b1;
+          end
         end
 
         DECIDE: begin

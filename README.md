@@ -9,7 +9,8 @@ two folded-cascode OTAs and switched-capacitor common-mode feedback. On a calibr
 each OTA runs open loop with its inputs shorted at its operating common mode, and a
 successive-approximation search followed by one sign-sign LMS step sets its signed 8-bit trim
 current DAC (sign, six magnitude bits and a half-LSB bit), with the last decision made against a
-quarter-LSB cell. The residual input offset after calibration is the headline figure.
+quarter-LSB cell. The codes can also be loaded from the chip's NVM instead of calibrating. The
+residual input offset after calibration is the headline figure.
 
 ```
             range_sel  cal_req  rst_n      clk (32.768 kHz)
@@ -144,15 +145,76 @@ of the plan (design review, F6). `make model-records` keeps the runs that are to
 in `runs/model_records.txt`: 200 calibrations of one part with noise at each corner (case S1),
 tones near multiples of fs (R9) and THD over amplitude in both ranges.
 
+## Loading stored trim codes
+
+The chip's NVM controller can keep the codes that a calibration found and give them back at
+power-up, so a part can skip its calibration or use codes found in production test under
+better conditions than in the field. After a calibration the codes stay on `code1` and `code2`,
+and the host stores them as one 18-bit word with a parity bit for each OTA. `balf_cal` has
+three ports for this:
+
+| Port | Direction | Description |
+|---|---|---|
+| `load_req` | in | asynchronous, a rising edge asks for a load (two-flop synchroniser and edge detect, like `cal_req`) |
+| `nvm_word[17:0]` | in | `code1` in bits 7 to 0 with its parity in bit 8, `code2` in bits 16 to 9 with its parity in bit 17 |
+| `load_error` | out | set when a word fails its check, cleared by reset and by a load whose word passes |
+
+OTA1's nine bits take even parity (`^nvm_word[8:0]` is 0) and OTA2's take odd parity
+(`^nvm_word[17:9]` is 1), so neither blank word passes. All zeros fail OTA2's check and all ones
+fail OTA1's. For example, `code1` = 10010101 and `code2` = 01101010 have four ones each, so their
+parity bits are 0 and 1 and the word is 1_01101010_0_10010101.
+
+The host loads a word as follows:
+
+1. Put the word on `nvm_word` and hold it there until `done` rises. It has no synchroniser,
+   because it is taken only when the synchronised edge of `load_req` is seen.
+2. Raise `load_req`. Only its rising edge counts, so it can stay high.
+3. Wait for `done` to rise, four cycles after `load_req` for a good word.
+4. Read `load_error`. If it is high, the word was refused and the codes are those of the
+   calibration that ran in its place.
+
+A load runs inside a calibration frame, because the codes may never change while `cal` is low.
+The cases below are all covered by the logic testbench:
+
+| Case | Behaviour |
+|---|---|
+| Good word, filter idle | `done` falls and `cal` rises as for a calibration, with `rng` held at 1. The codes are written at the next rising edge, with `cal` already high, and the outputs are shorted (`orst`) for two cycles from that edge, as at the end of a calibration. `done` rises two cycles after the synchronised edge and `cal` falls half a cycle later. The quarter cells stay off. |
+| Word fails a check | The codes stay as they were until a calibration clears them, `load_error` is set, and the calibration runs straight on in the same frame with `cal` kept high. `done` rises when it ends, 94 cycles after `load_req` as for `cal_req`. |
+| `load_req` during a calibration | Ignored, as a second `cal_req` is. |
+| `cal_req` during a load | Ignored. |
+| `cal_req` and `load_req` seen in the same idle cycle | The calibration is served and the load ignored. |
+| `load_req` in the 34-cycle start-up hold | Remembered and served when the hold ends, so `done` rises 38 cycles after reset release. If `cal_req` also came during the hold, the calibration is served. |
+| Reset during a load | The reset state: codes 0, `load_error` 0, the hold. |
+| Calibration requested with `load_error` high | `load_error` stays high. |
+
+Note that the synchronisers only leave reset two clock edges after `rst_n` rises, as for
+`cal_req`. A `load_req` raised together with the reset release must therefore still be high at
+the third rising edge, which an NVM controller that holds it until `done` does anyway.
+
+The logic testbench (`tests/logic/balf_cal_tb.sv`) also loads words made of a calibration's own
+codes and checks that the model is then left with exactly that calibration's residual offset.
+The planted fault `tests/faults/load_parity_sense.patch` makes OTA2's check even, so the all-zeros
+blank word loads code 0 without a flag, and it must fail the testbench:
+
+| Logic testbench run (`bash tests/logic/run.sh`) | bench_failures | reset_unknowns |
+|---|---|---|
+| With the load mode | 0 | 0 |
+| With `load_parity_sense.patch` applied | 262 | 0 |
+
+Every deck that instantiates `balf_chip` ties `load_req` and the word to vss, and a `whole` run
+at tt gave the same output file in every sample as before the load mode (`runs/load_whole_tt.txt`).
+
 ## The calibration logic's flow
 
 `flow/run.sh` takes `balf_cal` through the stock OpenROAD flow of `$FLOW_HOME` on sky130hd
 (`flow/config.mk`, `flow/balf_cal.sdc`) with the kit's ss 1.60 V and ff 1.95 V Liberty files
 at -40 C, a 5% derate and a 0.1 ns hold margin. The `flow` bench (`balf/flow.py`) reads the worst
 setup and hold slack of each corner and the detailed router's violation count from the flow's
-own reports. `make flow` records the run in `runs/flow.txt` (the 8-bit logic, 25 December
-2026): 4.277 ns of setup slack (the 5 ns bound on the synchronised inputs' routes), 0.137 ns of
-hold slack, no violation, 396 cells and 3256.9 um2 of cell area, 185 CPU-seconds on one thread.
+own reports. `make flow` records the run in `runs/flow.txt` (the 8-bit logic with the load
+mode, 25 December 2026): 4.276 ns of setup slack (the 5 ns bound on the synchronised inputs'
+routes), 0.132 ns of hold slack, no violation, 587 cells and 5084.9 um2 of cell area, 187
+CPU-seconds on one thread. The load mode's word register, synchroniser and checks took the
+logic from 396 cells and 3256.9 um2 in the record before it.
 
 ## Datasheet
 

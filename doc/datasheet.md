@@ -53,8 +53,11 @@ parked on vcm, off OTA1's output.
 | `range_sel` | digital in | 1 selects 150 Hz, 0 selects 40 Hz (synchronised inside) |
 | `cal_req` | digital in | a rising edge requests a calibration (synchronised inside) |
 | `rst_n` | digital in | active-low reset, asynchronous assertion |
-| `done` | digital out | high once a calibration has finished, low from an accepted request |
+| `done` | digital out | high once a calibration or a load has finished, low from an accepted request |
 | `code1_7..0`, `code2_7..0` | digital out | trim codes of OTA1 and OTA2, sign-magnitude in half-LSB steps: bit 7 is the sign, bits 6 to 1 the LSB count, bit 0 the half LSB (so -63.5 to +63.5 LSB) |
+| `load_req` | digital in | a rising edge requests a load of stored codes (synchronised inside) |
+| `nvm_word_17..0` | digital in | stored codes: `code1` in bits 7 to 0, even parity over bits 8 to 0, `code2` in bits 16 to 9, odd parity over bits 17 to 9 |
+| `load_error` | digital out | high after a word that failed its parity check, until reset or a good load |
 
 ## Host sequence
 
@@ -75,6 +78,19 @@ parked on vcm, off OTA1's output.
    final value after 69 to 129 conversions at 150 Hz ([LONG]), and with 0.3 V at the input the
    150 Hz step takes about 514 conversions to come within 10 uV ([RANGE]). Read offset-grade data
    only after that.
+
+### Loading stored codes
+
+Instead of calibrating, the host can load codes kept in the chip's NVM, for example codes found
+in production test. It builds the word from `code1` and `code2` with the two parity bits, holds
+it on `nvm_word` from before `load_req` rises until `done` rises, raises `load_req`, waits for
+`done` and reads `load_error`. A good word is written within a short calibration frame and
+`done` rises 4 cycles after `load_req`. A word that fails its check leaves the codes alone,
+sets `load_error` and starts a calibration instead, so `done` rises after 94 cycles as for
+`cal_req`. A load requested during the 34-cycle hold is served when the hold ends (`done` 38
+cycles after reset release), and `cal_req` wins when both are requested together. Both
+requests are ignored while the other one runs. These figures are from the logic testbench
+([LOGIC]).
 
 `range_sel` may change at any time outside calibration; the range moves about three cycles
 after the pin. A range change leaves the output where it was: with 0.3 V of DC input, either
@@ -143,7 +159,7 @@ periodic noise analysis.
 |---|---|---|---|---|
 | Supply current while filtering | 38.3 | | 39.6 | uA at tt, transistors, 5 samples, [CI] |
 | Drawn OTA with its trim DAC (one of two) | | 142.4 x 157.9 | | um, GDS bounding box, 22,485 um2 |
-| Calibration logic, routed | | 3256.9 | | um2 of cells (396 cells), [FLOW] |
+| Calibration logic, routed | | 5084.9 | | um2 of cells (587 cells), [FLOW] |
 
 ## Aliasing
 
@@ -199,4 +215,5 @@ The drawn OTA with its trim DAC:
   `runs/whole_long_tt_both_m03.txt` (two mismatch samples, -0.3 V).
 - [REC]: `make model-records`, `runs/model_records.txt`.
 - [FLOW]: `make flow`, `runs/flow.txt`.
+- [LOGIC]: the logic testbench around the real-number model, `bash tests/logic/run.sh`.
 - [R9]: the one-off `whole` run with a tone at fs, `runs/r9/r9_tone.txt`.

@@ -139,6 +139,19 @@ The offset row (200 uV, five mismatch samples a corner) took three attempts at t
   needs more DAC. An earlier reading of the first-cut runs had put the restart state down to
   the zero-state response; with the present OTA it is not zero, and its source is not
   separated yet. The settling is recorded for the datasheet in the `whole-long` records.
+- **A load requested with a two-cycle pulse at reset release was never served.** The
+  synchronisers stay in reset until two clock edges after `rst_n` rises, so the pulse had ended
+  before `load_req`'s first flop sampled it, as a short `cal_req` would. The logic is unchanged.
+  The README now says that a `load_req` raised with the reset release must still be high at the
+  third rising edge, and the testbench holds it for five cycles, as it does `cal_req`.
+- **A kit buffer on `load_error` moved the fitted offsets of `whole` by up to 5.5 uV.** With the
+  load mode's pins tied off, tt sample 1 kept its codes, but its offsets moved from 18.141,
+  -11.896 and -18.141 uV (total, 150 Hz, 40 Hz) to 14.034, -14.034 and -12.619 uV. The buffer's
+  transistors changed ngspice's time steps from 1.6 us into the supply ramp on, and the fits
+  carried that into the offsets. `load_error` drives no block of the chip, so it now leaves
+  from its bridge without a buffer. The 19 new input bridges and the unbuffered output change
+  nothing: every sample of a `whole` run at tt then gave the same `whole.txt` as before the
+  load mode, byte for byte.
 
 ## Whole-circuit bench
 
@@ -274,6 +287,10 @@ The offset row (200 uV, five mismatch samples a corner) took three attempts at t
   other, and the fault rebuilds the layout; with it the `ota` runs give no DAC step at any
   corner, and the clean-clone CI runs of commits 00e4fab and 0577ae1 (25 December 2026) caught
   it.
+- **`lms_no_saturation` stopped applying once the load mode was added.** The module's opening
+  comment was rewritten to cover loads, and the patch's first hunk edits a line of it, so
+  `git apply` refused the patch. The patch now makes the same change on the new comment and
+  still gives the same 9 failures of the logic testbench.
 
 
 ## Real-number model
