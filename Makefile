@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/balf.toml
 RTL := rtl/balf_cal.sv rtl/balf_cal_cosim.sv
 
-.PHONY: all venv layout layout-picture test pytest logic whole whole-long signoff trim-pvt ota-mismatch-dac crossings model-records datasheet clean
+.PHONY: all venv layout layout-picture test pytest logic whole whole-long signoff trim-pvt ota-mismatch-dac load-mode crossings model-records datasheet clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT ?= klayout
@@ -73,22 +73,26 @@ signoff: all
 # Long records outside CI; each writes its table under runs/
 
 # trim step and range over supply and temperature at the three process corners, and at the
-# crossed corners of runs/crossings/crossings.toml (slow transistors with low resistors, fast with high)
+# crossed corners of runs/crossings/crossings.toml (slow transistors with low resistors, fast with high).
+# signoff sim exits with 1 for a missed row, here the range away from tt, and 2 for an error.
 trim-pvt: all
 	signoff sim $(CONFIG) ota --corner tt,ss_cold,ff_hot --samples 0 --at temp=0,27,70 \
-		--at vdd=1.62,1.8,1.98 -j 2 --out build/trim_pvt > build/trim_pvt.log
+		--at vdd=1.62,1.8,1.98 -j 2 --out build/trim_pvt > build/trim_pvt.log || test $$? -eq 1
 	signoff sim runs/crossings/crossings.toml ota --corner ss_cold_lowrc,ff_hot_highrc --samples 0 \
-		--at temp=0,27,70 --at vdd=1.62,1.8,1.98 -j 2 --out build/trim_pvt_crossed > build/trim_pvt_crossed.log
+		--at temp=0,27,70 --at vdd=1.62,1.8,1.98 -j 2 --out build/trim_pvt_crossed > build/trim_pvt_crossed.log \
+		|| test $$? -eq 1
 	{ echo "F3 and G6: trim step and range of the nominal OTA over supply and temperature (make trim-pvt)"; \
 	  echo "Each run is the ota bench without mismatch, on the drawn OTA's extracted netlist. A run's"; \
 	  echo "name gives the process and RC of a corner (tt, ss with high R and C of ss_cold, ff with low"; \
 	  echo "R and C of ff_hot, and crossed, ss with low R and C of ss_cold_lowrc, ff with high R and C of"; \
 	  echo "ff_hot_highrc), then the temperature and the supply. Made on $$(date +%F). The row lines say"; \
 	  echo "\"on the schematic\" because the bench's CMFB and kit cells are schematics; the OTA itself is"; \
-	  echo "extracted. The dac_range row is judged at tt, 27 C and 1.8 V alone; it is printed for all."; \
+	  echo "extracted. The dac_range row is judged at tt, 27 C and 1.8 V alone; it is printed for all, and"; \
+	  echo "its misses elsewhere make signoff sim exit with 1, which the target accepts. A run that printed"; \
+	  echo "no figures fails the tables below."; \
 	  echo; echo "Sign-off corners:"; grep '^row' build/trim_pvt.log; \
 	  echo; echo "Crossed corners:"; grep '^row' build/trim_pvt_crossed.log; echo; \
-	  $(PYTHON) runs/sweep_table.py build/trim_pvt/spec/ota dac_lsb_uv dac_range_mv offset_mv; echo; \
+	  $(PYTHON) runs/sweep_table.py build/trim_pvt/spec/ota dac_lsb_uv dac_range_mv offset_mv && echo && \
 	  $(PYTHON) runs/sweep_table.py build/trim_pvt_crossed/spec/ota dac_lsb_uv dac_range_mv offset_mv; \
 	} > runs/f3_trim_pvt.txt
 
@@ -102,6 +106,10 @@ ota-mismatch-dac: all
 	  echo "on the drawn OTA's extracted netlist. Made on $$(date +%F)."; echo; \
 	  $(PYTHON) runs/ota_mismatch_dac.py build/ota_mismatch_dac/spec/ota_steps; \
 	} > runs/ota_mismatch_dac.txt
+
+# codes of a calibration at 27 C loaded from the NVM word at 0 C and 70 C, tt mismatch samples
+load-mode: all
+	PYTHONPATH=. $(PYTHON) runs/load_mode.py --samples 4 --jobs 4 --out build/load_mode --record runs/load_mode.txt
 
 # each block's shortest bench at the crossed corners of runs/crossings/crossings.toml
 CROSSING_BENCHES := ota loop clkgen comparator step
