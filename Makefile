@@ -91,7 +91,8 @@ trim-pvt: all
 	  echo "its misses elsewhere make signoff sim exit with 1, which the target accepts. A run that printed"; \
 	  echo "no figures fails the tables below."; \
 	  echo; echo "Sign-off corners:"; grep '^row' build/trim_pvt.log; \
-	  echo; echo "Crossed corners:"; grep '^row' build/trim_pvt_crossed.log; echo; \
+	  echo; echo "Crossed corners: runs/crossings/crossings.toml holds no rows, so their figures are in the"; \
+	  echo "second table below."; echo; \
 	  $(PYTHON) runs/sweep_table.py build/trim_pvt/spec/ota dac_lsb_uv dac_range_mv offset_mv && echo && \
 	  $(PYTHON) runs/sweep_table.py build/trim_pvt_crossed/spec/ota dac_lsb_uv dac_range_mv offset_mv; \
 	} > runs/f3_trim_pvt.txt
