@@ -382,28 +382,50 @@ one; a status names the sign-off run it was read from.
      - A load mode whose parity has one sense for both codes passes a blank word (all zeros or
        all ones) and loads code 0 or full scale without a flag.
      - serious
-     - For the load mode of the next issue: even parity on OTA1's code, odd on OTA2's.
-     - Status: open; the load mode is not built.
+     - Even parity on OTA1's nine bits and odd parity on OTA2's, so the all-zeros word fails
+       OTA2's check and the all-ones word OTA1's. A word that fails sets ``load_error`` and
+       runs a calibration in its place.
+     - The ``logic`` bench (both blank words, one bit flipped in each code and in a parity bit)
+       and the planted fault ``load_parity_sense`` (OTA2's check made even), which fails it with
+       262 failures (``bash tests/logic/run.sh`` on a patched copy, 25 December 2026). Status:
+       fixed.
    * - G4
      - Codes loaded outside the calibration frame change while ``cal`` is low, which the
        ``code_hold`` row counts as a failure.
      - serious
-     - For the load mode of the next issue: a load runs inside the calibration frame.
-     - Status: open; the load mode is not built.
+     - A load runs inside the calibration frame: ``done`` falls and ``cal`` rises, the codes
+       are written at the next rising edge with ``cal`` high, the outputs get the integrator
+       reset that ends a calibration, and ``done`` rises four cycles after ``load_req``.
+     - The ``logic`` bench (codes change only while ``cal`` is high, the frame's timing, and
+       every crossing of requests, resets and the hold), and the load runs of ``make
+       load-mode``, whose ``code_changes`` counts every code bit that moves while ``cal`` is
+       low on transistors (``runs/load_mode.txt``). Status: fixed.
    * - G5
      - A code found at 27 C and loaded at 70 C carries the trim step's drift: 181 uV at 4.21
        uV/C, so a part can pass 200 uV after its own calibration and fail it after a load.
      - serious
-     - For the next issue: a trim step that tracks the input pair's gm, before the load mode.
-     - Status: open; the ``drift`` row stays pending.
+     - The trim step tracks the input pair's gm (F3): the DAC's reference is a replica of the
+       pair at its current density, driven by a resistor's drop, so a code keeps its
+       correction over temperature.
+     - ``make load-mode`` (``runs/load_mode.txt``, 25 December 2026, whole at tt on the drawn
+       OTA extracted, mismatch samples 1 to 4): each sample calibrated at 27 C, 15.9 to 32.0
+       uV, and its codes loaded through ``load_req`` at 0 C, 4.3 to 46.2 uV, and at 70 C, 16.8
+       to 20.3 uV; the largest change from 27 C is 0.94 uV/C, ``done`` rises 4 cycles after the
+       request and no code bit moves while ``cal`` is low. Status: fixed.
    * - G6
      - A gm-tracking reference from a res_high_po resistor adds the resistor's own spread
        (about +-12.5% at its corners, +0.5e-3/C), so the step's spread over the corners grows
        from 1.17 to about 1.24 to 1.31 and its largest value moves to ss_cold.
      - moderate
-     - For the next issue: centre the tt step near 104 uV and run ``make trim-pvt`` with the
-       resistor corners crossed against the transistor corners.
-     - Status: open; the reference is not built.
+     - The step at tt is centred at 104.7 uV, with the dV resistor 1 um wide against the
+       poly's CD, which the kit's models tie to the transistor corner (failure notes).
+     - ``make trim-pvt`` with the sign-off corners and the crossed ones, slow transistors with
+       low resistors and fast with high (``runs/f3_trim_pvt.txt``, drawn OTA extracted, 25
+       December 2026): 89.1 to 120.3 uV over 0, 27 and 70 C and 1.62 to 1.98 V, a spread of
+       1.35, largest at ff with high resistors and 70 C (118.4 uV at ss_cold's own corner at 70
+       C), and 6.45 mV of range at tt. ``make ota-mismatch-dac`` (``runs/ota_mismatch_dac.txt``):
+       98.5 to 110.1 uV over 30 tt samples, 2.8 uV sigma, with the range from 5.98 to 6.75 mV, so
+       a sample's own range can be under the nominal 6.3 mV. Status: fixed.
    * - G7
      - Half-size dummies or a CMOS R2 do not cut the summing-node injection: the term is a
        mismatch, a dummy adds its own, half of the minimum switch is below the kit's smallest
@@ -579,12 +601,16 @@ Crossed corners
 that the specification's ranges allow beyond the three sign-off corners: fast and hot at 1.62 V
 (``ff_hot_low``, low R and C), slow transistors with low resistors and capacitors (``ss_cold_lowrc``,
 0 C, 1.62 V) and fast transistors with high ones (``ff_hot_highrc``, 70 C, 1.98 V). The OTA is
-the drawn one, extracted. In the run of 25 December 2026 on the netlist of commit 5cf1640 (8-bit
-DAC with the quarter cell, C1 = C5 = 15 units and CA's bank of G2 and G7), at the
-configuration's default reltol (``runs/crossings/crossings.txt``), every block works and every
-figure is inside its row: trim step 104.2 to 121.2 uV and range at least 6.40 mV, lowest
-margins 60.7 deg (OTA1), 88.1 deg (OTA2) and 80.1 deg (common-mode loops), gap at least 12.5
-ns with the early phases off at least 4.3 ns before, comparator decisions within 11.9 ns, and
-the 150 Hz step's rise 74.75 to 74.78 cycles with its gain within 0.001 dB. The run of 24
-December 2026, on the 7-bit DAC, gave a step of 104.7 to 121.8 uV and a range of at least 6.49
-mV. Nothing needed mending, so no crossing became a project row.
+the drawn one, extracted. In the run of 25 December 2026 on the netlist of commit ea2dd59 (the
+trim DAC's gm-tracking reference of F3 and G6), at the configuration's default reltol
+(``runs/crossings/crossings.txt``), every block works: trim step 89.1 to 120.2 uV, inside the
+80 to 125 uV row, lowest margins 60.7 deg (OTA1), 88.1 deg (OTA2) and 80.1 deg (common-mode
+loops), gap at least 12.5 ns with the early phases off at least 4.3 ns before, comparator
+decisions within 11.9 ns, and the 150 Hz step's rise 74.75 to 74.77 cycles with its gain within
+0.001 dB. The step now follows the resistor's corner, so the range is 5.43 mV at slow
+transistors with low resistors and 5.69 mV at ff_hot_low, under the 6.3 mV that the range row
+asks at tt; that is still about nine sigma of the OTA's offset (0.51 to 0.62 mV). The run
+shared the machine with ``make load-mode``, so its seconds are not CI's. The run of the same
+day on the netlist of commit 5cf1640, before the reference, gave a step of 104.2 to 121.2 uV
+and a range of at least 6.40 mV, and the run of 24 December 2026, on the 7-bit DAC, 104.7 to
+121.8 uV and at least 6.49 mV. Nothing needed mending, so no crossing became a project row.

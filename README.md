@@ -116,6 +116,22 @@ a planted fault (a ladder unit's gate on the wrong net) must fail LVS.
 
 ![balf_ota layout](doc/balf_ota_layout.png)
 
+## The trim step
+
+The DAC's ladder divides a reference current that a replica of the OTA's input pair makes.
+The replica has a quarter of the pair's W/L, a quarter of its tail current from the same
+mirror, and so the pair's current density and a quarter of its gm. Its gates sit about 30 mV
+apart, the drop of the 1 uA bias current across a 29.5 kOhm res_high_po resistor, and the
+difference of its two drain currents feeds the ladder's diode. The input-referred step of the
+mag0 bit is then that drop over 256 (the ladder's 1/64 times the gm ratio of 4), whatever the
+pair's gm does with temperature, so a trim code keeps its correction from 0 to 70 C. What is
+left moves with the resistor: +0.5e-3/C and its process corners. The resistor is 1 um wide,
+because at 0.35 um the kit's models move it by about 3% with the transistor corner (failure
+notes). The step at tt is 104.7 uV (6.45 mV of range), 89.1 to 120.3 uV over 0 to 70 C, 1.62 to
+1.98 V and the sign-off and crossed resistor corners (`make trim-pvt`, `runs/f3_trim_pvt.txt`),
+and 98.5 to 110.1 uV over 30 tt mismatch samples, 2.8 uV sigma (`make ota-mismatch-dac`,
+`runs/ota_mismatch_dac.txt`). The reference adds 3 uA to each OTA.
+
 ## The model
 
 `model/balf_model.sv` is a real-number model of the filter with its OTAs, trim DACs and
@@ -204,6 +220,14 @@ blank word loads code 0 without a flag, and it must fail the testbench:
 
 Every deck that instantiates `balf_chip` ties `load_req` and the word to vss, and a `whole` run
 at tt gave the same output file in every sample as before the load mode (`runs/load_whole_tt.txt`).
+
+On transistors, `make load-mode` (`runs/load_mode.py`, `runs/load_mode.toml`) runs `whole` at tt
+on mismatch samples 1 to 4 with the drawn OTA extracted: a calibration at 27 C, then the same
+bench at 0 C and at 70 C with its request on `load_req` and that calibration's codes in the word.
+In the record of 25 December 2026 (`runs/load_mode.txt`) the calibrated offsets were 15.9 to
+32.0 uV, the loaded ones 4.3 to 46.2 uV at 0 C and 16.8 to 20.3 uV at 70 C, at most 0.94 uV/C
+away from 27 C in either range; every load ended 4 cycles after its request and no code bit
+moved while `cal` was low. The 8 load runs and the 4 calibrations took 6451 CPU-seconds.
 
 ## The calibration logic's flow
 

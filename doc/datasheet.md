@@ -92,6 +92,17 @@ cycles after reset release), and `cal_req` wins when both are requested together
 requests are ignored while the other one runs. These figures are from the logic testbench
 ([LOGIC]).
 
+Codes keep their correction over temperature, because the trim step follows the input pair's
+gm. On transistors at tt, four mismatch samples calibrated at 27 C and loaded at 0 C and at
+70 C ([LOAD]):
+
+| Offset, larger of the two ranges | Min | Max | Unit |
+|---|---|---|---|
+| Calibrated at 27 C | 15.9 | 32.0 | uV |
+| Loaded at 0 C | 4.3 | 46.2 | uV |
+| Loaded at 70 C | 16.8 | 20.3 | uV |
+| Change from 27 C, either range | | 0.94 | uV/C |
+
 `range_sel` may change at any time outside calibration; the range moves about three cycles
 after the pin. A range change leaves the output where it was: with 0.3 V of DC input, either
 sign, the first sample after a change in either direction moves by at most 4.5 uV, the output
@@ -214,6 +225,7 @@ The drawn OTA with its trim DAC:
   and `runs/whole_long_ff_hot_both_p03.txt` (nominal part, +0.3 V), and
   `runs/whole_long_tt_both_m03.txt` (two mismatch samples, -0.3 V).
 - [REC]: `make model-records`, `runs/model_records.txt`.
+- [LOAD]: `make load-mode`, `runs/load_mode.txt` (whole at tt, drawn OTA extracted, 25 December 2026).
 - [FLOW]: `make flow`, `runs/flow.txt`.
 - [LOGIC]: the logic testbench around the real-number model, `bash tests/logic/run.sh`.
 - [R9]: the one-off `whole` run with a tone at fs, `runs/r9/r9_tone.txt`.
