@@ -155,7 +155,8 @@ one; a status names the sign-off run it was read from.
        the plan's 15 uVrms (``signoff sim signoff/balf.toml noise --corner C --samples 0`` on
        the extracted OTA, 24 December 2026). Status: met. With the term added, the ff_hot
        offset budget was 178.5 uV at 150 Hz and 191.0 uV at 40 Hz, and with the 8-bit codes
-       of G1 and the 40 Hz range of G7 it is 123.4 uV in both (see the offset budget below).
+       of G1 and the 40 Hz range of G7 it was 123.4 uV in both; with the gm-tracking reference of
+       F3 the largest total is 117.4 uV, at ss_cold (see the offset budget below).
        In the model with the 7-bit codes, one part calibrated 200 times with noise and seeds 1
        to 200 kept a trimmed offset with a sigma of 9.0, 8.6 and 10.0 uV at the filter input at
        tt, ss_cold and ff_hot, with OTA1's code on one value at tt and ff_hot. With the 8-bit
@@ -303,8 +304,11 @@ one; a status names the sign-off run it was read from.
        faults after them until 2012 s. 14,246 CPU-seconds need 1781 s on 8 cores even when
        packed without a gap, so the wall time can come under 30 minutes only with less CPU
        time, not by order alone. The next run (commit 5cf1640, ``early``'s rows first among the
-       project's rows) took 2050 s with 14,872 CPU-seconds, ``early`` ending at 1899 s. Status:
-       wall time met in one of five runs, CPU over the budget in the last of them (G8).
+       project's rows) took 2050 s with 14,872 CPU-seconds, ``early`` ending at 1899 s. With the
+       trim DAC's reference and the load mode, the run of commit ccf28c0 took 2008 s with 14,500
+       CPU-seconds (``whole`` 9,801, its last run ending at 1743 s, ``early`` at 1841 s and the
+       faults at 1937 s). Status: wall time met in one of six runs, CPU over the budget in the
+       last three (G8).
    * - F5
      - Flicker noise seen by one 244 us decision is frozen into the trim code, and its variance
        falls only logarithmically with a longer decision, so repeats or longer decisions do not
@@ -314,25 +318,29 @@ one; a status names the sign-off run it was read from.
        same W/L. Chopping the OTA input between two half-decisions is not built.
      - The ``noise`` bench's decision term (case S1). Status: met. The term is 41.8 uV at the
        filter input at ff_hot (65.5 uV before), which left 5 uV of margin in the 40 Hz budget
-       and 17 uV in the 150 Hz one; with G1 and G7 the budget is 123.4 uV in both ranges.
+       and 17 uV in the 150 Hz one; with G1 and G7 the budget was 123.4 uV in both ranges, and
+       with F3's reference it is at most 117.4 uV (ss_cold).
    * - F3
      - The trim step is a fixed current over the input pair's gm, so it follows absolute
        temperature. With the ladder units at l=16.8 it was 96.3 uV at ss_cold, under the
        100.8 uV that a 6.3 mV range needs, and a code of 24 drifts by 10 to 15 uV/C at the
        filter input.
      - moderate
-     - Ladder units at l=15.5, about 8% more reference current, which centres the step in
-       the space between the range at 0 C and the 125 uV bound at 70 C. A reference that
-       tracks the pair's gm is not built, so the drift stays.
-     - ``make trim-pvt`` (``runs/f3_trim_pvt.txt``, drawn OTA extracted, with the larger
-       folding sinks and pair, 24 December 2026): the nominal step is 103.5 to 122.9 uV and the
-       range at least 6.43 mV over 0, 27 and 70 C, 1.62, 1.8 and 1.98 V and the three process
-       corners, about 2% of margin at both ends. The ``drift`` bench (code set at
-       27 C, null read again at 0 C and 70 C, box method, twice OTA1's null) prints the
-       stretch row. Status: step and range met; drift unmet, 0.41 to 4.21 uV/C over four tt
-       samples on the drawn OTA, two of them outside the specification's 2 uV/C stretch row
-       (clean-clone CI run, 24 December 2026; 1.1 to 7.9 uV/C on the schematic before the
-       larger sinks and pair).
+     - Ladder units at l=15.5 first, which centred the step between the range at 0 C and the
+       125 uV bound at 70 C. Then a reference that tracks the pair's gm: a quarter-size replica
+       of the input pair at the pair's current density, its gates 29.5 mV apart across a 1 um
+       res_high_po resistor that carries 1 uA, feeds the ladder the difference of its drain
+       currents, so the input-referred step is that drop over 256 and no longer follows
+       absolute temperature.
+     - ``make trim-pvt`` (``runs/f3_trim_pvt.txt``, drawn OTA extracted, 25 December 2026): 89.1
+       to 120.3 uV over 0, 27 and 70 C, 1.62 to 1.98 V and the sign-off and crossed resistor
+       corners, and 6.45 mV of range at tt (G6). The ``drift`` bench (code set at 27 C, null
+       read again at 0 C and 70 C, box method, twice OTA1's null) prints the stretch row.
+       Status: met. Drift 0.21 to 0.61 uV/C over four tt samples on the drawn OTA (clean-clone
+       CI run of commit ccf28c0, 25 December 2026), against 0.41 to 4.21 uV/C with the fixed
+       reference (24 December 2026) and 0.49 to 3.75 uV/C on the 8-bit DAC before the reference
+       (commit be4cade). ``make load-mode`` shows the same on the whole filter: codes found at
+       27 C and loaded at 0 C and 70 C move the offset by at most 0.94 uV/C (G5).
    * - F6
      - The plan's offset budget takes a decision gain of 790 for the comparator term. With
        the OTA's gm from the model's block runs (59.6 to 71.9 uS) an OTA reaches about 490 to
@@ -436,14 +444,18 @@ one; a status names the sign-off run it was read from.
        the same input offset in both ranges instead of 1.875 times larger at 40 Hz.
      - ``model`` (f-3dB of both ranges and the shape row), ``whole`` over the mismatch
        samples, and ``runs/offset_parts.py`` on the sign-off's ``whole`` runs
-       (``runs/offset_parts_ci.txt``): OTA1's part from V1 at the strobes, and the rest of each
-       range. Status: fixed. ``offset_trimmed_120`` is met at every corner and sample, 1.4 to 67.2
-       uV (164.8 uV before); f-3dB of the 40 Hz range is 39.959 to 39.960 Hz and the shape row
-       0.1193 dB (clean-clone CI run of commit be4cade, 25 December 2026). From the same runs, OTA1's part is -75.5 to +58.3 uV and the rest
-       -41.1 to +20.1 uV at 150 Hz and -44.4 to +46.4 uV at 40 Hz; before, the injection part
-       alone was about -31 to +42 uV at 150 Hz and 1.875 times that at 40 Hz. The two ranges'
-       rests still differ by up to 42.7 uV in one sample, for a reason not separated, and
-       OTA1's part holds the comparator term too (``runs/offset_parts_ci.txt``).
+       (``runs/offset_parts_ci_be4cade.txt``, ``runs/offset_parts_ci.txt``): OTA1's part from V1
+       at the strobes, and the rest of each range. Status: fixed. ``offset_trimmed_120`` is met
+       at every corner and sample, 1.4 to 67.2 uV (164.8 uV before); f-3dB of the 40 Hz range is
+       39.959 to 39.960 Hz and the shape row 0.1193 dB (clean-clone CI run of commit be4cade, 25
+       December 2026). From the same runs, OTA1's part is -75.5 to +58.3 uV and the rest -41.1
+       to +20.1 uV at 150 Hz and -44.4 to +46.4 uV at 40 Hz; before, the injection part alone
+       was about -31 to +42 uV at 150 Hz and 1.875 times that at 40 Hz. The two ranges' rests
+       still differ by up to 42.7 uV in one sample, for a reason not separated, and OTA1's part
+       holds the comparator term too. With the gm-tracking reference (clean-clone CI run of
+       commit ccf28c0, new mismatch draws): 4.1 to 80.1 uV, OTA1's part -53.6 to +53.8 uV, the
+       rest -35.3 to +22.2 uV at 150 Hz and -37.7 to +41.9 uV at 40 Hz, and up to 41.0 uV
+       between the two ranges' rests.
    * - G8
      - Extracted arrays and longer calibrations add CPU time to a CI that is already at the
        edge of its 30 minutes.
@@ -457,8 +469,9 @@ one; a status names the sign-off run it was read from.
        cycles, the untrimmed window's 40 more (failure notes) and the spread from run to run,
        which took ``ranges`` and ``step``, of the same length as before, 17% and 33% longer in the
        same run. The run of commit 5cf1640 used 14,872 CPU-seconds, over the budget, and took
-       2050 s. ``ci_wall_time`` stays in ``signoff/pending``; the CPU time has to come down
-       before the wall time can.
+       2050 s, and that of commit ccf28c0 (gm-tracking reference and load mode) 14,500
+       CPU-seconds and 2008 s. ``ci_wall_time`` stays in ``signoff/pending``; the CPU time has
+       to come down before the wall time can.
 
 Noise estimate
 --------------
@@ -486,7 +499,9 @@ the output (the CPU time is of one run among others sharing the machine). The CA
 on OTA1's output in the 150 Hz range too (G2), and OTA1's sampled wideband term fell from 17.8,
 19.6 and 20.1 uVrms (24 December 2026) to the figures below, the totals from 46.5, 43.0 and
 53.6 uVrms; the larger load on OTA1's output narrowing its closed-loop bandwidth is the likely
-cause, not measured separately.
+cause, not measured separately. The clean-clone CI run of commit ccf28c0, with the trim DAC's
+reference in the OTA and its poly resistors counted among the OTA's devices, gave the same
+figures to 0.1 uVrms.
 
 .. list-table::
    :header-rows: 1
@@ -540,55 +555,72 @@ differential figure.
 Offset budget with the decision noise
 -------------------------------------
 
-The R3 budget at ff_hot, in uV at the filter input, with OTA1's decision noise from the
-``noise`` bench added, recomputed for the 8-bit codes with the quarter-LSB decision, C1 = C5 =
-15 units in both ranges and CA's bank parked on vcm during calibration (G1, G2, G7). The
-rounding term is a worst case; the others are 3 sigma in quadrature.
+The R3 budget in uV at the filter input, with OTA1's decision noise from the ``noise`` bench
+added, for the 8-bit codes with the quarter-LSB decision, C1 = C5 = 15 units in both ranges and
+CA's bank parked on vcm during calibration (G1, G2, G7), recomputed at each corner for the
+gm-tracking reference (F3), which moved the largest step from ff_hot to ss_cold. Both ranges
+now have the same terms. The rounding term is a worst case; the others are 3 sigma in
+quadrature. Every figure is from the clean-clone CI run of commit ccf28c0 (25 December 2026):
+the ``ota`` bench's steps, the ``noise`` bench's decision noise and unit capacitor, and the
+``model`` bench's gm.
 
 - Rounding: the last LMS decision compares at the SAR code m plus the quarter cell's step q and
   keeps m or m + 1, so OTA1 ends within max(q, s - q), s being the half-LSB step from m to
-  m + 1, and C1 = C5 doubles that at the filter input. At ff_hot the ``ota`` bench's DC steps
-  give an LSB of 121.29 uV, q of 0.258 to 0.273 LSB (31.3 to 33.1 uV) and s of 0.511 LSB
-  (62.0 uV), so the term is 2 x 33.1 = 66.3 uV, against 121.4 uV (2 x LSB/2) before. At the
-  worst carry, where the ladder's DNL of 0.388 half-LSB makes s about 82.8 uV, it is 103.0 uV.
-  (``signoff sim signoff/balf.toml ota --corner ss_cold,ff_hot --samples 0``, 25 December 2026.)
-- Injection: the plan's 25 uV allocation for C5 = 15 units now holds in both ranges; the 40 Hz
-  range had 47 uV at C5 = 8 units.
-- Comparator: OTA1 decides on CA alone in both ranges, as before, so the term keeps the
-  decision gain of 549 at ff_hot (F6) and the comparator bench's 1.74 mV sigma.
-- Decision noise: ``decision_noise1_input_uv`` at ff_hot, 41.79 uV (``signoff sim
-  signoff/balf.toml noise --corner ss_cold,ff_hot --samples 0``, 25 December 2026).
+  m + 1, and C1 = C5 doubles that at the filter input. At ss_cold the LSB is 114.55 uV, q
+  0.269 to 0.274 LSB (30.8 to 31.4 uV) and s 0.515 LSB (59.0 uV), so the term is 2 x 31.4 =
+  62.8 uV; at tt 57.6 uV and at ff_hot 52.0 uV (66.3 uV at ff_hot with the fixed reference).
+  Taking the worst carry's half-LSB step as s x (1 + DNL), with the DNL row's 0.353 half-LSB at
+  ss_cold, the term there is about 98.1 uV.
+- Injection: the plan's 25 uV allocation for C5 = 15 units, in both ranges.
+- Comparator: OTA1 decides on CA alone. The decision gain is F6's 549 at ff_hot scaled by gm
+  over the unit capacitor at each corner (59.6 uS and 33.8 fF at ff_hot, 71.9 uS and 46.1 fF
+  at ss_cold, 66.4 uS and 39.6 fF at tt): 486 at ss_cold and 522 at tt. With the comparator
+  bench's 1.74 mV sigma the term is 21.5, 20.0 and 19.0 uV.
+- Decision noise: ``decision_noise1_input_uv``, 37.1, 39.0 and 41.8 uV at ss_cold, tt and
+  ff_hot.
 
-At the comparator row's 4 mV the comparator term would be 43.7 uV and the total 135.7 uV; at
-the worst carry the total is 160.1 uV.
+At the comparator row's 4 mV the comparator term would be 49.4 uV and the total 133.3 uV at
+ss_cold; at the worst carry the total is 152.8 uV there.
 
 .. list-table::
    :header-rows: 1
 
-   * - Term
-     - 150 Hz
-     - 40 Hz
+   * - Term (both ranges)
+     - tt
+     - ss_cold
+     - ff_hot
    * - 2 x OTA1 rounding residual (quarter-LSB decision, max(q, s - q))
-     - 66.3
-     - 66.3
+     - 57.6
+     - 62.8
+     - 52.0
    * - 2 x DAC step error near the null
+     - 23
      - 23
      - 23
    * - Summing-node injection
      - 25
      - 25
-   * - 2 x comparator offset over the decision gain (1.74 mV sigma over 549, F6)
-     - 19.0
+     - 25
+   * - 2 x comparator offset over the decision gain (1.74 mV sigma)
+     - 20.0
+     - 21.5
      - 19.0
    * - 2 x OTA1 decision noise (``decision_noise1_input_uv``)
-     - 41.8
+     - 39.0
+     - 37.1
      - 41.8
    * - Total (specification: 200; stretch row: 120)
+     - 113.1
+     - 117.4
+     - 109.1
+   * - Before the gm-tracking reference (largest step at ff_hot)
+     -
+     -
      - 123.4
-     - 123.4
-   * - Before (7-bit codes, C1 = C5 = 8 units at 40 Hz)
-     - 178.5
-     - 191.0
+   * - Before the 8-bit codes (7-bit codes, C1 = C5 = 8 units at 40 Hz), 150 Hz / 40 Hz
+     -
+     -
+     - 178.5 / 191.0
 
 The budget stacks its worst case with 3-sigma terms, so it is a bound and not a prediction of
 the 120 uV row; CI's 15 samples are the evidence for that row (G7's status gives the measured

@@ -62,7 +62,7 @@ parked on vcm, off OTA1's output.
 ## Host sequence
 
 1. Ramp the supply with `rst_n` low, and start `ibias` and `clk`. The OTAs' common modes settle
-   within 306 to 395 us of the supply ramp (transistors, [CI]).
+   within 317 to 378 us of the supply ramp (transistors, [CI]).
 2. Release `rst_n`. For 34 cycles after the release BALF holds its calibration configuration
    (summing nodes on vcmi, outputs shorted) while the bias and the common-mode loops settle.
 3. Raise `cal_req`. A request during the 34-cycle hold, including one at the release itself, is
@@ -131,16 +131,16 @@ mismatch samples at each corner. Offsets are referred to the input.
 | -3 dB frequency | 150 Hz | 149.88 | 149.88 | 149.88 | Hz, model, [CI] |
 | -3 dB frequency | 40 Hz | 39.959 | 39.960 | 39.960 | Hz, model, [CI] |
 | Largest difference of the normalised responses, 0.1 to 3 f-3dB | both | | 0.119 | 0.119 | dB, model, [CI] |
-| 10 to 90% step rise time | 150 Hz | 74.762 | 74.775 | 74.775 | cycles, transistors, [CI] |
-| 10 to 90% step rise time, model against transistors | 150 Hz | 0.019 | 0.037 | 0.037 | %, model, [CI] |
+| 10 to 90% step rise time | 150 Hz | 74.762 | 74.776 | 74.776 | cycles, transistors, [CI] |
+| 10 to 90% step rise time, model against transistors | 150 Hz | 0.019 | 0.039 | 0.039 | %, model, [CI] |
 | 10 to 90% step rise time | 40 Hz | | 280.3 | | cycles, transistors, tt, [CI] |
 | Rise time ratio, 40 Hz over 150 Hz | | | 3.750 | | transistors, [CI] |
-| Passband gain from the 150 Hz step | 150 Hz | -0.0016 | -0.0007 | -0.0004 | dB, transistors, [CI] |
+| Passband gain from the 150 Hz step | 150 Hz | -0.0017 | -0.0007 | -0.0004 | dB, transistors, [CI] |
 | THD at 0.8 Vpp differential, 50 Hz, noise on | 150 Hz | | -95.0 | -93.7 | dB, model, [CI] |
 | THD at 0.8 Vpp differential, 50 Hz, noise off | 150 Hz | | -127.5 | -123.0 | dB, model, [REC] |
 | THD at 0.8 Vpp differential, 10 Hz, noise on | 40 Hz | | -87.4 | -86.2 | dB, model, [REC] |
-| Offset after calibration, larger of the two ranges | both | 1.4 | | 67.2 | uV, transistors, 15 samples, [CI] |
-| Offset before calibration | 150 Hz | 7.6 | | 1971 | uV, transistors, 15 samples, [CI] |
+| Offset after calibration, larger of the two ranges | both | 4.1 | | 80.1 | uV, transistors, 15 samples, [CI] |
+| Offset before calibration | 150 Hz | 275 | | 2481 | uV, transistors, 15 samples, [CI] |
 | Integrated output noise, 0.05 Hz to fs/2 (estimate) | 150 Hz | 39.2 | 43.3 | 49.9 | uVrms, [CI] |
 
 With noise on, the harmonic bins of the THD record hold mostly the filter's own noise at these
@@ -156,19 +156,19 @@ periodic noise analysis.
 |---|---|---|---|---|
 | Calibration time, request to `done` | | 94 | 94 | cycles, transistors, [CI] |
 | Request at reset release, release to `done` | | 128 | | cycles, transistors, [CI] |
-| Trim DAC step (one LSB, bit 1 of the code), input-referred | 104.0 | 111.0 | 121.3 | uV, transistors, [CI] |
-| Half-LSB cell (bit 0) over the LSB step | 0.511 | 0.515 | 0.516 | transistors, [CI] |
-| Quarter-LSB cell (last decision only) over the LSB step | 0.258 | | 0.275 | transistors, [CI] |
-| DNL at the code's carries | | 0.329 | 0.388 | half-LSB, transistors, [CI] |
-| Trim DAC range | 6.86 | | | mV, transistors, tt, [CI] |
+| Trim DAC step (one LSB, bit 1 of the code), input-referred | 93.9 | 104.7 | 114.5 | uV, transistors, [CI] |
+| Half-LSB cell (bit 0) over the LSB step | 0.515 | 0.516 | 0.516 | transistors, [CI] |
+| Quarter-LSB cell (last decision only) over the LSB step | 0.266 | | 0.277 | transistors, [CI] |
+| DNL at the code's carries | | 0.272 | 0.353 | half-LSB, transistors, [CI] |
+| Trim DAC range | 6.45 | | | mV, transistors, tt, [CI] |
 | Trimmed offset spread over 200 repeated calibrations of one part, sigma (two code levels where the part's null lies near the final threshold) | 7.4 | 44.3 | 44.3 | uV, model, [REC] |
-| Drift of the trimmed offset, 0 to 70 C, calibrated at 27 C | 0.49 | | 3.75 | uV/C, transistors, 4 tt samples, [CI] |
+| Drift of the trimmed offset, 0 to 70 C, calibrated at 27 C | 0.21 | | 0.61 | uV/C, transistors, 4 tt samples, [CI] |
 
 ### Supply and area
 
 | Parameter | Min | Typ | Max | Source |
 |---|---|---|---|---|
-| Supply current while filtering | 38.3 | | 39.6 | uA at tt, transistors, 5 samples, [CI] |
+| Supply current while filtering | 43.9 | | 45.5 | uA at tt, transistors, 5 samples, [CI] |
 | Drawn OTA with its trim DAC (one of two) | | 144.4 x 188.0 | | um, GDS bounding box, 27,147 um2 |
 | Calibration logic, routed | | 5084.9 | | um2 of cells (587 cells), [FLOW] |
 
@@ -189,7 +189,7 @@ multiples. A continuous-time pre-filter would do the same job and is not part of
 ## Plots
 
 Magnitude response of both ranges from the model at each corner, with points from a two-pole
-fit to the transistors' step at tt. The fits put f-3dB at 149.84 Hz and 39.97 Hz, within 0.03%
+fit to the transistors' step at tt. The fits put f-3dB at 149.73 Hz and 39.99 Hz, within 0.1%
 of the model (`make datasheet` on the [CI] run prints them):
 
 ![magnitude response](datasheet_response.png)
@@ -209,14 +209,11 @@ The drawn OTA with its trim DAC:
 
 ## Not met yet
 
-- The drift of the trimmed offset (stretch row of 2 uV/C) is 0.49 to 3.75 uV/C over four tt
-  samples, two of them outside, because the trim step follows the input pair's gm over
-  temperature.
 - After `done` the output settles like a step from zero to its level (host sequence, step 5).
 
 ## Runs
 
-- [CI]: the sign-off in the clean-clone CI run of commit be4cade (25 December 2026), which
+- [CI]: the sign-off in the clean-clone CI run of commit ccf28c0 (25 December 2026), which
   ended in `SIGNOFF PASS`. The plots come from the same run's folders (`make datasheet`).
 - [LONG]: `make whole-long` at each corner, `runs/whole_long_tt.txt`, `runs/whole_long_ss_cold.txt`
   and `runs/whole_long_ff_hot.txt`, made on the netlist before the 8-bit codes.
