@@ -74,10 +74,13 @@ signoff: all
 
 # trim step and range over supply and temperature at the three process corners, and at the
 # crossed corners of runs/crossings/crossings.toml (slow transistors with low resistors, fast with high).
-# signoff sim exits with 1 for a missed row, here the range away from tt, and 2 for an error.
+# signoff sim exits with 1 for a missed row, here the range away from tt, and 2 for an error;
+# a miss of any other row fails the target.
 trim-pvt: all
 	signoff sim $(CONFIG) ota --corner tt,ss_cold,ff_hot --samples 0 --at temp=0,27,70 \
 		--at vdd=1.62,1.8,1.98 -j 2 --out build/trim_pvt > build/trim_pvt.log || test $$? -eq 1
+	! grep '^row [a-z_0-9]*, missed' build/trim_pvt.log | grep -v '^row dac_range,' \
+		|| { echo "trim-pvt: a row other than dac_range missed (build/trim_pvt.log)" >&2; exit 1; }
 	signoff sim runs/crossings/crossings.toml ota --corner ss_cold_lowrc,ff_hot_highrc --samples 0 \
 		--at temp=0,27,70 --at vdd=1.62,1.8,1.98 -j 2 --out build/trim_pvt_crossed > build/trim_pvt_crossed.log \
 		|| test $$? -eq 1

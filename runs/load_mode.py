@@ -27,6 +27,9 @@ SOURCE = ROOT / "benches" / "whole.sp"
 DECK = "build/load_mode/whole_load.sp"
 TEMPERATURES = (0, 70)
 FIGURES = ("offset_150_uv", "offset_40_uv", "offset_uv", "cal_cycles", "code_changes", "code1", "code2")
+# done rises two cycles after the synchronised edge of load_req in a load (README, Loading stored
+# trim codes) and 94 after it when a bad word starts a calibration
+LOAD_FRAME_CYCLES = 6
 WORD_NETS = [f"word_{bit}" for bit in range(17, -1, -1)]
 SWAPS = {
     ".include balf_chip.spice": ".include ../../benches/balf_chip.spice",
@@ -98,6 +101,24 @@ def deck(words, source=SOURCE):
     return text.replace("\nrun\n", "\n" + "\n".join(choices) + "\nrun\n", 1)
 
 
+def check_loaded(calibrated, loaded):
+    """Every load run holds the calibration's codes and ended within a load's frame, not a calibration's.
+
+    A word that failed its check would start a calibration, which can find the same codes at
+    another temperature, so the codes alone do not show that the word was loaded.
+    """
+    for temp in TEMPERATURES:
+        if loaded[temp].keys() != calibrated.keys():
+            raise ValueError(f"samples {sorted(loaded[temp])} at {temp} C against {sorted(calibrated)} at 27 C")
+        for sample, figures in loaded[temp].items():
+            if (figures["code1"], figures["code2"]) != (calibrated[sample]["code1"], calibrated[sample]["code2"]):
+                raise ValueError(f"sample {sample} at {temp} C holds {figures['code1']}, {figures['code2']}, "
+                                 "not the calibration's codes")
+            if figures["cal_cycles"] > LOAD_FRAME_CYCLES:
+                raise ValueError(f"sample {sample} at {temp} C: done {figures['cal_cycles']} cycles after the "
+                                 f"request, more than a load's {LOAD_FRAME_CYCLES}")
+
+
 def simulate(command):
     started = time.time()
     result = subprocess.run(command, cwd=ROOT)
@@ -164,13 +185,10 @@ def main(argv=None):
                   for temp in TEMPERATURES}
     except ValueError as error:
         raise SystemExit(f"load_mode: {error}")
-    for temp in TEMPERATURES:
-        if loaded[temp].keys() != calibrated.keys():
-            raise SystemExit(f"load_mode: samples {sorted(loaded[temp])} at {temp} C against {sorted(calibrated)} at 27 C")
-        for sample, figures in loaded[temp].items():
-            if (figures["code1"], figures["code2"]) != (calibrated[sample]["code1"], calibrated[sample]["code2"]):
-                raise SystemExit(f"load_mode: sample {sample} at {temp} C loaded {figures['code1']}, "
-                                 f"{figures['code2']}, not the calibration's codes")
+    try:
+        check_loaded(calibrated, loaded)
+    except ValueError as error:
+        raise SystemExit(f"load_mode: {error}")
 
     lines = [f"Load mode: codes of a calibration at 27 C loaded from the NVM word at {' and '.join(map(str, TEMPERATURES))} C "
              "(make load-mode)", "",

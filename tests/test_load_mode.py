@@ -93,3 +93,34 @@ def test_deck_from_a_bench_without_the_tied_word_fails(tmp_path):
     source.write_text((ROOT / "benches" / "whole.sp").read_text().replace("load_error balf_chip", "balf_chip"))
     with pytest.raises(DeckError):
         load_mode.deck({1: 0}, source)
+
+
+
+CALIBRATED = {1: {"code1": -23, "code2": -8, "cal_cycles": 94}, 2: {"code1": 4, "code2": -9, "cal_cycles": 94}}
+
+
+def loads(temp=None, sample=None, name=None, value=None):
+    """Load runs of CALIBRATED's codes in 4 cycles at both temperatures, with one figure changed."""
+    runs = {t: {n: dict(figures, cal_cycles=4) for n, figures in CALIBRATED.items()} for t in load_mode.TEMPERATURES}
+    if temp is not None:
+        runs[temp][sample][name] = value
+    return runs
+
+
+def test_loads_of_the_calibrations_codes_pass():
+    load_mode.check_loaded(CALIBRATED, loads())
+
+
+def test_a_calibration_in_place_of_a_load_fails_even_with_the_same_codes():
+    with pytest.raises(ValueError, match="more than a load"):
+        load_mode.check_loaded(CALIBRATED, loads(70, 2, "cal_cycles", 94))
+    load_mode.check_loaded(CALIBRATED, loads(70, 2, "cal_cycles", load_mode.LOAD_FRAME_CYCLES))
+
+
+def test_other_codes_or_a_missing_sample_fail():
+    with pytest.raises(ValueError, match="not the calibration's codes"):
+        load_mode.check_loaded(CALIBRATED, loads(0, 1, "code2", 8))
+    runs = loads()
+    del runs[0][2]
+    with pytest.raises(ValueError, match="samples"):
+        load_mode.check_loaded(CALIBRATED, runs)
