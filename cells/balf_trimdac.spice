@@ -5,8 +5,8 @@
 * input pair, driven by dV = 1 uA x (XGR1 + XGR2). The replica has a quarter
 * of the pair's W/L and, from two units of the tail mirror, a quarter of its
 * current, so it runs at the pair's current density and gm_pair = 4 gm_replica.
-* The input-referred mag0 step is dV/256 (Iref/64 through the ladder) at every
-* temperature, up to the resistor's own coefficient, and the resistor's
+* The input-referred mag0 step is about dV/256 (Iref/64 through the ladder) at
+* every temperature, up to the resistor's own coefficient, and the resistor's
 * corners spread it over process. At a quarter of the current dV is four
 * times a full replica's, and the 60/6 device has four times the gate area
 * of a 30/3 one, so the replica's own offset moves the step less.
@@ -26,7 +26,7 @@ XGA da gh gs gs sky130_fd_pr__pfet_01v8 w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=12
 XGB vbt gl gs gs sky130_fd_pr__pfet_01v8 w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * difference of the two halves into the ladder's diode
-* The mirror carries twice the difference, so it is long for matching.
+* Its error is a share of half the replica's tail, more than the difference, so it is long.
 XGM1 da da vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XGM2 vbt da vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XGD vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=2 l=15.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -307,8 +307,8 @@ one; a status names the sign-off run it was read from.
        project's rows) took 2050 s with 14,872 CPU-seconds, ``early`` ending at 1899 s. With the
        trim DAC's reference and the load mode, the run of commit ccf28c0 took 2008 s with 14,500
        CPU-seconds (``whole`` 9,801, its last run ending at 1743 s, ``early`` at 1841 s and the
-       faults at 1937 s). Status: wall time met in one of six runs, CPU over the budget in the
-       last three (G8).
+       faults at 1937 s). Status: wall time met in one of the nine clean-clone runs named here
+       (c6aa052), CPU over the budget in three of them (e3fb820, 5cf1640 and ccf28c0) (G8).
    * - F5
      - Flicker noise seen by one 244 us decision is frozen into the trim code, and its variance
        falls only logarithmically with a longer decision, so repeats or longer decisions do not
@@ -328,10 +328,12 @@ one; a status names the sign-off run it was read from.
      - moderate
      - Ladder units at l=15.5 first, which centred the step between the range at 0 C and the
        125 uV bound at 70 C. Then a reference that tracks the pair's gm: a quarter-size replica
-       of the input pair at the pair's current density, its gates 29.5 mV apart across a 1 um
-       res_high_po resistor that carries 1 uA, feeds the ladder the difference of its drain
-       currents, so the input-referred step is that drop over 256 and no longer follows
-       absolute temperature.
+       of the input pair at the pair's current density, its gates 29.5 mV apart across two 1 um
+       res_high_po resistors in series that carry 1 uA, feeds the ladder the difference of its drain
+       currents, so the input-referred step is about that drop over 256 and no longer follows
+       absolute temperature. It still follows ``ibias`` (dV is ibias x R), so the drift figure
+       holds for a bias current flat over temperature, as the benches drive it; the datasheet
+       gives the integrator that requirement.
      - ``make trim-pvt`` (``runs/f3_trim_pvt.txt``, drawn OTA extracted, 25 December 2026): 89.1
        to 120.3 uV over 0, 27 and 70 C, 1.62 to 1.98 V and the sign-off and crossed resistor
        corners, and 6.45 mV of range at tt (G6). The ``drift`` bench (code set at 27 C, null

@@ -120,9 +120,12 @@ The replica has a quarter of the pair's W/L, a quarter of its tail current from 
 mirror, and so the pair's current density and a quarter of its gm. Its gates sit about 30 mV
 apart, the drop of the 1 uA bias current across a 29.5 kOhm res_high_po resistor, and the
 difference of its two drain currents feeds the ladder's diode. The input-referred step of the
-mag0 bit is then that drop over 256 (the ladder's 1/64 times the gm ratio of 4), whatever the
-pair's gm does with temperature, so a trim code keeps its correction from 0 to 70 C. What is
-left moves with the resistor: +0.5e-3/C and its process corners. The resistor is 1 um wide,
+mag0 bit is then about that drop over 256 (the ladder's 1/64 times the gm ratio of 4; 115 uV
+small-signal against the 104.7 uV measured at tt, a difference not split into its causes),
+whatever the pair's gm does with temperature, so a trim code keeps its correction from 0 to
+70 C. What is left moves with the resistor, +0.5e-3/C and its process corners, and with the
+bias current: the step is proportional to `ibias`, so the drift figures hold for a bias current
+that is flat over temperature, as the benches drive it (datasheet, pins). The resistor is 1 um wide,
 because at 0.35 um the kit's models move it by about 3% with the transistor corner (failure
 notes). The step at tt is 104.7 uV (6.45 mV of range), 89.1 to 120.3 uV over 0 to 70 C, 1.62 to
 1.98 V and the sign-off and crossed resistor corners (`make trim-pvt`, `runs/f3_trim_pvt.txt`),
@@ -334,9 +337,9 @@ time from its folder, which moves from run to run on the same machine. The two c
 before the trim DAC's reference and the load mode (commits be4cade and 5cf1640) took 2080 and
 2050 s with 14,246 and 14,872 CPU-seconds, and earlier runs of the 7-bit design 1766 to 2120 s
 with 10,420 to 12,773 (commits c6aa052, e534d4d and fdd17fc). A run's CPU time appears to grow
-when all 8 cores are busy: `step` took 336 to 433 s a run at the sign-off corners in CI and 223
-to 252 s at the crossed corners with two runs at a time (the record of commit 10a6001; not the
-same corners, so this is an indication, not a measurement).
+when all 8 cores are busy: `step` took 376 to 412 s a run at the sign-off corners in the CI run
+of commit ccf28c0 and 223 to 252 s at the crossed corners with two runs at a time (the record of
+commit 10a6001; not the same corners, so this is an indication, not a measurement).
 
 CPU time of each bench and corner in the run of commit ccf28c0 (from the run folders,
 `runs/cpu_table.py`; seconds, one thread a run; "ends at" is seconds from the first start):

@@ -49,7 +49,7 @@ parked on vcm, off OTA1's output.
 | `inp`, `inn` | analog in | differential input, 1 Vpp, common mode VDD/2 |
 | `outp`, `outn` | analog out | differential output, common mode VDD/2, held while `clk` is high |
 | `clk` | digital in | 32.768 kHz clock; the filter's sampling rate |
-| `ibias` | analog in | 1 uA bias current, sunk by BALF |
+| `ibias` | analog in | 1 uA bias current, sunk by BALF. The trim step is proportional to it, so it should be flat over temperature: a code that corrects 1.5 mV at OTA1's input (three sigma of its offset) moves the filter's input offset by up to 3 uV/C for each 1000 ppm/C of `ibias` (OTA1's error counts twice at the filter input). The drift figures are with a constant 1 uA |
 | `range_sel` | digital in | 1 selects 150 Hz, 0 selects 40 Hz (synchronised inside) |
 | `cal_req` | digital in | a rising edge requests a calibration (synchronised inside) |
 | `rst_n` | digital in | active-low reset, asynchronous assertion |
