@@ -307,8 +307,10 @@ one; a status names the sign-off run it was read from.
        project's rows) took 2050 s with 14,872 CPU-seconds, ``early`` ending at 1899 s. With the
        trim DAC's reference and the load mode, the run of commit ccf28c0 took 2008 s with 14,500
        CPU-seconds (``whole`` 9,801, its last run ending at 1743 s, ``early`` at 1841 s and the
-       faults at 1937 s). Status: wall time met in one of the nine clean-clone runs named here
-       (c6aa052), CPU over the budget in three of them (e3fb820, 5cf1640 and ccf28c0) (G8).
+       faults at 1937 s), and that of commit 765f694 (review mends, the same figures) 2107 s
+       with 15,156. Status: wall time met in one of the ten clean-clone runs named here
+       (c6aa052), CPU over the budget in four of them (e3fb820, 5cf1640, ccf28c0 and 765f694)
+       (G8).
    * - F5
      - Flicker noise seen by one 244 us decision is frozen into the trim code, and its variance
        falls only logarithmically with a longer decision, so repeats or longer decisions do not
@@ -471,8 +473,8 @@ one; a status names the sign-off run it was read from.
        cycles, the untrimmed window's 40 more (failure notes) and the spread from run to run,
        which took ``ranges`` and ``step``, of the same length as before, 17% and 33% longer in the
        same run. The run of commit 5cf1640 used 14,872 CPU-seconds, over the budget, and took
-       2050 s, and that of commit ccf28c0 (gm-tracking reference and load mode) 14,500
-       CPU-seconds and 2008 s. ``ci_wall_time`` stays in ``signoff/pending``; the CPU time has
+       2050 s, and those of commits ccf28c0 (gm-tracking reference and load mode) and 765f694
+       14,500 and 15,156 CPU-seconds and 2008 and 2107 s. ``ci_wall_time`` stays in ``signoff/pending``; the CPU time has
        to come down before the wall time can.
 
 Noise estimate

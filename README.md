@@ -95,9 +95,9 @@ Not met, or not built yet:
   change in either direction moves by at most 4.5 uV and the output stays within 123 uV of the
   new range's level, settling inside 10 uV well before the range's own step would
   (`runs/whole_long_{tt,ss_cold,ff_hot}_both_p03.txt`, `runs/whole_long_tt_both_m03.txt`).
-- CI's wall time is over its 30-minute aim: 2080, 2050 and 2008 s in the clean-clone runs of
-  commits be4cade, 5cf1640 and ccf28c0, with 14,246, 14,872 and 14,500 CPU-seconds against a
-  budget of 14,400 (Continuous integration, below).
+- CI's wall time is over its 30-minute aim: 2080, 2050, 2008 and 2107 s in the clean-clone runs
+  of commits be4cade, 5cf1640, ccf28c0 and 765f694, with 14,246, 14,872, 14,500 and 15,156
+  CPU-seconds against a budget of 14,400 (Continuous integration, below).
 
 ## The drawn OTA
 
@@ -327,7 +327,9 @@ configurations, prints the CPU time of every bench (`runs/cpu_table.py`) and pri
 `signoff/pending`. In the clean-clone run of commit ccf28c0 (25 December 2026, empty HOME,
 nothing else on the machine) it took 2008 s of wall time on 8 cores (33.5 minutes, over the
 30-minute aim) and ended in `SIGNOFF PASS` for both configurations, with 38 of 38 rows of
-`signoff/balf.toml` and both stretch rows met; the benches used 14,500 CPU-seconds, over the
+`signoff/balf.toml` and both stretch rows met (the run of commit 765f694, after review mends to
+documents, comments and record scripts, gave the same figure in every row in 2107 s with 15,156
+CPU-seconds, `early` taking 1226 against 907); the benches used 14,500 CPU-seconds, over the
 14,400 that 30 minutes on 8 cores give. All five planted faults were caught:
 `ladder_gate_on_vss` fails LVS of the drawn OTA, `dac_sign_swapped` (the same sign slip in the
 schematic and the layout script) leaves the `ota` runs without a DAC step at every corner,
