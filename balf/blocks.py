@@ -9,19 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
-from balf import deck, measure, noise, waves
+from balf import capacitors, deck, measure, noise, waves
 
 DECK = deck.ROOT / "benches" / "model_ota.sp"
 FILE_NAME = "model_parameters.txt"
-
-# capacitors of one side of each integrator, and the cell around them
-CAPACITORS = {"balf_sc_int1": ("ca", "c1", "c5"), "balf_sc_int2": ("cb", "c4", "c6")}
-TOP = "balf_sc"
-RANGE_PIN = "rng"
-UNIT_CAP = "sky130_fd_pr__cap_mim_m3_1"
-UNIT_SIDE_UM = 4.3
-FET = re.compile(r"sky130_fd_pr__([np])fet_\w+")
-INVERTER = re.compile(r"sky130_fd_sc_\w+__inv_\d+")
 
 UNIT_KEYS = [f"units_{cap}_{band}" for band in (150, 40) for cap in ("ca", "cb", "c1", "c4", "c5", "c6")] + ["units_co"]
 SCALARS = (["temp_c", "vdd", "unit_cap_f"] + UNIT_KEYS
@@ -65,133 +56,12 @@ def corner(header_text):
 
 # capacitor units
 
-def _cells(text):
-    """Every .subckt as (ports, instance lines), continuation lines joined and comments dropped."""
-    joined = deck.netlist_lines(text)
-    found, current = {}, None
-    for line in joined:
-        words = line.lower().split()
-        if words[0] == ".subckt":
-            current = words[1]
-            found[current] = ([word for word in words[2:] if "=" not in word], [])
-        elif words[0] == ".ends":
-            current = None
-        elif current is not None:
-            found[current][1].append(words)
-    return found
-
-
-def _nodes(words):
-    """Nodes and master of an X line, nothing for any other line."""
-    names = [word for word in words[1:] if "=" not in word]
-    if not words[0].startswith("x") or not names:
-        return [], ""
-    return names[:-1], names[-1]
-
-
-def _options(words):
-    return dict(word.split("=", 1) for word in words if "=" in word)
-
-
-def _units(cell, words):
-    """cap_mim_m3_1 units of one instance; m sets the capacitance, mult only its mismatch."""
-    name = words[0]
-    if _nodes(words)[1] != UNIT_CAP:
-        raise BlocksError(f"{cell}: {name} is a {_nodes(words)[1]}, not a {UNIT_CAP} unit")
-    options = _options(words)
-    try:
-        sides = [float(options.get(key, "nan")) for key in ("w", "l")]
-        count = float(options.get("m", "1"))
-        mult = float(options.get("mult", options.get("m", "1")))
-    except ValueError:
-        raise BlocksError(f"{cell}: {name} has a size or count that is not a number") from None
-    if not all(abs(side - UNIT_SIDE_UM) < 1e-6 for side in sides):
-        raise BlocksError(f"{cell}: {name} is not the {UNIT_SIDE_UM} um x {UNIT_SIDE_UM} um unit")
-    if count != mult or count < 1 or not count.is_integer():
-        raise BlocksError(f"{cell}: {name} has m={options.get('m')} and mult={options.get('mult')}, "
-                          "not one whole count")
-    return int(count)
-
-
-def _high_in_150(cells, cell, net):
-    """Whether a net of an integrator is high in the 150 Hz range, traced to balf_sc's range pin."""
-    ports, _ = cells[cell]
-    if net not in ports:
-        raise BlocksError(f"{cell}: bank switch gate {net} is not a pin of the cell")
-    pin = ports.index(net)
-    top_ports, top_lines = cells[TOP]
-    if RANGE_PIN not in top_ports:
-        raise BlocksError(f"{TOP} has no {RANGE_PIN} pin")
-    complements = {_nodes(words)[0][-1] for words in top_lines
-                   if INVERTER.fullmatch(_nodes(words)[1]) and _nodes(words)[0][0] == RANGE_PIN}
-
-    levels = set()
-    for words in top_lines:
-        nodes, master = _nodes(words)
-        if master != cell:
-            continue
-        outer = nodes[pin]
-        if outer == RANGE_PIN:
-            levels.add(True)
-        elif outer in complements:
-            levels.add(False)
-        else:
-            raise BlocksError(f"{TOP}: {words[0]} ties {cell}'s {net} to {outer}, "
-                              f"neither {RANGE_PIN} nor its inverse")
-    if len(levels) != 1:
-        raise BlocksError(f"{TOP}: the instances of {cell} tie {net} to "
-                          f"{'no net' if not levels else 'both range levels'}")
-    return levels.pop()
-
-
-def _bank_in_150(cells, cell, fixed, bank):
-    """Whether a bank joins its capacitor in the 150 Hz range, from its switch to the shared plate."""
-    shared = _nodes(fixed)[0][0]
-    top = _nodes(bank)[0][0]
-    switches = []
-    for words in cells[cell][1]:
-        nodes, master = _nodes(words)
-        kind = FET.fullmatch(master)
-        if kind and len(nodes) == 4 and {nodes[0], nodes[2]} == {top, shared}:
-            switches.append((words[0], nodes[1], kind[1] == "n"))
-    if len(switches) != 1:
-        raise BlocksError(f"{cell}: {len(switches)} transistors join {bank[0]}'s top plate {top} "
-                          f"to {shared}, expected one")
-    _, gate, conducts_high = switches[0]
-    return _high_in_150(cells, cell, gate) == conducts_high
-
-
-def capacitor_units(netlist_text):
+def capacitor_units(netlist_text, unit_cap_f=None):
     """Units of each ratio capacitor in each range, and of the output load Co, one side."""
-    cells = _cells(netlist_text)
-    for cell in (*CAPACITORS, TOP):
-        if cell not in cells:
-            raise BlocksError(f"no .subckt {cell} in the netlist")
-
-    units = {}
-    for cell, names in CAPACITORS.items():
-        lines = {words[0]: words for words in cells[cell][1]}
-        for name in names:
-            fixed = lines.get(f"x{name}")
-            if fixed is None:
-                raise BlocksError(f"{cell}: no capacitor x{name}")
-            counts = {150: _units(cell, fixed), 40: _units(cell, fixed)}
-            bank = lines.get(f"x{name}x")
-            if bank is not None:
-                counts[150 if _bank_in_150(cells, cell, fixed, bank) else 40] += _units(cell, bank)
-            for band, count in counts.items():
-                units[f"units_{name}_{band}"] = count
-
-    lines = {words[0]: words for words in cells[TOP][1]}
-    loads = []
-    for name in ("xcop", "xcon"):
-        if name not in lines:
-            raise BlocksError(f"{TOP}: no output load {name}")
-        loads.append(_units(TOP, lines[name]))
-    if loads[0] != loads[1]:
-        raise BlocksError(f"{TOP}: output loads of {loads[0]} and {loads[1]} units differ between the sides")
-    units["units_co"] = loads[0]
-    return units
+    try:
+        return capacitors.units(netlist_text, unit_cap_f)
+    except capacitors.CapacitorError as error:
+        raise BlocksError(str(error)) from None
 
 
 # OTA runs
@@ -405,7 +275,6 @@ def parameters(header, netlist, folder, cpu=None):
         raise BlocksError(f"can't read {error.filename}: {error.strerror}") from None
     temp_c, vdd = corner(header_text)
     found = {"temp_c": temp_c, "vdd": vdd}
-    found.update(capacitor_units(netlist_text))
     cpu = {} if cpu is None else cpu
 
     path = folder / "model_ota.sp"
@@ -431,6 +300,7 @@ def parameters(header, netlist, folder, cpu=None):
                 (folder / f"noise_ota{ota}_p{phase}.raw").unlink(missing_ok=True)
         log, cpu["noise"] = _ngspice(path, folder, "noise")
         found["unit_cap_f"] = noise.unit_cap_from(log)
+        found.update(capacitor_units(netlist_text, found["unit_cap_f"]))
         spectra = {ota: noise.Spectrum(noise.read_raw(folder / f"noise_ota{ota}_p{NOISE_PHASE}.raw"),
                                        ota, NOISE_PHASE, devices) for ota in noise.OTAS}
     except noise.NoiseError as error:
@@ -496,9 +366,11 @@ def read(path):
             continue
         value = parsed[0]
         if key in UNIT_KEYS:
-            if not value.is_integer() or value < 1:
-                raise BlocksError(f"{path}:{number}: {key} value {values[0]} is not a whole number of units")
-            value = int(value)
+            # an extracted core gives real counts, parasitic capacitance between the plates included
+            if value < 1:
+                raise BlocksError(f"{path}:{number}: {key} value {values[0]} is less than one unit")
+            if value.is_integer():
+                value = int(value)
         found[key] = value
         where[key] = number
 

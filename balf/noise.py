@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from balf import deck
+from balf import capacitors, deck
 from balf import filter as biquad
 
 DECK = deck.ROOT / "benches" / "noise.sp"
@@ -22,17 +22,7 @@ OTA = "balf_ota"
 PHASES = (1, 2)
 OTAS = (1, 2)
 
-# integrator 1 and 2 subcircuits, and the unit capacitors that make up each
-# capacitor in the 150 Hz range
-UNIT_INSTANCES = {
-    "c1": ("balf_sc_int1", ("xc1",)),
-    "c5": ("balf_sc_int1", ("xc5",)),
-    "ca": ("balf_sc_int1", ("xca",)),
-    "c4": ("balf_sc_int2", ("xc4", "xc4x")),
-    "c6": ("balf_sc_int2", ("xc6", "xc6x")),
-    "cb": ("balf_sc_int2", ("xcb",)),
-}
-UNIT_CAP = "sky130_fd_pr__cap_mim_m3_1"
+CAPACITOR_NAMES = ("ca", "cb", "c1", "c4", "c5", "c6")
 # resistor elements inside the kit's poly resistor subcircuits, each with its own noise vectors
 RESISTOR_ELEMENTS = {
     "sky130_fd_pr__res_high_po": ("rhead", "rbody"),
@@ -149,27 +139,13 @@ def ota_devices(text, top=OTA):
     return devices
 
 
-def unit_counts(text):
-    """Units of every ratio capacitor in the 150 Hz range, one side."""
-    cells = subcircuits(text)
-    counts = {}
-    for cap, (cell, names) in UNIT_INSTANCES.items():
-        if cell not in cells:
-            raise NoiseError(f"no .subckt {cell} in the netlist")
-        lines = {words[0].lower(): words for words in cells[cell]}
-        total = 0
-        for name in names:
-            words = lines.get(name)
-            if words is None:
-                raise NoiseError(f"{cell}: no capacitor {name}")
-            if _master(words) != UNIT_CAP:
-                raise NoiseError(f"{cell}: {name} is not a {UNIT_CAP}")
-            options = dict(word.lower().split("=", 1) for word in words if "=" in word)
-            if options.get("w") != "4.3" or options.get("l") != "4.3":
-                raise NoiseError(f"{cell}: {name} is not the 4.3 um unit")
-            total += int(options.get("mult", options.get("m", "1")))
-        counts[cap] = total
-    return counts
+def unit_counts(text, unit_cap=None):
+    """Units of every ratio capacitor in the 150 Hz range, one side (real counts for an extracted core)."""
+    try:
+        units = capacitors.units(text, unit_cap)
+    except capacitors.CapacitorError as error:
+        raise NoiseError(str(error)) from None
+    return {cap: units[f"units_{cap}_150"] for cap in CAPACITOR_NAMES}
 
 
 def ratios(counts):
@@ -439,7 +415,6 @@ def main():
     try:
         text = Path(netlist).read_text()
         devices = ota_devices(text)
-        counts = unit_counts(text)
         path = folder / "noise.sp"
         path.write_text(bench_deck(header, netlist, devices))
     except (OSError, NoiseError) as error:
@@ -465,6 +440,7 @@ def main():
 
     try:
         unit_cap = unit_cap_from(log)
+        counts = unit_counts(text, unit_cap)
         spectra = {(ota, phase): Spectrum(read_raw(folder / f"noise_ota{ota}_p{phase}.raw"), ota, phase, devices)
                    for ota in OTAS for phase in PHASES}
         figures = estimate(spectra, counts, unit_cap, float(temp))

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from balf import blocks, deck, waves
+from balf import blocks, capacitors, deck, waves
 from balf import filter as biquad
 
 CASES = deck.ROOT / "tests" / "cases" / "blocks"
@@ -38,6 +38,25 @@ def test_units_of_a_bank_switched_by_cal():
     assert blocks.capacitor_units(text) == expected
     with pytest.raises(blocks.BlocksError, match="calb to calb, neither rng"):
         blocks.capacitor_units(text.replace("XBAt tx rngb sum", "XBAt tx calb sum"))
+
+
+def test_units_of_an_extracted_core():
+    # C1 at 150 Hz: (4 + 3 + 1 + 20 fF / 40 fF) on side p and 7 on side n
+    text = (CASES / "small_extracted.spice").read_text()
+    schematic = (CASES / "small.spice").read_text()
+    units = capacitors.units(text, 40e-15, schematic)
+    assert units == pytest.approx(dict(SMALL, units_c1_150=7.75, units_c1_40=4.75))
+
+
+def test_extracted_core_needs_each_capacitor_and_the_unit():
+    text = (CASES / "small_extracted.spice").read_text()
+    schematic = (CASES / "small.spice").read_text()
+    with pytest.raises(capacitors.CapacitorError, match="x2n_lx4 and x2n_rx4"):
+        capacitors.units(text.replace("X17 x2n_rx4", "X17 x2n_rx9"), 40e-15, schematic)
+    with pytest.raises(capacitors.CapacitorError, match="unit capacitance"):
+        capacitors.units(text, None, schematic)
+    with pytest.raises(capacitors.CapacitorError, match="not a number"):
+        capacitors.units(text.replace("20f", "2x0f"), 40e-15, schematic)
 
 
 CELLS = {
@@ -152,7 +171,7 @@ def test_read_fails_on_a_short_curve_or_no_file(tmp_path):
         blocks.read(tmp_path / "none.txt")
 
 
-@pytest.mark.parametrize("old, new", [("units_co 1000", "units_co 1000.5"),
+@pytest.mark.parametrize("old, new", [("units_co 1000", "units_co 0.5"),
                                       ("ota_gain 9770.0", "ota_gain inf"),
                                       ("ota_gain 9770.0", "ota_gain 9770.0 9771.0")])
 def test_read_fails_on_bad_values(tmp_path, old, new):
@@ -160,6 +179,12 @@ def test_read_fails_on_bad_values(tmp_path, old, new):
     path.write_text((CASES / "good.txt").read_text().replace(old, new))
     with pytest.raises(blocks.BlocksError, match=new.split()[0]):
         blocks.read(path)
+
+
+def test_read_keeps_real_unit_counts_of_an_extracted_core(tmp_path):
+    path = tmp_path / "extracted.txt"
+    path.write_text((CASES / "good.txt").read_text().replace("units_co 1000", "units_co 1000.5"))
+    assert blocks.read(path)["units_co"] == 1000.5
 
 
 # simulator output to figures

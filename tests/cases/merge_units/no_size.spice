@@ -1,0 +1,3 @@
+.subckt arr top bot
+X0 top bot sky130_fd_pr__cap_mim_m3_1 l=4.3
+.ends

@@ -1,0 +1,1 @@
+X0 top bot sky130_fd_pr__cap_mim_m3_1 l=4.3 w=4.3
