@@ -28,21 +28,22 @@ build/balf_cal_cosim.vvp: $(RTL)
 	mkdir -p build
 	iverilog -g2012 -o $@ -s balf_cal_cosim $(RTL)
 
-# OTA with its trim DAC, drawn by Magic from the kit's generators
-layout: build/layout/balf_ota.gds
+# OTA with its trim DAC and the comparator, drawn by Magic from the kit's generators
+LAYOUTS := balf_ota balf_comparator
+layout: $(LAYOUTS:%=build/layout/%.gds)
 
-build/layout/balf_ota.gds: layout/balf_ota.tcl
+build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/balf_ota.tcl < /dev/null > build/layout/balf_ota.log 2>&1
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
 	@# Magic exits 0 after an error in its script, so the GDS itself is the check
-	test -s $@ || { tail -5 build/layout/balf_ota.log; exit 1; }
+	test -s $@ || { tail -5 build/layout/$*.log; exit 1; }
 
-# picture of the drawn OTA for the docs, committed
-layout-picture: doc/balf_ota_layout.png
+# pictures of the drawn blocks for the docs, committed
+layout-picture: $(LAYOUTS:%=doc/%_layout.png)
 
-doc/balf_ota_layout.png: build/layout/balf_ota.gds layout/plot.py
-	$(KLAYOUT) -zz -r layout/plot.py -rd gds=build/layout/balf_ota.gds -rd png=$@
+doc/%_layout.png: build/layout/%.gds layout/plot.py
+	$(KLAYOUT) -zz -r layout/plot.py -rd gds=$< -rd png=$@
 
 test: pytest logic
 

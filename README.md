@@ -113,6 +113,36 @@ a planted fault (a ladder unit's gate on the wrong net) must fail LVS.
 
 ![balf_ota layout](doc/balf_ota_layout.png)
 
+## The drawn comparator
+
+`layout/balf_comparator.tcl` draws `balf_comparator` in the same way, mirrored about its middle:
+o1, x1 and their loads on the left, o2 and x2 on the right. From the top, the rows hold the
+precharge switches with the cross-coupled pfets, the cross-coupled nfets, the input pair with
+the tail switch, then the pfets and the nfets of the buffers and the NAND latch. XC1 and XC2
+stand under the latch, with XCQ and XCQB under them. Each side of the input pair is two 4/1
+fingers in common centroid (ABBA) between dummies, so the schematic lists it as two parallel
+devices (XM1a and XM1b, XM2a and XM2b). Every dummy has its gate, drain and source on its rail,
+and LVS drops it.
+
+The offset follows any difference of wiring capacitance between x1 and x2, because that decides
+which side of the latch starts to regenerate. Our first layout had a systematic offset of
+-2.95 mV (failure notes). Now every x1 diffusion faces an x2 one, x1 and x2 take the tracks
+either side of tail with a vss shield, and the tracks of both halves are mirror images, which
+leaves 12.46 and 12.42 fF of wiring on x1 and x2. The block is 25.4 um by 74.0 um (1,879 um²).
+`signoff/balf_comparator.toml` checks it with both DRC decks, LVS and the row
+`cmp_offset_drawn`, and `signoff/balf.toml` simulates the extracted comparator in every bench
+that uses it. The `comparator` bench at tt gives:
+
+| Figure at tt | Schematic (one 8/1 device a side) | Drawn, extracted |
+|---|---|---|
+| Offset, nominal | -0.0002 mV | -0.0003 mV |
+| Offset sigma, 20 samples | 1.74 mV | 1.84 mV |
+| Decision time at 1 mV, nominal | 5.80 ns | 9.31 ns |
+
+The decision takes longer because o1 and o2 carry about 25 fF of wiring each.
+
+![balf_comparator layout](doc/balf_comparator_layout.png)
+
 ## The trim step
 
 The DAC's ladder divides a reference current that a replica of the OTA's input pair makes.
@@ -269,8 +299,8 @@ Sign-off over every corner, the way CI runs it (the drawn OTA first, then the fi
 
 Long records outside CI, each written under `runs/`:
 
-    make layout                  # GDS of the drawn OTA into build/layout (also part of make all)
-    make layout-picture          # doc/balf_ota_layout.png from that GDS
+    make layout                  # GDS of the drawn OTA and comparator into build/layout (also part of make all)
+    make layout-picture          # doc/balf_ota_layout.png and doc/balf_comparator_layout.png from them
     make trim-pvt                # trim step and range over 0/27/70 C and 1.62/1.8/1.98 V (F3)
     make crossings               # each block's shortest bench at the crossed corners
     make whole-long CORNER=tt    # whole with long windows: settled beside fitted, settling (F1, F2)

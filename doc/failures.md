@@ -135,6 +135,20 @@ The offset row (200 uV, five mismatch samples a corner) took three attempts at t
 - **Decisions were random under the trapezoidal method.** The latch regenerated within one or two
   0.7 ns steps. About 0.1 pF of MIM on each StrongARM output stretches the decision to a few ns,
   far inside the 1 us budget, and 50 fF on q and qb stops a glitch from a ringing strobe.
+- **The first drawn comparator had a systematic offset of -2.95 mV** (mean of the 20 tt samples,
+  against 0 on the schematic). Its two halves were wired differently: strobe's riser ran beside
+  o2's and vdd's beside o1's (o2 to strobe 2.99 fF against 0.88 fF), and x1 and x2 had different
+  neighbours. With a vdd riser on each side and the two halves' tracks drawn as mirror images,
+  the nominal offset was still 1.9 mV. x1's track lay between vss and tail and x2's between tail
+  and the row above, and x1's diffusions faced the vss dummies while x2's faced tail (x1 to vss
+  4.80 fF against 3.05 fF, x2 to tail 2.93 fF against 2.05 fF). The x nodes' capacitance decides
+  which side starts to regenerate, so every x1 diffusion now faces an x2 one, a vss shield above
+  x2 stands for the vss track under x1, and the nominal offset is -0.002 mV.
+- **The drawn comparator's dummies failed DRC (m2.2, via2.2).** A dummy's gate, drain and source
+  land on one rail track 0.395 um apart, too close for three via2s. They now share one via2 and
+  are joined on metal2.
+- **XCQ stood 1.27 um from XC1's capm (capm.11).** Magic counts another MIM's bottom plate as
+  unrelated metal3, which must keep 1.34 um from capm. The plates now stand 1.6 um apart.
 
 ## Calibration logic
 
