@@ -28,8 +28,8 @@ build/balf_cal_cosim.vvp: $(RTL)
 	mkdir -p build
 	iverilog -g2012 -o $@ -s balf_cal_cosim $(RTL)
 
-# OTA with its trim DAC, drawn by Magic from the kit's generators
-layout: build/layout/balf_ota.gds
+# OTA with its trim DAC and the switched-capacitor core, drawn by Magic from the kit's generators
+layout: build/layout/balf_ota.gds build/layout/balf_sc.gds
 
 build/layout/balf_ota.gds: layout/balf_ota.tcl
 	mkdir -p build/layout
@@ -38,11 +38,20 @@ build/layout/balf_ota.gds: layout/balf_ota.tcl
 	@# Magic exits 0 after an error in its script, so the GDS itself is the check
 	test -s $@ || { tail -5 build/layout/balf_ota.log; exit 1; }
 
-# picture of the drawn OTA for the docs, committed
-layout-picture: doc/balf_ota_layout.png
+build/layout/balf_sc.gds: layout/balf_sc.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/balf_sc.tcl < /dev/null > build/layout/balf_sc.log 2>&1
+	test -s $@ || { tail -5 build/layout/balf_sc.log; exit 1; }
+
+# pictures of the drawn blocks for the docs, committed
+layout-picture: doc/balf_ota_layout.png doc/balf_sc_layout.png
 
 doc/balf_ota_layout.png: build/layout/balf_ota.gds layout/plot.py
 	$(KLAYOUT) -zz -r layout/plot.py -rd gds=build/layout/balf_ota.gds -rd png=$@
+
+doc/balf_sc_layout.png: build/layout/balf_sc.gds layout/plot.py
+	$(KLAYOUT) -zz -r layout/plot.py -rd gds=build/layout/balf_sc.gds -rd png=$@
 
 test: pytest logic
 

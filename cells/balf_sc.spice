@@ -51,9 +51,6 @@ XBAh tx rng vcmi vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.5
 XBAb bx out calb cal vdd vss balf_sc_tgb
 XBAv bx vcm cal calb vdd vss balf_sc_tg
 
-* wire load estimates
-Cw1 right vss 10f $ estimate
-Cw2 sum vss 20f $ estimate
 .ends balf_sc_int1
 
 * one side of integrator 2 (OTA2 summing node sum, output out on the far plate of CB)
@@ -87,9 +84,6 @@ XB6v lx6 vcm rngb rng vdd vss balf_sc_tg
 * CB, 738 units
 XCB sum out sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=738 mult=738
 
-* wire load estimates
-Cw1 right vss 10f $ estimate
-Cw2 sum vss 20f $ estimate
 .ends balf_sc_int2
 
 .subckt balf_sc vdd vss vcm vcmi inp inn s1p s1n v1p v1n s2p s2n outp outn p1 p1b p2 p2b p1e p2e rng cal orst
