@@ -371,24 +371,20 @@ proc mim_array {name x0 y0 ncols nrows columns north south bus_w} {
     set mim_box($name) [list $xl [expr {$ybot - 2.35}] $xr [expr {$ytop + 2.35}]]
     set mim_geometry($name) [list $x0 $y0 $ncols $nrows $ybot $ytop]
 
-    # buses
-    set k 0
-    foreach net $north {
-        set key $name,bus,$net
-        set track_y($key) [expr {$ytop + 3.6 + $bus_w / 2.0 + $k * ($bus_w + 0.4)}]
-        set track_w($key) $bus_w
-        span $key [expr {$x0 - $X + 0.2}]
-        span $key [expr {$x0 + $ncols * $X - 0.2}]
-        incr k
-    }
-    set k 0
-    foreach net $south {
-        set key $name,bus,$net
-        set track_y($key) [expr {$ybot - 3.6 - $bus_w / 2.0 - $k * ($bus_w + 0.4)}]
-        set track_w($key) $bus_w
-        span $key [expr {$x0 - $X + 0.2}]
-        span $key [expr {$x0 + $ncols * $X - 0.2}]
-        incr k
+    # buses, 1.25 um clear of the ring's bottom plates (capm.2b, capm.11);
+    # a - leaves a place free
+    foreach nets [list $north $south] edge [list $ytop $ybot] sign {1 -1} {
+        set k 0
+        foreach net $nets {
+            if {$net ne "-"} {
+                set key $name,bus,$net
+                set track_y($key) [expr {$edge + $sign * (3.6 + $bus_w / 2.0 + $k * ($bus_w + 0.4))}]
+                set track_w($key) $bus_w
+                span $key [expr {$x0 - $X + 0.2}]
+                span $key [expr {$x0 + $ncols * $X - 0.2}]
+            }
+            incr k
+        }
     }
 
     # ring
@@ -485,11 +481,21 @@ for {set k 0} {$k < 48} {incr k} {
     lappend columns [list $top$side $bottom$side [expr {$side eq "p" ? "n" : "s"}] \
         [expr {$k in $ratio_dummies ? {3} : {}}]]
 }
+
+# A top plate's bus beside another capacitor's bottom plate bus would add a
+# path from that bottom plate into the summing node, so a vss bus with a
+# place left free on either side parts the two groups.
 set ratio_x0 178.31
 mim_array ratio $ratio_x0 -8.85 48 4 $columns \
-    {l1n l5n l4n lx4n l6n lx6n right1p right2p rx4p rx6p} \
-    {l1p l5p l4p lx4p l6p lx6p right1n right2n rx4n rx6n} 0.4
+    {l1n l5n l4n lx4n l6n lx6n - - - right1p right2p rx4p rx6p} \
+    {l1p l5p l4p lx4p l6p lx6p - - - right1n right2n rx4n rx6n} 0.4
 ring_stub ratio 0.0 4.0
+foreach H {N S} hs {1 -1} {
+    set track_y(ratio$H,bus,vss) [expr {($track_y(ratio,bus,lx6p) + $track_y(ratio,bus,right1n)) / -2.0 * $hs}]
+    span ratio$H,bus,vss 4.0
+    span ratio$H,bus,vss [lindex $spans(ratio,bus,rx6p) 1]
+}
+set ratio_edge [expr {abs($track_y(ratio,bus,rx6p))}]
 
 # a free place for a riser down to the ratio array's buses, between the
 # array's own risers of columns c and c + 1
@@ -506,17 +512,19 @@ proc ratio_gap {c} {
 # keep one orientation in both halves, so a mirrored turned row swaps drain
 # and source. In the lists, %O is the half's own side and %T the other.
 proc half {hs own other} {
-    global track_y rows gate_side gate_end mim_pitch_y ratio_x0
+    global track_w track_y rows gate_side gate_end mim_pitch_x mim_pitch_y riser_dx ratio_edge
     set H [expr {$hs > 0 ? "N" : "S"}]
     set away [expr {$hs > 0 ? "t" : "b"}]
     set toward [expr {$hs > 0 ? "b" : "t"}]
     set map [list %O $own %T $other]
 
-    # distance d from the axis to y, on this half
+    # distance d from the axis to y, on this half; the band's rows are placed
+    # from L, the ratio array's outermost bus
     set Y [list apply {{hs d} {expr {$hs * $d}}} $hs]
+    set L $ratio_edge
 
-    # signal-side transmission gates of the other side, face to face: nfets
-    # below the shared channel of drains and sources, pfets above it
+    # signal-side transmission gates of the other side, face to face across
+    # the channel of their drains and sources, nfets nearer the axis
     set gates {
         {XS1a l1%T in%O p1 p1b}
         {XS1b l1%T vcm p2 p2b}
@@ -541,16 +549,16 @@ proc half {hs own other} {
         set x [expr {$x + 2.5}]
     }
     set shared [string map $map {vcm in%O out%T v1%T l1%T l5%T l4%T lx4%T l6%T lx6%T}]
-    place_row gn$H n [{*}$Y 32.775] $nlist
+    place_row gn$H n [{*}$Y [expr {$L + 7.025}]] $nlist
     ring gn$H vss
     set gate_side(gn$H) $toward
-    channel gn$H $toward [{*}$Y 29.8] [{*}$Y -0.8] {vss p1 p2 rng rngb}
-    channel gn$H $away [{*}$Y 35.75] [{*}$Y 0.8] $shared
-    place_row gp$H p [{*}$Y 45.97] $plist
+    channel gn$H $toward [{*}$Y [expr {$L + 4.05}]] [{*}$Y -0.8] {vss p1 p2 rng rngb}
+    channel gn$H $away [{*}$Y [expr {$L + 10.0}]] [{*}$Y 0.8] $shared
+    place_row gp$H p [{*}$Y [expr {$L + 20.22}]] $plist
     ring gp$H vdd
     set gate_side(gp$H) $away
-    channel gp$H $toward [{*}$Y 35.75] [{*}$Y 0.8] $shared
-    channel gp$H $away [{*}$Y 48.99] [{*}$Y 0.8] {vdd p1b p2b rngb rng}
+    channel gp$H $toward [{*}$Y [expr {$L + 10.0}]] [{*}$Y 0.8] $shared
+    channel gp$H $away [{*}$Y [expr {$L + 23.24}]] [{*}$Y 0.8] {vdd p1b p2b rngb rng}
 
     # OTA-side switches of the own side, integrator 1 under CA, integrator 2
     # under CB; both XR2 of integrator 1 see the same row around them
@@ -566,11 +574,11 @@ proc half {hs own other} {
         {XB6r%O n 0.42 0.15 rng rx6%O right2%O}
         {XB6h%O n 0.42 0.15 rngb rx6%O vcmi}
     }]
-    place_row t$H n [{*}$Y 59.675] $list
+    place_row t$H n [{*}$Y [expr {$L + 33.925}]] $list
     ring t$H vss
     set gate_side(t$H) $toward
-    channel t$H $toward [{*}$Y 56.99] [{*}$Y -0.8] {vss p1e p2e calb cal rngb rng}
-    channel t$H $away [{*}$Y 62.36] [{*}$Y 0.8] [string map $map {right1%O right2%O rx4%O rx6%O {} vcmi}]
+    channel t$H $toward [{*}$Y [expr {$L + 31.24}]] [{*}$Y -0.8] {vss p1e p2e calb cal rngb rng}
+    channel t$H $away [{*}$Y [expr {$L + 36.61}]] [{*}$Y 0.8] [string map $map {right1%O right2%O rx4%O rx6%O {} vcmi}]
 
     # CA's bank switches at the row's west end, turned
     if {$hs > 0} {
@@ -584,19 +592,22 @@ proc half {hs own other} {
             {XBAh%O n 11 0.15 rng tx%O vcmi}
         }]
     }
-    place_row k$H n [{*}$Y 59.675] $list 1
+    place_row k$H n [{*}$Y [expr {$L + 33.925}]] $list 1
     ring k$H vss
     set gate_side(k$H) $toward
-    channel k$H $toward [{*}$Y 56.99] [{*}$Y -0.8] [string map $map {vss tx%O {} {} {} rngb rng}]
-    channel k$H $away [{*}$Y 66.36] [{*}$Y 0.8] {vcmi}
+    channel k$H $toward [{*}$Y [expr {$L + 31.24}]] [{*}$Y -0.8] [string map $map {vss tx%O {} {} {} rngb rng}]
+    channel k$H $away [{*}$Y [expr {$L + 40.61}]] [{*}$Y 0.8] {vcmi}
 
-    # arrays; every top plate leaves toward the axis
+    # arrays; every top plate leaves toward the axis. The outer row leaves
+    # room for a vss shield between its buses and the inner row's.
     set exit [expr {$hs > 0 ? "s" : "n"}]
-    foreach {name x0 y0 ncols nrows top bottom} [string map $map {
-        CA%O 39.71 78.5 41 18 s1%O v1%T
-        CB%O 368.99 78.5 41 18 s2%O out%T
-        CAx%O 39.71 202.2 58 35 tx%O bx%O
-        Co%T 494.11 202.2 25 40 out%T vss
+    set inner [expr {$L + 52.75}]
+    set outer [expr {$inner + 18 * $mim_pitch_y + 18.5}]
+    foreach {name x0 y0 ncols nrows top bottom} [string map [concat $map [list @i $inner @o $outer]] {
+        CA%O 39.71 @i 41 18 s1%O v1%T
+        CB%O 368.99 @i 41 18 s2%O out%T
+        CAx%O 39.71 @o 58 35 tx%O bx%O
+        Co%T 494.11 @o 25 40 out%T vss
     }] {
         if {$hs < 0} {
             set y0 [expr {-($y0 + ($nrows - 1) * $mim_pitch_y)}]
@@ -607,8 +618,16 @@ proc half {hs own other} {
     set track_y(t$H,$away,s2$own) $track_y(CB$own,bus,s2$own)
     set track_y(k$H,$away,s1$own) $track_y(CA$own,bus,s1$own)
 
+    # CAx's bus of the bank's top plate runs beside CB's output bus, which
+    # would feed the output into the summing node in the 40 Hz range
+    set key shield$H,bus,vss
+    set track_y($key) [expr {($track_y(CB$own,bus,out$other) + $track_y(CAx$own,bus,tx$own)) / 2.0}]
+    set track_w($key) 0.6
+    span $key 355.0
+
     # CA's bank switches to its output, over CAx's far bus
     set bx bx$own
+    set B [expr {abs($track_y(CAx$own,bus,$bx))}]
     set list [string map $map {
         {XBAbn%O n 11 0.15 calb v1%T bx%O 46.0}
         {XBAvn%O n 1 0.15 cal vcm bx%O}
@@ -616,11 +635,11 @@ proc half {hs own other} {
     if {$hs < 0} {
         set list [lmap entry $list {lassign $entry a b c d e f g h; list $a $b $c $d $e $g $f $h}]
     }
-    place_row bn$H n [{*}$Y 416.525] $list 1
+    place_row bn$H n [{*}$Y [expr {$B + 3.225}]] $list 1
     ring bn$H vss
     set gate_side(bn$H) $away
     set track_y(bn$H,$toward,$bx) $track_y(CAx$own,bus,$bx)
-    channel bn$H $away [{*}$Y 418.95] [{*}$Y 0.8] [string map $map {vss v1%T vcm calb cal}]
+    channel bn$H $away [{*}$Y [expr {$B + 5.65}]] [{*}$Y 0.8] [string map $map {vss v1%T vcm calb cal}]
     set list [string map $map {
         {XBAbp%O p 11 0.15 cal bx%O v1%T 46.0}
         {XBAvp%O p 1 0.15 calb bx%O vcm}
@@ -628,25 +647,26 @@ proc half {hs own other} {
     if {$hs < 0} {
         set list [lmap entry $list {lassign $entry a b c d e f g h; list $a $b $c $d $e $g $f $h}]
     }
-    place_row bp$H p [{*}$Y 424.575] $list 1
+    place_row bp$H p [{*}$Y [expr {$B + 11.275}]] $list 1
     ring bp$H vdd
     set gate_side(bp$H) $toward
 
     # the pfets' gates leave from their east ends, clear of the nfets' drops
     # into the same channel
     set gate_end(bp$H) 1
-    channel bp$H $toward [{*}$Y 419.75] [{*}$Y 0.8] [string map $map {v1%T vcm calb cal}]
-    channel bp$H $away [{*}$Y 427.0] [{*}$Y 0.8] [string map $map {vdd bx%O}]
+    channel bp$H $toward [{*}$Y [expr {$B + 6.45}]] [{*}$Y 0.8] [string map $map {v1%T vcm calb cal}]
+    channel bp$H $away [{*}$Y [expr {$B + 13.7}]] [{*}$Y 0.8] [string map $map {vdd bx%O}]
 
     # west end of s2's port, joined to CB's bus at its west end
-    set track_y(port$H,$away,s2$own) [{*}$Y 65.56]
+    set track_y(port$H,$away,s2$own) [{*}$Y [expr {$L + 39.81}]]
     span port$H,$away,s2$own 0.5
 
     foreach row [list gn$H gp$H t$H k$H bn$H bp$H] {
         drops $row
     }
 
-    # risers inside the half
+    # risers inside the half; the bank's bx riser continues the array's own
+    # riser of column 2
     riser s2$own 364.0 [list port$H CB$own]
     riser right1$own [ratio_gap 19] [list t$H ratio]
     riser right2$own [ratio_gap 25] [list t$H ratio]
@@ -655,14 +675,14 @@ proc half {hs own other} {
     foreach net {l1 l5 l4 lx4 l6 lx6} c {4 5 10 11 12 13} {
         riser $net$other [ratio_gap $c] [list gn$H gp$H ratio]
     }
-    riser $bx [expr {39.71 + 2 * 7.36 + 4.6}] [list bp$H CAx$own]
+    riser $bx [expr {39.71 + 2 * $mim_pitch_x + $riser_dx}] [list bp$H CAx$own]
     riser v1$other 10.0 [list gn$H gp$H CA$own bn$H bp$H]
     riser tx$own 11.0 [list k$H CAx$own]
     riser out$other 686.0 [list gn$H gp$H CB$own Co$other]
-    ring_stub CA$own [{*}$Y 72.6] 4.0
-    ring_stub CAx$own [{*}$Y 196.3] 4.0
-    ring_stub CB$own [{*}$Y 72.6] 684.0
-    ring_stub Co$other [{*}$Y 196.3] 684.0
+    ring_stub CA$own [{*}$Y [expr {$inner - $mim_pitch_y}]] 4.0
+    ring_stub CAx$own [{*}$Y [expr {$outer - $mim_pitch_y}]] 4.0
+    ring_stub CB$own [{*}$Y [expr {$inner - $mim_pitch_y}]] 684.0
+    ring_stub Co$other [{*}$Y [expr {$outer - $mim_pitch_y}]] 684.0
 
     # west ends of the OTA side's ports
     span CA$own,bus,s1$own 0.5
@@ -748,7 +768,7 @@ foreach {net name y} [list vss XTAP0 $inv_y vdd XTAP1 [expr {$inv_y + 2.72}]] {
 # ---------------------------------------------------------------- trunks
 
 # west side: supplies, the reference levels and CA's bank controls
-riser vss 4.0 {gnN tN kN bnN ratio CAp CAxp Con/bus gnS tS kS bnS CAn CAxn Cop/bus}
+riser vss 4.0 {gnN tN kN bnN ratio ratioN ratioS CAp CAxp Con/bus gnS tS kS bnS CAn CAxn Cop/bus}
 riser vdd 5.0 {gpN bpN gpS bpS}
 riser vcm 6.0 {gnN gpN bnN bpN gnS gpS bnS bpS}
 riser cal 7.0 {tN kN bnN bpN tS kS bnS bpS}
@@ -756,7 +776,7 @@ riser calb 8.0 {tN bnN bpN tS bnS bpS}
 riser vcmi 9.0 {tN kN tS kS}
 
 # east side: supplies, the clocks and the inverters, vcm
-riser vss 684.0 {gnN tN kN CBp Con/ring Con/bus gnS tS kS CBn Cop/ring Cop/bus xn inv}
+riser vss 684.0 {gnN tN kN CBp Con/ring Con/bus shieldN gnS tS kS CBn Cop/ring Cop/bus shieldS xn inv}
 riser vdd 685.0 {gpN gpS xp inv}
 foreach {net x rows_joined} {
     p1 687.0 {gnN gnS}

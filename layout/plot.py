@@ -10,7 +10,7 @@ view.load_layer_props(lyp)
 view.max_hier()
 
 # implants and markers hide the devices at this scale
-hidden = {(93, 44), (94, 20), (95, 20), (78, 44), (81, 4), (235, 4), (64, 5), (67, 44), (68, 44)}
+hidden = {(93, 44), (94, 20), (95, 20), (78, 44), (81, 4), (81, 14), (235, 4), (64, 5), (67, 44), (68, 44)}
 for layer in view.each_layer():
     if (layer.source_layer, layer.source_datatype) in hidden:
         layer.visible = False

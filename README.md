@@ -113,6 +113,53 @@ a planted fault (a ladder unit's gate on the wrong net) must fail LVS.
 
 ![balf_ota layout](doc/balf_ota_layout.png)
 
+## The drawn switched-capacitor core
+
+`layout/balf_sc.tcl` draws `balf_sc` from the kit's MIM and device generators. Every capacitor
+is made of cap_mim_m3_1 units of 4.3 by 4.3 um at the generator's array pitch of 7.36 by 5.9 um,
+and every array has a ring of dummy units with both plates on vss. In each column of an array
+the top plates are joined by one metal4 strip and the bottom plates by another, and each strip
+leaves the array between two dummies to its own metal3 bus. Top plates face the summing nodes
+as in the schematic, so the bottom plates' metal3, with its capacitance to the substrate, sits
+on the driven nets.
+
+The block is mirrored about its horizontal centre line, with the p integrators' arrays to the
+north and the n ones to the south. Next to the line are CA and CB (18 by 41 units each), beyond
+them CAx (35 by 58) and the Co of the other output (25 by 40). C1, C5, C4, C6 and the range
+banks C4x and C6x of both sides share one array of 48 columns of four units on the centre line.
+A column belongs to one capacitor, the right half repeats the left half's order mirrored, and
+p and n columns alternate, so every capacitor's centroid is the array's centre and every
+capacitor uses all four rows. C1 and C5 fill 16 places and C4x and C6x 24, the spare places
+being dummies. The ratio array's buses of top plates and of bottom plates are parted by a vss
+bus, because a bottom plate's bus beside a top plate's bus would feed that capacitor's signal
+into the wrong summing node.
+
+The OTA-side switches of each side stand in one row under CA and CB, right below the summing
+node's bus, and each side's signal-side transmission gates face the ratio array from the other
+half, next to the outputs that they sample. Devices have one orientation in both halves, so
+XR2 of integrator 1 has the same neighbours and the same drop to its summing node on both
+sides. CA's bank switches are at the west end of the switch row (XBAt, XBAh) and beyond CAx
+(XBAb, XBAv). The output shorts and the kit's three inverters stand east of the ratio array.
+
+| Ports | Place |
+|---|---|
+| s1p, s2p, v1n, outn | west edge, north half, metal3 |
+| s1n, s2n, v1p, outp | west edge, south half, metal3 |
+| vcmi | west edge, on the centre line, metal4 |
+| inp, inn | east edge, north and south half, metal3 |
+| p1, p1b, p2, p2b, p1e, p2e, rng, cal, orst, vcm, vdd, vss | east edge, metal4 risers at x = 684 to 699 um |
+
+The block is 700.4 um by 894.4 um (626,438 um2). `signoff/balf_sc.toml` checks it with the kit's
+KLayout DRC deck and Magic's full rules, LVS with Netgen and the extraction, in about 80 s for
+DRC and 25 s each for LVS and extraction. Magic finds 10,448 MIM units (1,256 of them dummies)
+and 90 transistors. The extracted netlist carries 33.4 pF of wiring capacitance, most of it the
+bottom plates' capacitance to the substrate and a fringe of 2.2 to 2.4 fF a unit between a
+unit's two plates. Between one side's top plates and the other side's bottom plates in the
+ratio array it has at most 3.5 fF. The planted fault `sc_dummy_connected` (a spare place of
+C6x left off the dummy list) must fail LVS.
+
+![balf_sc layout](doc/balf_sc_layout.png)
+
 ## The trim step
 
 The DAC's ladder divides a reference current that a replica of the OTA's input pair makes.
@@ -269,8 +316,8 @@ Sign-off over every corner, the way CI runs it (the drawn OTA first, then the fi
 
 Long records outside CI, each written under `runs/`:
 
-    make layout                  # GDS of the drawn OTA into build/layout (also part of make all)
-    make layout-picture          # doc/balf_ota_layout.png from that GDS
+    make layout                  # GDS of the drawn OTA and core into build/layout (also part of make all)
+    make layout-picture          # doc/balf_ota_layout.png and doc/balf_sc_layout.png from those GDS
     make trim-pvt                # trim step and range over 0/27/70 C and 1.62/1.8/1.98 V (F3)
     make crossings               # each block's shortest bench at the crossed corners
     make whole-long CORNER=tt    # whole with long windows: settled beside fitted, settling (F1, F2)

@@ -324,3 +324,25 @@ The offset row (200 uV, five mismatch samples a corner) took three attempts at t
   parameters had a gm of 40 uS, so OTA2, which also drives Co and the ADC's load, reached a
   decision gain of only 134. The typed-in file now carries the tt block runs' figures (gm
   66.4 uS, gain about 225), and the bench's 4 mV offsets hold again.
+
+## Switched-capacitor core
+
+- **In the first drawn core, cal and calb were one net.** CA's bank switches to its output
+  stand as turned nfets under turned pfets, both rows dropping their gates into the channel
+  between them, and XBAv's nfet (cal) and pfet (calb) took their gates from the same end. The
+  two metal2 drops, 0.045 um apart, overlapped between the two gate tracks. The pfets now take
+  their gates from their east ends.
+- **The south pfet rows' wells were left floating.** Their vdd tracks lie south of the rows,
+  so the tap pin was put on each ring's bottom side, but the kit's guard ring generator covers
+  only its top side with metal1, and the via found local interconnect alone. Every ring is now
+  tied from its top side, and a drop crosses its own ring where the rail's track lies beyond.
+- **CAx's bank riser failed metal4 spacing (m4.2, met4.2).** It climbed to its track 0.53 um
+  from one of the array's own risers of the same net. It now continues that riser, and the
+  layout script checks risers of one net for spacing too.
+- **The first extraction had 36 fF from lx6n into right1p and 10 fF from outn into CAx's
+  bank.** Both were metal3 buses side by side over 360 and 109 um. The first is a path from
+  the other side's output into integrator 1's summing node, about 6% of C5 with the wrong
+  sign, and the second one of 1.6% of C5 in the 40 Hz range. The ratio array's top-plate buses
+  are now parted from its bottom-plate buses by a vss bus with a free place on either side,
+  and a vss shield runs between CB's output bus and CAx's bus. The two couplings are now
+  2.6 fF and 0.06 fF.
