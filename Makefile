@@ -28,8 +28,9 @@ build/balf_cal_cosim.vvp: $(RTL)
 	mkdir -p build
 	iverilog -g2012 -o $@ -s balf_cal_cosim $(RTL)
 
-# OTA with its trim DAC and the comparator, drawn by Magic from the kit's generators
-LAYOUTS := balf_ota balf_comparator
+# OTA with its trim DAC, the comparator and the switched-capacitor core, drawn by Magic from the
+# kit's generators
+LAYOUTS := balf_ota balf_comparator balf_sc
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
