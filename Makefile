@@ -10,7 +10,7 @@ RTL := rtl/balf_cal.sv rtl/balf_cal_cosim.sv
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT ?= klayout
 
-all: venv build/balf_cal_cosim.vvp layout
+all: venv build/balf_cal_cosim.vvp layout build/merged/balf_sc.spice
 
 # Python environment for the scripts, the tests and signoff's post scripts and command benches.
 # Remade when requirements.txt is newer; the machine's own python3 lacks scipy and pytest.
@@ -39,6 +39,12 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
 	@# Magic exits 0 after an error in its script, so the GDS itself is the check
 	test -s $@ || { tail -5 build/layout/$*.log; exit 1; }
+
+# The core as Magic extracts it, then each array's parallel MIM units as one device: Magic
+# gives one device a unit, about 10,000 in all, which the benches would otherwise carry.
+build/merged/balf_sc.spice: build/layout/balf_sc.gds cells/balf_sc.spice layout/balf_sc_extract.toml balf/merge_units.py | venv
+	signoff extract layout/balf_sc_extract.toml balf_sc --to build/magic_extracted
+	$(PYTHON) -m balf.merge_units build/magic_extracted/balf_sc.spice $@
 
 # pictures of the drawn blocks for the docs, committed
 layout-picture: $(LAYOUTS:%=doc/%_layout.png)
@@ -124,7 +130,7 @@ crossings: all
 		signoff sim runs/crossings/crossings.toml $$bench --samples 0 -j 2 \
 			--out build/crossings/$$bench > build/crossings_$$bench.log || exit 1; \
 	done
-	{ echo "Crossed corners: each block's shortest bench, the OTA extracted from its layout, no mismatch (make crossings)"; \
+	{ echo "Crossed corners: each block's shortest bench, the OTA, comparator and core extracted from their layouts, no mismatch (make crossings)"; \
 	  echo "ff_hot_low is ff, 70 C, 1.62 V, low R and C; ss_cold_lowrc is ss, 0 C, 1.62 V, low R and C;"; \
 	  echo "ff_hot_highrc is ff, 70 C, 1.98 V, high R and C."; \
 	  echo; $(PYTHON) runs/sweep_table.py build/crossings/ota/spec/ota dac_lsb_uv dac_range_mv offset_mv; \
