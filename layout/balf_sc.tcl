@@ -223,7 +223,11 @@ proc drops {row} {
                 }
             }
         }
-        rect m2 [expr {$px - 0.08}] $py [expr {$px + 0.08}] $ty
+
+        # a ring's short drop is drawn as wide as its vias, since a narrow
+        # strip between them would leave a notch under metal2's spacing
+        set strip [expr {$what eq "ring" && abs($ty - $py) < 1.0 ? 0.16 : 0.08}]
+        rect m2 [expr {$px - $strip}] $py [expr {$px + $strip}] $ty
         tile via2 $px $ty 0.32 0.4
         span $row,$ch,$net $px
         lappend landings($ch,$net) $px
@@ -489,10 +493,10 @@ set ratio_x0 178.31
 mim_array ratio $ratio_x0 -8.85 48 4 $columns \
     {l1n l5n l4n lx4n l6n lx6n - - - right1p right2p rx4p rx6p} \
     {l1p l5p l4p lx4p l6p lx6p - - - right1n right2n rx4n rx6n} 0.4
-ring_stub ratio 0.0 4.0
+ring_stub ratio 0.0 6.0
 foreach H {N S} hs {1 -1} {
     set track_y(ratio$H,bus,vss) [expr {($track_y(ratio,bus,lx6p) + $track_y(ratio,bus,right1n)) / -2.0 * $hs}]
-    span ratio$H,bus,vss 4.0
+    span ratio$H,bus,vss 6.0
     span ratio$H,bus,vss [lindex $spans(ratio,bus,rx6p) 1]
 }
 set ratio_edge [expr {abs($track_y(ratio,bus,rx6p))}]
@@ -510,9 +514,11 @@ proc ratio_gap {c} {
 # array and the n ones south, mirrored about y = 0. The signal-side switches
 # of a side sit on the other half, next to the outputs they sample. Devices
 # keep one orientation in both halves, so a mirrored turned row swaps drain
-# and source. In the lists, %O is the half's own side and %T the other.
+# and source, and its gates leave from the other end. Each drop then has the
+# same neighbours in both halves. In the lists, %O is the half's own side and
+# %T the other.
 proc half {hs own other} {
-    global track_w track_y rows gate_side gate_end mim_pitch_x mim_pitch_y riser_dx ratio_edge
+    global track_w track_y spans rows gate_side gate_end mim_pitch_x mim_pitch_y riser_dx ratio_edge
     set H [expr {$hs > 0 ? "N" : "S"}]
     set away [expr {$hs > 0 ? "t" : "b"}]
     set toward [expr {$hs > 0 ? "b" : "t"}]
@@ -552,7 +558,12 @@ proc half {hs own other} {
     place_row gn$H n [{*}$Y [expr {$L + 7.025}]] $nlist
     ring gn$H vss
     set gate_side(gn$H) $toward
-    channel gn$H $toward [{*}$Y [expr {$L + 4.05}]] [{*}$Y -0.8] {vss p1 p2 rng rngb}
+
+    # The ratio array's outer bus (rx6) runs along this channel for 290 um,
+    # and the shared channel's vcm faces it across the open field east of
+    # the row, so vss tracks close the channel on both sides.
+    channel gn$H $toward [{*}$Y [expr {$L + 4.85}]] [{*}$Y -0.8] {vss rngb rng p2 p1}
+    set track_y(gshield$H,bus,vss) [{*}$Y [expr {$L + 0.85}]]
     channel gn$H $away [{*}$Y [expr {$L + 10.0}]] [{*}$Y 0.8] $shared
     place_row gp$H p [{*}$Y [expr {$L + 20.22}]] $plist
     ring gp$H vdd
@@ -595,8 +606,16 @@ proc half {hs own other} {
     place_row k$H n [{*}$Y [expr {$L + 33.925}]] $list 1
     ring k$H vss
     set gate_side(k$H) $toward
+    set gate_end(k$H) [expr {-$hs}]
     channel k$H $toward [{*}$Y [expr {$L + 31.24}]] [{*}$Y -0.8] [string map $map {vss tx%O {} {} {} rngb rng}]
     channel k$H $away [{*}$Y [expr {$L + 40.61}]] [{*}$Y 0.8] {vcmi}
+
+    # the t row's cal and calb tracks pass the bank's tx track on their way
+    # west, so a vss track takes the free place between them
+    set key kshield$H,bus,vss
+    set track_y($key) [{*}$Y [expr {$L + 29.64}]]
+    span $key 6.0
+    span $key 70.0
 
     # arrays; every top plate leaves toward the axis. The outer row leaves
     # room for a vss shield between its buses and the inner row's.
@@ -638,8 +657,9 @@ proc half {hs own other} {
     place_row bn$H n [{*}$Y [expr {$B + 3.225}]] $list 1
     ring bn$H vss
     set gate_side(bn$H) $away
+    set gate_end(bn$H) [expr {-$hs}]
     set track_y(bn$H,$toward,$bx) $track_y(CAx$own,bus,$bx)
-    channel bn$H $away [{*}$Y [expr {$B + 5.65}]] [{*}$Y 0.8] [string map $map {vss v1%T vcm calb cal}]
+    channel bn$H $away [{*}$Y [expr {$B + 5.65}]] [{*}$Y 0.8] [string map $map {v1%T vcm vss calb cal}]
     set list [string map $map {
         {XBAbp%O p 11 0.15 cal bx%O v1%T 46.0}
         {XBAvp%O p 1 0.15 calb bx%O vcm}
@@ -651,10 +671,10 @@ proc half {hs own other} {
     ring bp$H vdd
     set gate_side(bp$H) $toward
 
-    # the pfets' gates leave from their east ends, clear of the nfets' drops
+    # the pfets' gates leave from the nfets' far end, clear of their drops
     # into the same channel
-    set gate_end(bp$H) 1
-    channel bp$H $toward [{*}$Y [expr {$B + 6.45}]] [{*}$Y 0.8] [string map $map {v1%T vcm calb cal}]
+    set gate_end(bp$H) $hs
+    channel bp$H $toward [{*}$Y [expr {$B + 5.65}]] [{*}$Y 0.8] [string map $map {v1%T vcm {} calb cal}]
     channel bp$H $away [{*}$Y [expr {$B + 13.7}]] [{*}$Y 0.8] [string map $map {vdd bx%O}]
 
     # west end of s2's port, joined to CB's bus at its west end
@@ -664,6 +684,13 @@ proc half {hs own other} {
     foreach row [list gn$H gp$H t$H k$H bn$H bp$H] {
         drops $row
     }
+
+    # the vss track parts v1 and vcm from calb and cal over their whole length
+    set east 0.0
+    foreach key [list bn$H,$away,calb bn$H,$away,cal bp$H,$toward,calb bp$H,$toward,cal] {
+        set east [expr {max($east, [lindex $spans($key) 1])}]
+    }
+    span bn$H,$away,vss [expr {$east + 0.8}]
 
     # risers inside the half; the bank's bx riser continues the array's own
     # riser of column 2
@@ -679,8 +706,8 @@ proc half {hs own other} {
     riser v1$other 10.0 [list gn$H gp$H CA$own bn$H bp$H]
     riser tx$own 11.0 [list k$H CAx$own]
     riser out$other 686.0 [list gn$H gp$H CB$own Co$other]
-    ring_stub CA$own [{*}$Y [expr {$inner - $mim_pitch_y}]] 4.0
-    ring_stub CAx$own [{*}$Y [expr {$outer - $mim_pitch_y}]] 4.0
+    ring_stub CA$own [{*}$Y [expr {$inner - $mim_pitch_y}]] 6.0
+    ring_stub CAx$own [{*}$Y [expr {$outer - $mim_pitch_y}]] 6.0
     ring_stub CB$own [{*}$Y [expr {$inner - $mim_pitch_y}]] 684.0
     ring_stub Co$other [{*}$Y [expr {$outer - $mim_pitch_y}]] 684.0
 
@@ -710,11 +737,25 @@ set list {
 }
 place_row xp p 0.0 $list 1
 ring xp vdd
+# The gates' tracks lie north of outn, so vss tracks part them and a second
+# vss track south of outp gives both outputs the same neighbours.
 foreach row {xn xp} {
     set gate_side($row) t
-    channel $row t 2.425 0.8 {v1n outn orst vss orstb vdd}
+    channel $row t 2.425 0.8 {v1n outn vss orst orstb vdd}
     channel $row b -2.425 -0.8 {v1p outp}
     drops $row
+}
+set track_y(xshield,bus,vss) -4.025
+set spans(xshield,bus,vss) $spans(xn,t,vss)
+
+# Each gate drops north from its west end, beside the drain's drop. A stub of
+# the same length leaves its east end southward, beside the source's drop, so
+# that both outputs see the gate alike.
+foreach name {XO1n XO2n XO1p XO2p} track {orst orst orstb orstb} {
+    lassign $devices($name) x y w l kind
+    set px [expr {$x + $w / 2.0 + $gate_reach($kind)}]
+    tile via1 $px 0.0 0.26 0.32
+    rect m2 [expr {$px - 0.08}] 0.0 [expr {$px + 0.08}] [expr {-$track_y(xn,t,$track)}]
 }
 riser v1n 546.0 {xn xp gnN gpN}
 riser v1p 546.0 {xn xp gnS gpS}
@@ -767,16 +808,17 @@ foreach {net name y} [list vss XTAP0 $inv_y vdd XTAP1 [expr {$inv_y + 2.72}]] {
 
 # ---------------------------------------------------------------- trunks
 
-# west side: supplies, the reference levels and CA's bank controls
-riser vss 4.0 {gnN tN kN bnN ratio ratioN ratioS CAp CAxp Con/bus gnS tS kS bnS CAn CAxn Cop/bus}
-riser vdd 5.0 {gpN bpN gpS bpS}
-riser vcm 6.0 {gnN gpN bnN bpN gnS gpS bnS bpS}
-riser cal 7.0 {tN kN bnN bpN tS kS bnS bpS}
-riser calb 8.0 {tN bnN bpN tS bnS bpS}
+# west side: CA's bank controls outermost, beyond vss, then the supplies
+# and the reference levels
+riser cal 4.0 {tN bnN bpN tS bnS bpS}
+riser calb 5.0 {tN bnN bpN tS bnS bpS}
+riser vss 6.0 {gnN gshieldN tN kN kshieldN bnN ratio ratioN ratioS CAp CAxp Con/bus gnS gshieldS tS kS kshieldS bnS CAn CAxn Cop/bus}
+riser vdd 7.0 {gpN bpN gpS bpS}
+riser vcm 8.0 {gnN gpN bnN bpN gnS gpS bnS bpS}
 riser vcmi 9.0 {tN kN tS kS}
 
 # east side: supplies, the clocks and the inverters, vcm
-riser vss 684.0 {gnN tN kN CBp Con/ring Con/bus shieldN gnS tS kS CBn Cop/ring Cop/bus shieldS xn inv}
+riser vss 684.0 {gnN gshieldN tN kN CBp Con/ring Con/bus shieldN gnS gshieldS tS kS CBn Cop/ring Cop/bus shieldS xn xshield inv}
 riser vdd 685.0 {gpN gpS xp inv}
 foreach {net x rows_joined} {
     p1 687.0 {gnN gnS}
@@ -791,10 +833,12 @@ foreach {net x rows_joined} {
     calb 696.0 {tN tS inv}
     orst 697.0 {xn inv}
     orstb 698.0 {xp inv}
-    vcm 699.0 {gnN gpN gnS gpS}
 } {
     riser $net $x $rows_joined
 }
+
+# vcm west of vss, so that no control riser runs beside it
+riser vcm 683.0 {gnN gpN gnS gpS}
 
 check_risers
 tracks

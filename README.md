@@ -171,22 +171,31 @@ XR2 of integrator 1 has the same neighbours and the same drop to its summing nod
 sides. CA's bank switches are at the west end of the switch row (XBAt, XBAh) and beyond CAx
 (XBAb, XBAv). The output shorts and the kit's three inverters stand east of the ratio array.
 
+The control lines keep their distance from the analog nets. On the west side cal and calb rise
+outermost, beyond the vss riser. Where a track of cal, rng, orst, their complements or a clock
+phase runs beside an analog net, a vss track is placed between them, as next to the ratio
+array's outer bus, beside CA's bank tracks, in the bank switches' channel and at the output
+shorts. Turned rows of the south half take their gates from the other end, and the output
+shorts carry a gate stub southward, so each p net meets the control lines as its n net does.
+
 | Ports | Place |
 |---|---|
 | s1p, s2p, v1n, outn | west edge, north half, metal3 |
 | s1n, s2n, v1p, outp | west edge, south half, metal3 |
 | vcmi | west side, on the centre line, metal4 riser at x = 9 um |
 | inp, inn | east edge, north and south half, metal3 |
-| p1, p1b, p2, p2b, p1e, p2e, rng, cal, orst, vcm, vdd, vss | east edge, metal4 risers at x = 684 to 699 um |
+| p1, p1b, p2, p2b, p1e, p2e, rng, cal, orst, vcm, vdd, vss | east edge, metal4 risers at x = 683 to 698 um |
 
 The block is 700.4 um by 894.4 um (626,438 um2). `signoff/balf_sc.toml` checks it with the
 kit's KLayout DRC deck and Magic's full rules, LVS with Netgen and the extraction. Run one
 check at a time, DRC takes about 75 s and LVS and extraction about 20 s each. Magic finds
 10,448 MIM units (1,256 of them dummies) and 90 transistors. The extracted netlist carries
-33.4 pF of wiring capacitance. About 13 pF of it is a fringe of 2.2 to 2.4 fF a unit between
-the two plates of a unit, beside the MIM devices, and about 13 pF is to vss, mostly from the
+33.6 pF of wiring capacitance. About 13 pF of it is a fringe of 2.2 to 2.4 fF a unit between
+the two plates of a unit, beside the MIM devices, and about 13.5 pF is to vss, mostly from the
 bottom plates and Co's output plates. Between one side's top plates and the other side's
-bottom plates in the ratio array it has at most 3.5 fF. The planted fault
+bottom plates in the ratio array it has at most 3.5 fF. No analog net has more than 1.3 fF to
+a control line or clock phase (vcm to cal, mostly where their tracks and risers cross), and a
+p net's coupling to any one of them differs from its n net's by at most 0.15 fF. The planted fault
 `sc_dummy_connected` (a spare place of C6x left off the dummy list) must fail LVS.
 
 ![balf_sc layout](doc/balf_sc_layout.png)

@@ -345,7 +345,7 @@ The offset row (200 uV, five mismatch samples a corner) took three attempts at t
   stand as turned nfets under turned pfets, both rows dropping their gates into the channel
   between them, and XBAv's nfet (cal) and pfet (calb) took their gates from the same end. The
   two metal2 drops, 0.045 um apart, overlapped between the two gate tracks. The pfets now take
-  their gates from their east ends.
+  their gates from the nfets' far end.
 - **The south pfet rows' wells were left floating.** Their vdd tracks lie south of the rows,
   so the tap pin was put on each ring's bottom side, but the kit's guard ring generator covers
   only its top side with metal1, and the via found local interconnect alone. Every ring is now
@@ -360,3 +360,18 @@ The offset row (200 uV, five mismatch samples a corner) took three attempts at t
   are now parted from its bottom-plate buses by a vss bus with a free place on either side,
   and a vss shield runs between CB's output bus and CAx's bus. The two couplings are now
   2.6 fF and 0.06 fF.
+- **With the drawn core, `startup` failed at tt sample 5.** When cal fell at the end of the
+  reset hold (about 1.22 ms), OTA1's output common mode jumped by about 17 mV for some 15 ns
+  and vcm dipped by 3.3 mV, which left the 20 mV band. The extraction showed the cause. The
+  cal and calb risers on the west side ran for 850 um next to vcm's (69.7 fF to cal), vcmi's
+  and v1's risers (11 and 16 fF to calb), and calb's track lay beside vcm's in the bank
+  switches' channel. rngb's track ran for 290 um beside the ratio array's rx6 bus (25 fF), and
+  the output shorts' orst track lay next to outn alone (2.8 fF against 0.1 fF on outp). Now
+  cal and calb rise outermost, beyond the vss riser, vss tracks part the control tracks from
+  the analog ones in each shared channel, the east vcm riser moved from the block's edge,
+  next to orstb, to the west side of vss, and the south half's turned rows and the output
+  shorts were drawn so that each p net has the same control-line neighbours as its n net. The
+  largest coupling of an analog net to a control line is now 1.26 fF (vcm to cal), and no p
+  and n pair differs by more than 0.15 fF. In the nominal `whole` run at tt the start-up takes
+  371 us (372 us before) and the offsets after calibration are 8.0 uV in the 40 Hz range and
+  -0.4 uV in the 150 Hz range (11.4 and -0.9 uV before).
