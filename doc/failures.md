@@ -374,4 +374,6 @@ The offset row (200 uV, five mismatch samples a corner) took three attempts at t
   largest coupling of an analog net to a control line is now 1.26 fF (vcm to cal), and no p
   and n pair differs by more than 0.15 fF. In the nominal `whole` run at tt the start-up takes
   371 us (372 us before) and the offsets after calibration are 8.0 uV in the 40 Hz range and
-  -0.4 uV in the 150 Hz range (11.4 and -0.9 uV before).
+  -0.4 uV in the 150 Hz range (11.4 and -0.9 uV before), and over the five tt samples the
+  start-up takes 361 to 399 us (`signoff sim signoff/balf.toml whole --corner tt` on commit
+  9917790).
