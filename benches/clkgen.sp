@@ -16,14 +16,15 @@ Vcal calin 0 0
 Xbcal calin vss vss vdd vdd cal sky130_fd_sc_hd__buf_2
 Xdut vdd vss clk cal p1 p1b p2 p2b p1e p1eb p2e p2eb q1 q1b q2 q2b balf_clkgen
 
-* switch gate loads (estimate); the early phases drive four minimum gates and their wire
+* switch gate loads: the core's extracted wiring (about 0.2 pF on each phase, 0.17 pF on the early
+* phases) and its gates
 Cp1 p1 0 1p
 Cp1b p1b 0 1p
 Cp2 p2 0 1p
 Cp2b p2b 0 1p
-Cp1e p1e 0 20f
+Cp1e p1e 0 180f
 Cp1eb p1eb 0 5f
-Cp2e p2e 0 20f
+Cp2e p2e 0 180f
 Cp2eb p2eb 0 5f
 Cq1 q1 0 0.1p
 Cq1b q1b 0 0.1p

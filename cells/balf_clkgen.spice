@@ -56,8 +56,8 @@ XIB anb pb vdd vss balf_clkgen_inv wn=2 wp=4
 * threshold mismatch moves less charge onto the summing nodes.
 .subckt balf_clkgen_ramp an p pb vdd vss
 XMP p an vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN p an vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 6 ns to 0.5 V at tt, half the lead
-XC p vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ sets the ramp, so the wire load hardly moves it
+XMN p an vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 6 ns to 0.5 V at tt with the core's 0.17 pF of wiring, half the lead
+XC p vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ with the wiring it sets the ramp
 XIM an anb vdd vss balf_clkgen_inv wn=0.5 wp=1
 XIB anb pb vdd vss balf_clkgen_inv wn=1 wp=2
 .ends balf_clkgen_ramp

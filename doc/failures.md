@@ -126,6 +126,15 @@ The offset row (200 uV, five mismatch samples a corner) took three attempts at t
   latched, so every plate sits on vcm, vcmi or its input; the restart moves the summing nodes
   by less than 5 mV at ff_hot.
 
+- **With the drawn core the early phases turned off after the bottom-plate phases.** The
+  ramp driver of p1e and p2e was sized for a 7x7 MIM plus an estimated 20 fF of wire, and the
+  core's extraction puts 0.17 pF of wiring on each early phase. In the `clkgen` bench with that
+  load the leads fell to -0.7 to -2.0 ns, and in `whole` the part of the trimmed offset that
+  OTA1's code does not explain grew to 120 uV in sample 2 at ff_hot and 113 uV at ss_cold (the
+  stretch row of 120 uV missed in both), against at most 35 uV with the schematic core. The
+  bench now loads each early phase with 180 fF, and the ramp's pull-down (l = 2 um) is 1 um
+  wide in place of 0.42 um, so the leads are 5.2 to 10.9 ns at the three corners.
+
 ## Comparator
 
 - **The NAND latch's state-dependent input capacitance biased every decision by more than
