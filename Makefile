@@ -42,9 +42,11 @@ build/layout/%.gds: layout/%.tcl
 
 # The core as Magic extracts it, then each array's parallel MIM units as one device: Magic
 # gives one device a unit, about 10,000 in all, which the benches would otherwise carry.
-build/merged/balf_sc.spice: build/layout/balf_sc.gds cells/balf_sc.spice layout/balf_sc_extract.toml balf/merge_units.py | venv
+# balf.merge_units needs only the standard library, so a planted fault's copy can run it without
+# the virtual environment.
+build/merged/balf_sc.spice: build/layout/balf_sc.gds cells/balf_sc.spice layout/balf_sc_extract.toml balf/merge_units.py
 	signoff extract layout/balf_sc_extract.toml balf_sc --to build/magic_extracted
-	$(PYTHON) -m balf.merge_units build/magic_extracted/balf_sc.spice $@
+	python3 -m balf.merge_units build/magic_extracted/balf_sc.spice $@
 
 # pictures of the drawn blocks for the docs, committed
 layout-picture: $(LAYOUTS:%=doc/%_layout.png)

@@ -476,6 +476,15 @@ one; a status names the sign-off run it was read from.
        2050 s, and those of commits ccf28c0 (gm-tracking reference and load mode) and 765f694
        14,500 and 15,156 CPU-seconds and 2008 and 2107 s. ``ci_wall_time`` stays in ``signoff/pending``; the CPU time has
        to come down before the wall time can.
+       With the comparator and the switched-capacitor core drawn, one nominal ``whole`` run at
+       tt took 1341 CPU-seconds on Magic's netlist of the core (one device a MIM unit, 10,448
+       units) against 608 on the schematic, and 615 with each array's units merged into one
+       device with m = N and mf = N (``runs/g8_extraction_cost.txt``); ``make`` merges them
+       (``balf.merge_units``) and both configurations simulate the merged netlist, which keeps
+       every parasitic capacitor that Magic extracts. The long records were not made again: the
+       drawn core's couplings between distinct nets still move the trimmed offset by tens of uV
+       in a way that follows the mismatch draw (``runs/drawn_core_rest.txt``), so the circuit is
+       not final. Records made before the drawn core say so in their first line.
 
 Noise estimate
 --------------

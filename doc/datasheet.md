@@ -10,9 +10,12 @@ DAC (sign, six magnitude bits and a half-LSB bit), so the filter adds little off
 code range.
 
 Every figure below names the run that made it (the list is at the end) and says whether it
-comes from the transistors or from the real-number model. In the transistor runs the OTAs are
-the drawn OTA's extracted netlist (capacitance only) and every other block is a schematic with
-junction areas and estimated wire loads.
+comes from the transistors or from the real-number model. In the transistor runs of [CI] the
+OTAs with their trim DACs, the comparators and the switched-capacitor core are the netlists that
+Magic extracts from their layouts (capacitance only, the core's MIM arrays with each array's
+units as one device), and the bias, the CMFBs and the clock generator are schematics with
+junction areas and estimated wire loads. The other runs were made before the comparator and the
+core were drawn, with only the OTA extracted.
 
 ## Block diagram
 
@@ -170,6 +173,8 @@ periodic noise analysis.
 |---|---|---|---|---|
 | Supply current while filtering | 43.9 | | 45.5 | uA at tt, transistors, 5 samples, [CI] |
 | Drawn OTA with its trim DAC (one of two) | | 144.4 x 188.0 | | um, GDS bounding box, 27,147 um2 |
+| Drawn comparator (one of two) | | 25.4 x 74.0 | | um, GDS bounding box, 1,879 um2 |
+| Drawn switched-capacitor core | | 700.4 x 894.4 | | um, GDS bounding box, 626,438 um2 |
 | Calibration logic, routed | | 5084.9 | | um2 of cells (587 cells), [FLOW] |
 
 ## Aliasing
@@ -207,6 +212,11 @@ The drawn OTA with its trim DAC:
 
 ![balf_ota layout](balf_ota_layout.png)
 
+The drawn switched-capacitor core, the p side's arrays north of the ratio array and the n
+side's south of it:
+
+![balf_sc layout](balf_sc_layout.png)
+
 ## Not met yet
 
 - After `done` the output settles like a step from zero to its level (host sequence, step 5).
@@ -221,8 +231,9 @@ The drawn OTA with its trim DAC:
   netlist of commit b82fb49: `runs/whole_long_tt_both_p03.txt`, `runs/whole_long_ss_cold_both_p03.txt`
   and `runs/whole_long_ff_hot_both_p03.txt` (nominal part, +0.3 V), and
   `runs/whole_long_tt_both_m03.txt` (two mismatch samples, -0.3 V).
-- [REC]: `make model-records`, `runs/model_records.txt`.
-- [LOAD]: `make load-mode`, `runs/load_mode.txt` (whole at tt, drawn OTA extracted, 25 December 2026).
+- [REC]: `make model-records`, `runs/model_records.txt`, with the capacitor ratios of the schematic core.
+- [LOAD]: `make load-mode`, `runs/load_mode.txt` (whole at tt, drawn OTA extracted, the comparator and
+  core schematics, 25 December 2026).
 - [FLOW]: `make flow`, `runs/flow.txt`.
 - [LOGIC]: the logic testbench around the real-number model, `bash tests/logic/run.sh`.
 - [R9]: the one-off `whole` run with a tone at fs, `runs/r9/r9_tone.txt`.
