@@ -308,9 +308,11 @@ one; a status names the sign-off run it was read from.
        trim DAC's reference and the load mode, the run of commit ccf28c0 took 2008 s with 14,500
        CPU-seconds (``whole`` 9,801, its last run ending at 1743 s, ``early`` at 1841 s and the
        faults at 1937 s), and that of commit 765f694 (review mends, the same figures) 2107 s
-       with 15,156. Status: wall time met in one of the ten clean-clone runs named here
-       (c6aa052), CPU over the budget in four of them (e3fb820, 5cf1640, ccf28c0 and 765f694)
-       (G8).
+       with 15,156. The run of commit 37907f3, the first with the drawn comparator and core and
+       four configurations, took 2850 s with 19,807 CPU-seconds, ``whole`` about 40% more a run
+       than before for a reason not found. Status: wall time met in one of the eleven
+       clean-clone runs named here (c6aa052), CPU over the budget in five of them (e3fb820,
+       5cf1640, ccf28c0, 765f694 and 37907f3) (G8).
    * - F5
      - Flicker noise seen by one 244 us decision is frozen into the trim code, and its variance
        falls only logarithmically with a longer decision, so repeats or longer decisions do not
@@ -448,7 +450,8 @@ one; a status names the sign-off run it was read from.
        the same input offset in both ranges instead of 1.875 times larger at 40 Hz.
      - ``model`` (f-3dB of both ranges and the shape row), ``whole`` over the mismatch
        samples, and ``runs/offset_parts.py`` on the sign-off's ``whole`` runs
-       (``runs/offset_parts_ci_be4cade.txt``, ``runs/offset_parts_ci.txt``): OTA1's part from V1
+       (``runs/offset_parts_ci_be4cade.txt``, ``runs/offset_parts_ci_ccf28c0.txt``,
+       ``runs/offset_parts_ci.txt``): OTA1's part from V1
        at the strobes, and the rest of each range. Status: fixed. ``offset_trimmed_120`` is met
        at every corner and sample, 1.4 to 67.2 uV (164.8 uV before); f-3dB of the 40 Hz range is
        39.959 to 39.960 Hz and the shape row 0.1193 dB (clean-clone CI run of commit be4cade, 25
@@ -459,7 +462,13 @@ one; a status names the sign-off run it was read from.
        holds the comparator term too. With the gm-tracking reference (clean-clone CI run of
        commit ccf28c0, new mismatch draws): 4.1 to 80.1 uV, OTA1's part -53.6 to +53.8 uV, the
        rest -35.3 to +22.2 uV at 150 Hz and -37.7 to +41.9 uV at 40 Hz, and up to 41.0 uV
-       between the two ranges' rests.
+       between the two ranges' rests. With the comparator and the core drawn and extracted (clean-clone
+       CI run of commit 37907f3, new draws again): 13.0 to 152.7 uV, so ``offset_trimmed_120``
+       is missed at ff_hot sample 5 and ss_cold sample 2; OTA1's part -50.0 to +39.7 uV and the
+       rest -125.0 to +119.0 uV at 150 Hz, the rest following OTA2's code. Dropping the core's
+       couplings between distinct nets from its netlist, with the same draws, takes tt sample
+       2's rest from 77.7 to 9.1 uV (``runs/drawn_core_rest.txt``). Status of the drawn core:
+       open (``offset_stretch_drawn`` in ``signoff/pending``).
    * - G8
      - Extracted arrays and longer calibrations add CPU time to a CI that is already at the
        edge of its 30 minutes.

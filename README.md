@@ -31,52 +31,65 @@ residual input offset after calibration is the headline figure.
 ## Results
 
 Every figure in the table is from one run: the sign-off that `.ci/run` made on a clean clone of
-commit ccf28c0 with an empty HOME, 25 December 2026, 8 cores, which ended in `SIGNOFF PASS`
-for both `signoff/balf.toml` and `signoff/balf_ota.toml` (the stretch rows are printed as notes
-and gate nothing; both are met). Every bench of
-`signoff/balf.toml` simulates the drawn OTA with its trim DAC from the netlist that Magic extracts from its layout (capacitance only); the other blocks are
-schematics. Offsets are input-referred, the larger of the two ranges, over five fixed-seed
-mismatch samples at each corner (tt 27 C 1.8 V, ss_cold 0 C 1.62 V, ff_hot 70 C 1.98 V).
+commit 37907f3 with an empty HOME, 25 December 2026, 8 cores. Every bench of
+`signoff/balf.toml` simulates the drawn OTA with its trim DAC, the drawn comparator and the
+drawn switched-capacitor core from the netlists that Magic extracts from their layouts
+(capacitance only; the core's MIM arrays with each array's units as one device, `make` and
+`balf.merge_units`); the bias, the CMFBs and the clock generator are schematics. All 38 rows of
+`signoff/balf.toml` were met; the run ended in `SIGNOFF FAIL` for that configuration only because
+the planted fault `c4_bank_short` (a slip in the core's schematic) no longer moved a figure once
+the core was extracted, and it is replaced by `c4_bank_swapped`, a slip in both views (Continuous
+integration, below). Offsets are input-referred, the larger of the two ranges, over five
+fixed-seed mismatch samples at each corner (tt 27 C 1.8 V, ss_cold 0 C 1.62 V, ff_hot 70 C
+1.98 V). The stretch rows are printed and gate nothing; the offset stretch row is missed.
 
 | Figure | Limit | Result | Worst at |
 |---|---|---|---|
-| Offset after calibration | at most 200 uV | 4.1 to 80.1 uV | ff_hot sample 4 |
-| Offset after calibration, stretch row | at most 120 uV | 80.1 uV, 0 of 15 outside | ff_hot sample 4 |
-| Offset before calibration | printed | 275 to 2481 uV | |
+| Offset after calibration | at most 200 uV | 13.0 to 152.7 uV | ff_hot sample 5 |
+| Offset after calibration, stretch row | at most 120 uV | 152.7 uV, 2 of 15 outside (missed) | ff_hot sample 5, ss_cold sample 2 |
+| Offset before calibration | printed | 602 to 1096 uV | |
 | Calibration time, request to `done` | at most 128 cycles | 94 cycles | every sample |
-| Start-up, supply ramp to common modes within 20 mV | at most 1000 us | 317 to 378 us | tt sample 5 |
-| Supply current while filtering | at most 60 uA | 43.9 to 45.5 uA | tt sample 5 |
+| Start-up, supply ramp to common modes within 20 mV | at most 1000 us | 281 to 398 us | tt sample 4 |
+| Supply current while filtering | at most 60 uA | 43.9 to 45.6 uA | tt sample 5 |
 | Trim code changes outside calibration | 0 | 0 | |
-| Noise estimate, 0.05 Hz to fs/2 | at most 60 uVrms | 39.2 to 49.9 uVrms | ff_hot |
-| OTA1 / OTA2 phase margin, both phases and ranges | at least 55 deg | 60.8 / 88.1 deg | ff_hot |
-| OTA1 / OTA2 common-mode loop margin | at least 45 deg | 80.7 / 90.0 deg | ff_hot / tt |
+| Noise estimate, 0.05 Hz to fs/2 | at most 60 uVrms | 38.1 to 48.2 uVrms | ff_hot |
+| OTA1 / OTA2 phase margin, both phases and ranges | at least 55 deg | 74.9 / 88.3 deg | ff_hot |
+| OTA1 / OTA2 common-mode loop margin | at least 45 deg | 89.5 / 90.0 deg | tt |
 | OTA offset at code 0, sigma of 30 samples | at most 1.5 mV | 0.51 mV | tt |
-| Trim DAC step (mag0), input-referred | 80 to 125 uV | 93.9 to 114.5 uV | ss_cold |
+| Trim DAC step (mag0), input-referred | 80 to 125 uV | 93.9 to 114.6 uV | ss_cold |
 | Trim DAC range | at least 6.3 mV | 6.45 mV | tt |
 | Half-LSB / quarter-LSB cell over the mag0 step (project rows) | 0.4 to 0.6 / 0.2 to 0.3 | 0.515 to 0.516 / 0.266 to 0.277 | |
 | DNL of the 8-bit code at its carries (project row) | at most 0.5 half-LSB | 0.272 to 0.353 half-LSB | ss_cold |
 | Drift of the trimmed offset, 0 to 70 C (stretch row) | at most 2 uV/C | 0.21 to 0.61 uV/C, 0 of 4 outside | tt sample 3 |
-| Rise time ratio, 40 Hz over 150 Hz | 3.64 to 3.86 | 3.750 | tt |
-| Passband gain from the 150 Hz step | -0.2 to 0.2 dB | -0.0017 to -0.0004 dB | ss_cold |
-| Calibration requested at reset release | at most 162 cycles, 200 uV | 128 cycles, 12.8 to 20.4 uV | tt sample 2 |
-| Non-overlap gap / early-phase lead | at least 10 ns / 2 ns | 12.3 ns / 5.6 ns | ff_hot |
-| Comparator offset sigma / decision time | 4 mV / 1 us | 1.74 mV / 14.2 ns | tt / ss_cold |
-| -3 dB frequency, 150 Hz range (model) | 142.5 to 157.5 Hz | 149.88 Hz | every corner |
-| -3 dB frequency, 40 Hz range (model) | 38 to 42 Hz | 39.959 to 39.960 Hz | ff_hot |
-| Shape difference of the two ranges, 0.1 to 3 f-3dB (model) | at most 0.2 dB | 0.119 dB | every corner |
-| THD at 0.8 Vpp and 50 Hz, 150 Hz range (model) | at most -60 dB | -96.1 to -93.7 dB | ff_hot |
-| Rise time of the model against the transistors, 150 Hz step | at most 3% | 0.019 to 0.039% | tt |
+| Rise time ratio, 40 Hz over 150 Hz | 3.64 to 3.86 | 3.748 | tt |
+| Passband gain from the 150 Hz step | -0.2 to 0.2 dB | -0.0097 to -0.0075 dB | ff_hot |
+| Calibration requested at reset release | at most 162 cycles, 200 uV | 128 cycles, 11.8 to 46.8 uV | tt sample 1 |
+| Non-overlap gap / early-phase lead | at least 10 ns / 2 ns | 12.3 ns / 5.2 ns | ff_hot |
+| Comparator offset sigma / decision time | 4 mV / 1 us | 1.84 mV / 20.6 ns | tt / ss_cold |
+| -3 dB frequency, 150 Hz range (model) | 142.5 to 157.5 Hz | 148.97 to 149.20 Hz | ff_hot |
+| -3 dB frequency, 40 Hz range (model) | 38 to 42 Hz | 39.73 to 39.79 Hz | ff_hot |
+| Shape difference of the two ranges, 0.1 to 3 f-3dB (model) | at most 0.2 dB | 0.123 to 0.124 dB | ff_hot |
+| THD at 0.8 Vpp and 50 Hz, 150 Hz range (model) | at most -60 dB | -96.4 to -94.0 dB | ff_hot |
+| Rise time of the model against the transistors, 150 Hz step | at most 3% | 0.37 to 0.49% | ff_hot |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | |
 | Setup / hold slack of the routed logic, slow and fast, 5% derate | at least 0 ns | 4.276 / 0.132 ns | |
 | Detailed-route violations of the logic | 0 | 0 | |
+
+The model reads the core's capacitor ratios from its extracted netlist: each capacitor is its
+MIM units plus the capacitance that Magic finds between its two plates (a fringe of 2.2 to
+2.4 fF a unit), as real unit counts (`balf/capacitors.py`). The drawn comparator's and core's
+own configurations (`signoff/balf_comparator.toml`, `signoff/balf_sc.toml`) add DRC in both
+decks, LVS and their rows; the core's row stays open (below).
 
 The trim step over the whole space that the specification allows (0 to 70 C, 1.62 to 1.98 V,
 the three process corners and the crossed resistor corners, `runs/f3_trim_pvt.txt`) is 89.1 to
 120.3 uV, with the DNL of the code's carries at most 0.42 half-LSB at the sign-off corners'
 processes; the range is 6.45 mV at tt
-and follows the resistor's corner elsewhere (down to 5.43 mV). The crossed corners of every
-block are in `runs/crossings/crossings.txt` (every block's figures inside their rows; the range
-row is judged at tt). On the netlist before the 8-bit codes, the
+and follows the resistor's corner elsewhere (down to 5.43 mV); the `ota` bench holds neither the
+comparator nor the core, so these runs stand. The crossed corners of every block are in
+`runs/crossings/crossings.txt`, made before the comparator and the core were drawn (every
+block's figures inside their rows; the range row is judged at tt). On the netlist before the
+8-bit codes, the
 fitted offsets agreed with settled long runs within 4.0 uV at all three corners
 (`runs/whole_long_tt.txt`, `..._ss_cold.txt`, `..._ff_hot.txt`).
 
@@ -95,9 +108,24 @@ Not met, or not built yet:
   change in either direction moves by at most 4.5 uV and the output stays within 123 uV of the
   new range's level, settling inside 10 uV well before the range's own step would
   (`runs/whole_long_{tt,ss_cold,ff_hot}_both_p03.txt`, `runs/whole_long_tt_both_m03.txt`).
-- CI's wall time is over its 30-minute aim: 2080, 2050, 2008 and 2107 s in the clean-clone runs
-  of commits be4cade, 5cf1640, ccf28c0 and 765f694, with 14,246, 14,872, 14,500 and 15,156
-  CPU-seconds against a budget of 14,400 (Continuous integration, below).
+- The offset stretch row (120 uV) is missed with the drawn core: 152.7 uV at ff_hot sample 5 and
+  148.5 uV at ss_cold sample 2. The part of the offset that OTA1's code does not explain grew
+  from -35 to +22 uV with the schematic core to -125 to +119 uV, and it follows OTA2's code
+  (`runs/offset_parts_ci.txt`). With the core's couplings between distinct nets taken out of
+  its netlist and the same mismatch draws, tt sample 2's part falls from 77.7 to 9.1 uV
+  (`runs/drawn_core_rest.txt`), so some coupling of the drawn core is the cause; which one is
+  not found yet. Sizing the early-phase ramp for the core's wiring was the first attempt
+  (failure notes).
+- The core's own row (`shape_drawn` in `signoff/balf_sc.toml`, 0.123 to 0.124 dB against
+  0.2 dB) stays open: its model bench also simulates the CMFB, bias and clock generator, which
+  are not drawn, and signoff judges a row of a drawn block only on drawn blocks.
+- The long records with mismatch samples were not made again on the drawn core, since the
+  coupling above means the circuit is not final. Records made before the drawn core say so in
+  their first line.
+- CI's wall time is over its 30-minute aim: 2850 s with 19,807 CPU-seconds in the clean-clone
+  run of commit 37907f3, the first with the drawn comparator and core, against 2008 and 2107 s
+  with 14,500 and 15,156 CPU-seconds before them (commits ccf28c0 and 765f694) and a budget of
+  14,400 (Continuous integration, below).
 
 ## The drawn OTA
 
@@ -409,48 +437,49 @@ fresh clone, and signoff's post scripts and command benches run `.venv/bin/pytho
 ## Continuous integration
 
 `.ci/run` installs what it uses, runs `make test` from the fresh clone (which makes `.venv`
-first, as on a new machine), builds the logic and the layout, runs the sign-off of both
-configurations, prints the CPU time of every bench (`runs/cpu_table.py`) and prints
-`signoff/pending`. In the clean-clone run of commit ccf28c0 (25 December 2026, empty HOME,
-nothing else on the machine) it took 2008 s of wall time on 8 cores (33.5 minutes, over the
-30-minute aim) and ended in `SIGNOFF PASS` for both configurations, with 38 of 38 rows of
-`signoff/balf.toml` and both stretch rows met (the run of commit 765f694, after review mends to
-documents, comments and record scripts, gave the same figure in every row in 2107 s with 15,156
-CPU-seconds, `early` taking 1226 against 907); the benches used 14,500 CPU-seconds, over the
-14,400 that 30 minutes on 8 cores give. All five planted faults were caught:
-`ladder_gate_on_vss` fails LVS of the drawn OTA, `dac_sign_swapped` (the same sign slip in the
-schematic and the layout script) leaves the `ota` runs without a DAC step at every corner,
-`c4_bank_short` takes the model's 150 Hz f-3dB out of its row at every corner, and
-`lms_no_saturation` and `load_parity_sense` fail the logic bench. The seconds are each run's
-time from its folder, which moves from run to run on the same machine. The two clean-clone runs
-before the trim DAC's reference and the load mode (commits be4cade and 5cf1640) took 2080 and
-2050 s with 14,246 and 14,872 CPU-seconds, and earlier runs of the 7-bit design 1766 to 2120 s
-with 10,420 to 12,773 (commits c6aa052, e534d4d and fdd17fc). A run's CPU time appears to grow
-when all 8 cores are busy: `step` took 376 to 412 s a run at the sign-off corners in the CI run
-of commit ccf28c0 and 223 to 252 s at the crossed corners with two runs at a time (the record of
-commit 10a6001; not the same corners, so this is an indication, not a measurement).
+first, as on a new machine), builds the logic, the three layouts and the merged netlist of the
+core, runs the sign-off of all four configurations (the drawn OTA, comparator and core, then the
+filter), prints the CPU time of every bench (`runs/cpu_table.py`) and prints `signoff/pending`.
+In the clean-clone run of commit 37907f3 (25 December 2026, empty HOME, nothing else on the
+machine) it took 2850 s of wall time on 8 cores with 19,807 CPU-seconds, far over the 30-minute
+aim and the 14,400 CPU-seconds it gives. `signoff/balf_ota.toml` and
+`signoff/balf_comparator.toml` ended in `SIGNOFF PASS`, `signoff/balf_sc.toml` in `SIGNOFF OPEN`
+(its row pending, above) and `signoff/balf.toml` in `SIGNOFF FAIL` with 38 of 38 rows met: the
+planted fault `c4_bank_short`, a slip in the core's schematic alone, made the merged netlist
+fail its match with the schematic, so no row went from pass to fail. Its successor
+`c4_bank_swapped` puts the slip (C4's bank switches on the wrong range level) in both the
+schematic and the layout script, which still match, and the model reads the bank in the wrong
+range. The other faults were caught: `ladder_gate_on_vss` and `sc_dummy_connected` fail LVS of
+the drawn OTA and core, `dac_sign_swapped` leaves the `ota` runs without a DAC step at every
+corner, and `lms_no_saturation` and `load_parity_sense` fail the logic bench. The runs before
+the drawn comparator and core took 2008 and 2107 s with 14,500 and 15,156 CPU-seconds (commits
+ccf28c0 and 765f694). A `whole` run now takes about 40% more CPU time than before (917 to 1020 s
+the longest run at each corner, against 752), although one nominal run at tt with the merged
+core took what the schematic core did (`runs/g8_extraction_cost.txt`); the cause is not found.
+The seconds are each run's time from its folder, which moves from run to run on the same
+machine.
 
-CPU time of each bench and corner in the run of commit ccf28c0 (from the run folders,
-`runs/cpu_table.py`; seconds, one thread a run; "ends at" is seconds from the first start):
+CPU time of each bench and corner in the run of commit 37907f3 (from the run folders,
+`runs/cpu_table.py`; seconds, one thread a run; "ends at" is seconds from the first start of the
+filter's configuration, the three drawn blocks' configurations having run before it):
 
 | bench | corner | runs | seconds | longest run | ends at |
 |---|---|---|---|---|---|
-| whole | tt / ss_cold / ff_hot | 5 each | 3329 / 2901 / 3571 | 752 | 1743 |
-| ranges | tt | 1 | 850 | 850 | 890 |
-| early | tt | 4 | 907 | 238 | 1841 |
-| step (transistors, block runs and model) | tt / ss_cold / ff_hot | 1 each | 376 / 378 / 412 | 412 | 452 |
-| ota | tt (30 samples and nominal) / ss_cold / ff_hot | 32 / 2 / 2 | 232 / 56 / 54 | 32 | 1603 |
-| comparator | tt (20 samples and nominal) / ss_cold / ff_hot | 21 / 1 / 1 | 207 / 11 / 9 | 11 | 1802 |
-| model (block runs and model) | tt / ss_cold / ff_hot | 1 each | 78 / 79 / 75 | 79 | 1393 |
-| drift | tt | 4 | 138 | 36 | 1538 |
-| flow | none | 1 | 154 | 154 | 1741 |
-| loop | tt / ss_cold / ff_hot | 1 each | 109 / 144 / 59 | 144 | 1560 |
-| noise | tt / ss_cold / ff_hot | 1 each | 41 / 44 / 31 | 44 | 1434 |
-| clkgen | tt / ss_cold / ff_hot | 1 each | 5 / 5 / 6 | 6 | 1746 |
-| logic | none | 1 | 9 | 9 | 1587 |
-| faults (c4_bank_short, model) | tt / ss_cold / ff_hot | 1 each | 48 / 51 / 43 | 51 | 1937 |
-| faults (dac_sign_swapped, ota) | tt / ss_cold / ff_hot | 1 each | 26 / 24 / 24 | 26 | 1895 |
-| faults (lms_no_saturation and load_parity_sense, logic) | none | 2 | 15 | 8 | 1851 |
+| whole | tt / ss_cold / ff_hot | 5 each | 4508 / 4323 / 4643 | 1020 | 2645 |
+| ranges | tt | 1 | 1288 | 1288 | 1519 |
+| early | tt | 4 | 1140 | 295 | 2700 |
+| step (transistors, block runs and model) | tt / ss_cold / ff_hot | 1 each | 523 / 491 / 497 | 523 | 754 |
+| ota | tt (30 samples and nominal) / ss_cold / ff_hot | 32 / 2 / 2 | 233 / 61 / 59 | 34 | 2318 |
+| comparator, both configurations | tt (2 x 20 samples and nominal) / ss_cold / ff_hot | 41 / 1 / 1 | 574 / 10 / 11 | 21 | 2592 |
+| model (block runs and model), both configurations | tt / ss_cold / ff_hot | 2 each | 176 / 158 / 150 | 88 | 2095 |
+| drift | tt | 4 | 144 | 40 | 2269 |
+| flow | none | 1 | 159 | 159 | 2458 |
+| loop | tt / ss_cold / ff_hot | 1 each | 151 / 138 / 118 | 151 | 2244 |
+| noise | tt / ss_cold / ff_hot | 1 each | 45 / 48 / 45 | 48 | 2124 |
+| clkgen | tt / ss_cold / ff_hot | 1 each | 5 / 5 / 4 | 5 | 2473 |
+| logic | none | 1 | 8 | 8 | 2299 |
+| faults (dac_sign_swapped, ota) | tt / ss_cold / ff_hot | 1 each | 28 / 26 / 23 | 28 | 2755 |
+| faults (lms_no_saturation and load_parity_sense, logic) | none | 2 | 15 | 8 | 2711 |
 
 `whole`, `ranges`, `early` and `step` use the KLU solver (`runs/f4_klu.txt`,
 `runs/f4_step_klu.txt`). The `ota` bench's mismatch samples measure the offset alone, which its
@@ -459,10 +488,10 @@ present DAC is in `runs/ota_mismatch_dac.txt` (98.5 to 110.1 uV, `make ota-misma
 Looser simulator settings that were tried moved trim codes or broke the fits
 (`runs/f4_options.txt`). signoff starts the runs in the order of the rows: the locked rows
 start with `ranges` and `step`, so `ranges` runs from the start; the 15 `whole` runs fill the
-cores until 1743 s, and the project's own rows, `early` among them, start after every locked
-row, so `early` and then the faults end the run. 14,500 CPU-seconds need 1813 s on 8 cores
-even without a gap, so the wall time comes under 30 minutes only with less CPU time; it stays
-open in `signoff/pending` (design review, F4 and G8).
+cores until 2645 s, and the project's own rows, `early` among them, start after every locked
+row, so `early` and then the faults end the run. The CPU time alone needs more than 30 minutes
+on 8 cores, so the wall time comes under 30 minutes only with less CPU time; it stays open in
+`signoff/pending` (design review, F4 and G8).
 
 The project's tests keep one listed miss, which does not fail CI: a 3 uV jump in the held
 output inside `whole`'s 40 Hz window stays under the fit's 1 uV rms tolerance and can move the

@@ -65,7 +65,7 @@ parked on vcm, off OTA1's output.
 ## Host sequence
 
 1. Ramp the supply with `rst_n` low, and start `ibias` and `clk`. The OTAs' common modes settle
-   within 317 to 378 us of the supply ramp (transistors, [CI]).
+   within 281 to 398 us of the supply ramp (transistors, [CI]).
 2. Release `rst_n`. For 34 cycles after the release BALF holds its calibration configuration
    (summing nodes on vcmi, outputs shorted) while the bias and the common-mode loops settle.
 3. Raise `cal_req`. A request during the 34-cycle hold, including one at the release itself, is
@@ -131,20 +131,20 @@ mismatch samples at each corner. Offsets are referred to the input.
 
 | Parameter | Range | Min | Typ (tt) | Max | Source |
 |---|---|---|---|---|---|
-| -3 dB frequency | 150 Hz | 149.88 | 149.88 | 149.88 | Hz, model, [CI] |
-| -3 dB frequency | 40 Hz | 39.959 | 39.960 | 39.960 | Hz, model, [CI] |
-| Largest difference of the normalised responses, 0.1 to 3 f-3dB | both | | 0.119 | 0.119 | dB, model, [CI] |
-| 10 to 90% step rise time | 150 Hz | 74.762 | 74.776 | 74.776 | cycles, transistors, [CI] |
-| 10 to 90% step rise time, model against transistors | 150 Hz | 0.019 | 0.039 | 0.039 | %, model, [CI] |
-| 10 to 90% step rise time | 40 Hz | | 280.3 | | cycles, transistors, tt, [CI] |
-| Rise time ratio, 40 Hz over 150 Hz | | | 3.750 | | transistors, [CI] |
-| Passband gain from the 150 Hz step | 150 Hz | -0.0017 | -0.0007 | -0.0004 | dB, transistors, [CI] |
-| THD at 0.8 Vpp differential, 50 Hz, noise on | 150 Hz | | -95.0 | -93.7 | dB, model, [CI] |
+| -3 dB frequency | 150 Hz | 148.97 | 149.10 | 149.20 | Hz, model, [CI] |
+| -3 dB frequency | 40 Hz | 39.73 | 39.76 | 39.79 | Hz, model, [CI] |
+| Largest difference of the normalised responses, 0.1 to 3 f-3dB | both | 0.123 | 0.124 | 0.124 | dB, model, [CI] |
+| 10 to 90% step rise time | 150 Hz | 75.27 | 75.34 | 75.44 | cycles, transistors, [CI] |
+| 10 to 90% step rise time, model against transistors | 150 Hz | 0.37 | 0.42 | 0.49 | %, model, [CI] |
+| 10 to 90% step rise time | 40 Hz | | 280.9 | | cycles, transistors, tt, [CI] |
+| Rise time ratio, 40 Hz over 150 Hz | | | 3.748 | | transistors, [CI] |
+| Passband gain from the 150 Hz step | 150 Hz | -0.0097 | | -0.0075 | dB, transistors, [CI] |
+| THD at 0.8 Vpp differential, 50 Hz, noise on | 150 Hz | | -95.3 | -94.0 | dB, model, [CI] |
 | THD at 0.8 Vpp differential, 50 Hz, noise off | 150 Hz | | -127.5 | -123.0 | dB, model, [REC] |
 | THD at 0.8 Vpp differential, 10 Hz, noise on | 40 Hz | | -87.4 | -86.2 | dB, model, [REC] |
-| Offset after calibration, larger of the two ranges | both | 4.1 | | 80.1 | uV, transistors, 15 samples, [CI] |
-| Offset before calibration | 150 Hz | 275 | | 2481 | uV, transistors, 15 samples, [CI] |
-| Integrated output noise, 0.05 Hz to fs/2 (estimate) | 150 Hz | 39.2 | 43.3 | 49.9 | uVrms, [CI] |
+| Offset after calibration, larger of the two ranges | both | 13.0 | | 152.7 | uV, transistors, 15 samples, [CI] |
+| Offset before calibration | 150 Hz | 602 | | 1096 | uV, transistors, 15 samples, [CI] |
+| Integrated output noise, 0.05 Hz to fs/2 (estimate) | 150 Hz | 38.1 | | 48.2 | uVrms, [CI] |
 
 With noise on, the harmonic bins of the THD record hold mostly the filter's own noise at these
 levels; the model's distortion alone is the noise-off figure.
@@ -159,7 +159,7 @@ periodic noise analysis.
 |---|---|---|---|---|
 | Calibration time, request to `done` | | 94 | 94 | cycles, transistors, [CI] |
 | Request at reset release, release to `done` | | 128 | | cycles, transistors, [CI] |
-| Trim DAC step (one LSB, bit 1 of the code), input-referred | 93.9 | 104.7 | 114.5 | uV, transistors, [CI] |
+| Trim DAC step (one LSB, bit 1 of the code), input-referred | 93.9 | 104.7 | 114.6 | uV, transistors, [CI] |
 | Half-LSB cell (bit 0) over the LSB step | 0.515 | 0.516 | 0.516 | transistors, [CI] |
 | Quarter-LSB cell (last decision only) over the LSB step | 0.266 | | 0.277 | transistors, [CI] |
 | DNL at the code's carries | | 0.272 | 0.353 | half-LSB, transistors, [CI] |
@@ -171,7 +171,7 @@ periodic noise analysis.
 
 | Parameter | Min | Typ | Max | Source |
 |---|---|---|---|---|
-| Supply current while filtering | 43.9 | | 45.5 | uA at tt, transistors, 5 samples, [CI] |
+| Supply current while filtering | 43.9 | | 45.6 | uA at tt, transistors, 5 samples, [CI] |
 | Drawn OTA with its trim DAC (one of two) | | 144.4 x 188.0 | | um, GDS bounding box, 27,147 um2 |
 | Drawn comparator (one of two) | | 25.4 x 74.0 | | um, GDS bounding box, 1,879 um2 |
 | Drawn switched-capacitor core | | 700.4 x 894.4 | | um, GDS bounding box, 626,438 um2 |
@@ -194,8 +194,9 @@ multiples. A continuous-time pre-filter would do the same job and is not part of
 ## Plots
 
 Magnitude response of both ranges from the model at each corner, with points from a two-pole
-fit to the transistors' step at tt. The fits put f-3dB at 149.73 Hz and 39.99 Hz, within 0.1%
-of the model (`make datasheet` on the [CI] run prints them):
+fit to the transistors' step at tt. The fits put f-3dB at 149.30 Hz and 39.99 Hz, 0.13% and
+0.6% above the model's 149.10 Hz and 39.76 Hz at tt (`make datasheet` on the [CI] run prints
+them):
 
 ![magnitude response](datasheet_response.png)
 
@@ -220,11 +221,15 @@ side's south of it:
 ## Not met yet
 
 - After `done` the output settles like a step from zero to its level (host sequence, step 5).
+- The offset after calibration is within its 200 uV limit but misses the 120 uV stretch aim in
+  two of 15 samples with the drawn core (152.7 uV at ff_hot, 148.5 uV at ss_cold), from a
+  coupling in the drawn core that is not found yet.
 
 ## Runs
 
-- [CI]: the sign-off in the clean-clone CI run of commit ccf28c0 (25 December 2026), which
-  ended in `SIGNOFF PASS`. The plots come from the same run's folders (`make datasheet`).
+- [CI]: the sign-off in the clean-clone CI run of commit 37907f3 (25 December 2026), all 38
+  rows of the filter met (its verdict failed on a planted fault that no longer moved a figure,
+  since replaced). The plots come from the same run's folders (`make datasheet`).
 - [LONG]: `make whole-long` at each corner, `runs/whole_long_tt.txt`, `runs/whole_long_ss_cold.txt`
   and `runs/whole_long_ff_hot.txt`, made on the netlist before the 8-bit codes.
 - [RANGE]: `make whole-long ... LONG_FLAGS=--both-ways`, both range changes with a DC input on the
