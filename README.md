@@ -377,9 +377,12 @@ The tests (Python measurement code and the calibration logic's Icarus testbench)
 
     make test
 
-Sign-off over every corner, the way CI runs it (the drawn OTA first, then the filter):
+Sign-off over every corner, the way CI runs it (the drawn blocks first, then the filter):
 
+    make all                     # logic, the three layouts and the core's merged netlist
     signoff run signoff/balf_ota.toml
+    signoff run signoff/balf_comparator.toml
+    signoff run signoff/balf_sc.toml
     make signoff
 
 Long records outside CI, each written under `runs/`:
