@@ -222,7 +222,7 @@ check at a time, DRC takes about 75 s and LVS and extraction about 20 s each. Ma
 the two plates of a unit, beside the MIM devices, and about 13.5 pF is to vss, mostly from the
 bottom plates and Co's output plates. Between one side's top plates and the other side's
 bottom plates in the ratio array it has at most 3.5 fF. No analog net has more than 1.3 fF to
-a control line or clock phase (vcm to cal, mostly where their tracks and risers cross), and a
+a control line or clock phase (1.26 fF, vcm to cal), and a
 p net's coupling to any one of them differs from its n net's by at most 0.15 fF. The planted fault
 `sc_dummy_connected` (a spare place of C6x left off the dummy list) must fail LVS.
 
