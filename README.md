@@ -31,7 +31,9 @@ residual input offset after calibration is the headline figure.
 ## Results
 
 Every figure in the table is from one run: the sign-off that `.ci/run` made on a clean clone of
-commit 37907f3 with an empty HOME, 25 December 2026, 8 cores. Every bench of
+commit 37907f3 with an empty HOME, 25 December 2026, 8 cores; the run of commit 26650cd
+(fault replaced) gave the same figure in every row and ended in `SIGNOFF PASS` for
+`signoff/balf.toml`. Every bench of
 `signoff/balf.toml` simulates the drawn OTA with its trim DAC, the drawn comparator and the
 drawn switched-capacitor core from the netlists that Magic extracts from their layouts
 (capacitance only; the core's MIM arrays with each array's units as one device, `make` and
@@ -122,8 +124,8 @@ Not met, or not built yet:
 - The long records with mismatch samples were not made again on the drawn core, since the
   coupling above means the circuit is not final. Records made before the drawn core say so in
   their first line.
-- CI's wall time is over its 30-minute aim: 2850 s with 19,807 CPU-seconds in the clean-clone
-  run of commit 37907f3, the first with the drawn comparator and core, against 2008 and 2107 s
+- CI's wall time is over its 30-minute aim: 2850 and 3156 s with 19,807 and 21,789
+  CPU-seconds in the clean-clone runs of commits 37907f3 and 26650cd, the first with the drawn comparator and core, against 2008 and 2107 s
   with 14,500 and 15,156 CPU-seconds before them (commits ccf28c0 and 765f694) and a budget of
   14,400 (Continuous integration, below).
 
@@ -454,7 +456,10 @@ fail its match with the schematic, so no row went from pass to fail. Its success
 schematic and the layout script, which still match, and the model reads the bank in the wrong
 range. The other faults were caught: `ladder_gate_on_vss` and `sc_dummy_connected` fail LVS of
 the drawn OTA and core, `dac_sign_swapped` leaves the `ota` runs without a DAC step at every
-corner, and `lms_no_saturation` and `load_parity_sense` fail the logic bench. The runs before
+corner, and `lms_no_saturation` and `load_parity_sense` fail the logic bench. In the clean-clone run of
+commit 26650cd `c4_bank_swapped` was caught at every corner (4 of 4 faults), all four
+configurations ended as above but with `SIGNOFF PASS` for the filter, exit code 0, in 3156 s
+with 21,789 CPU-seconds (`whole` 14,919). The runs before
 the drawn comparator and core took 2008 and 2107 s with 14,500 and 15,156 CPU-seconds (commits
 ccf28c0 and 765f694). A `whole` run now takes about 40% more CPU time than before (917 to 1020 s
 the longest run at each corner, against 752), although one nominal run at tt with the merged
