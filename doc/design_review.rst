@@ -3,7 +3,7 @@ BALF design review
 
 The plan's design review found the faults R1 to R9 by working concrete cases through the plan
 by hand; a second review of the plan (cases S1 to S4) came later and was taken along with the
-first transistor build. F1 to F6 are later findings, and G1 to G8 come from the review of the plan for the finer trim, the 40 Hz range at C1 = C5 = 15 units and
+first transistor build. F1 to F7 are later findings, and G1 to G8 come from the review of the plan for the finer trim, the 40 Hz range at C1 = C5 = 15 units and
 the range change without its move (G3 to G6 concern the load mode and the gm-tracking trim step,
 which come next). The table keeps each case, what was changed, and the bench or recorded
 run that covers it. Files under ``runs/`` hold the recorded runs with the command that made each
@@ -358,6 +358,12 @@ one; a status names the sign-off run it was read from.
        OTA2's offset does not reach the output offset. The budget below is recomputed.
      - ``model`` bench block runs (``ota_gm_s`` in each corner's ``model_parameters.txt``);
        ``whole`` over the mismatch samples. Status: budget met with the measured comparator.
+   * - F7
+     - An input common mode ramping with the supply leaves vcm's divider to charge CA's parked
+       banks, so start-up is slower than the documents stated.
+     - moderate
+     - The documents state the input condition.
+     - None (``whole`` drives its input before the ramp).
    * - G1
      - With the half-LSB cell kept as a bit of the code and no smaller cell, the last LMS
        decision compares at the SAR code itself, so the step always adds a half LSB and the

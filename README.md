@@ -51,7 +51,7 @@ fixed-seed mismatch samples at each corner (tt 27 C 1.8 V, ss_cold 0 C 1.62 V, f
 | Offset after calibration, stretch row | at most 120 uV | 152.7 uV, 2 of 15 outside (missed) | ff_hot sample 5, ss_cold sample 2 |
 | Offset before calibration | printed | 602 to 1096 uV | |
 | Calibration time, request to `done` | at most 128 cycles | 94 cycles | every sample |
-| Start-up, supply ramp to common modes within 20 mV | at most 1000 us | 281 to 398 us | tt sample 4 |
+| Start-up, supply ramp to common modes within 20 mV, input common mode at VDD/2 before the ramp | at most 1000 us | 281 to 398 us | tt sample 4 |
 | Supply current while filtering | at most 60 uA | 43.9 to 45.6 uA | tt sample 5 |
 | Trim code changes outside calibration | 0 | 0 | |
 | Noise estimate, 0.05 Hz to fs/2 | at most 60 uVrms | 38.1 to 48.2 uVrms | ff_hot |
@@ -76,6 +76,10 @@ fixed-seed mismatch samples at each corner (tt 27 C 1.8 V, ss_cold 0 C 1.62 V, f
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | |
 | Setup / hold slack of the routed logic, slow and fast, 5% derate | at least 0 ns | 4.276 / 0.132 ns | |
 | Detailed-route violations of the logic | 0 | 0 | |
+
+The `whole` bench holds its input at VDD/2 from before the supply ramps. With an input common
+mode that ramps with the supply, as an IA on the same supply gives it, the start-up figure does
+not hold and the common modes settle later (datasheet, host sequence).
 
 The model reads the core's capacitor ratios from its extracted netlist: each capacitor is its
 MIM units plus the capacitance that Magic finds between its two plates (a fringe of 2.2 to

@@ -64,8 +64,14 @@ parked on vcm, off OTA1's output.
 
 ## Host sequence
 
-1. Ramp the supply with `rst_n` low, and start `ibias` and `clk`. The OTAs' common modes settle
-   within 281 to 398 us of the supply ramp (transistors, [CI]).
+1. Ramp the supply with `rst_n` low, and start `ibias` and `clk`. With the input common mode
+   at VDD/2 before the supply ramps, the OTAs' common modes settle within 281 to 398 us of the
+   supply ramp (transistors, [CI]). This figure does not hold for an input common mode that
+   ramps with the supply, as an IA on the same supply gives it, and the common modes then
+   settle later. In the testbench the input already sits at VDD/2 when the supply starts, so
+   vcm and CA's banks, parked between vcm and vcmi by the reset hold, are charged before the
+   ramp. With a ramping input, vcm's divider must charge its decoupling capacitor and the
+   banks after the ramp.
 2. Release `rst_n`. For 34 cycles after the release BALF holds its calibration configuration
    (summing nodes on vcmi, outputs shorted) while the bias and the common-mode loops settle.
 3. Raise `cal_req`. A request during the 34-cycle hold, including one at the release itself, is
@@ -163,7 +169,7 @@ periodic noise analysis.
 | Half-LSB cell (bit 0) over the LSB step | 0.515 | 0.516 | 0.516 | transistors, [CI] |
 | Quarter-LSB cell (last decision only) over the LSB step | 0.266 | | 0.277 | transistors, [CI] |
 | DNL at the code's carries | | 0.272 | 0.353 | half-LSB, transistors, [CI] |
-| Trim DAC range | 6.45 | | | mV, transistors, tt, [CI] |
+| Trim DAC range | 5.54 | 6.45 | 7.31 | mV, transistors, Typ from [CI], Min and Max from [PVT] |
 | Trimmed offset spread over 200 repeated calibrations of one part, sigma (two code levels where the part's null lies near the final threshold) | 7.4 | 44.3 | 44.3 | uV, model, [REC] |
 | Drift of the trimmed offset, 0 to 70 C, calibrated at 27 C | 0.21 | | 0.61 | uV/C, transistors, 4 tt samples, [CI] |
 
@@ -239,6 +245,9 @@ side's south of it:
 - [REC]: `make model-records`, `runs/model_records.txt`, with the capacitor ratios of the schematic core.
 - [LOAD]: `make load-mode`, `runs/load_mode.txt` (whole at tt, drawn OTA extracted, the comparator and
   core schematics, 25 December 2026).
+- [PVT]: `make trim-pvt`, `runs/f3_trim_pvt.txt`, the `ota` bench without mismatch on the drawn
+  OTA's extracted netlist at the sign-off corners' processes, 0 to 70 C and 1.62 to 1.98 V
+  (25 December 2026).
 - [FLOW]: `make flow`, `runs/flow.txt`.
 - [LOGIC]: the logic testbench around the real-number model, `bash tests/logic/run.sh`.
 - [R9]: the one-off `whole` run with a tone at fs, `runs/r9/r9_tone.txt`.
