@@ -363,7 +363,8 @@ one; a status names the sign-off run it was read from.
        banks, so start-up is slower than the documents stated.
      - moderate
      - The documents state the input condition.
-     - None (``whole`` drives its input before the ramp).
+     - None yet (``whole`` drives its input before the ramp). Status: open, listed in
+       ``signoff/pending``.
    * - G1
      - With the half-LSB cell kept as a bit of the code and no smaller cell, the last LMS
        decision compares at the SAR code itself, so the step always adds a half LSB and the

@@ -131,7 +131,11 @@ Not met, or not built yet:
 - CI's wall time is over its 30-minute aim: 2850 and 3156 s with 19,807 and 21,789
   CPU-seconds in the clean-clone runs of commits 37907f3 and 26650cd, the first with the drawn comparator and core, against 2008 and 2107 s
   with 14,500 and 15,156 CPU-seconds before them (commits ccf28c0 and 765f694) and a budget of
-  14,400 (Continuous integration, below).
+  14,400 (Continuous integration, below). On a machine 2.3 to 4 times slower a thread, the
+  clean-clone run of commit 90acdf9 took 7702 s with 40,561 CPU-seconds and failed, because one
+  `whole` run passed signoff's 40-minute time-out.
+- No bench covers a start-up with an input common mode that ramps with the supply (design
+  review, F7), so the start-up figure holds only for an input present before the ramp.
 
 ## The drawn OTA
 
@@ -469,7 +473,11 @@ ccf28c0 and 765f694). A `whole` run now takes about 40% more CPU time than befor
 the longest run at each corner, against 752), although one nominal run at tt with the merged
 core took what the schematic core did (`runs/g8_extraction_cost.txt`); the cause is not found.
 The seconds are each run's time from its folder, which moves from run to run on the same
-machine.
+machine. On a machine 2.3 to 4 times slower a thread, the clean-clone run of commit 90acdf9
+(26 December 2026, a change to documents alone) took 7702 s with 40,561 CPU-seconds. `whole` at
+tt sample 2 passed signoff's 40-minute time-out, so five of the filter's rows got no value from
+it and `signoff/balf.toml` ended in `SIGNOFF FAIL`. Every row that got a value was met with the
+figures of the results table, and the other three configurations ended as before.
 
 CPU time of each bench and corner in the run of commit 37907f3 (from the run folders,
 `runs/cpu_table.py`; seconds, one thread a run; "ends at" is seconds from the first start of the

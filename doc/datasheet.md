@@ -68,10 +68,10 @@ parked on vcm, off OTA1's output.
    at VDD/2 before the supply ramps, the OTAs' common modes settle within 281 to 398 us of the
    supply ramp (transistors, [CI]). This figure does not hold for an input common mode that
    ramps with the supply, as an IA on the same supply gives it, and the common modes then
-   settle later. In the testbench the input already sits at VDD/2 when the supply starts, so
-   vcm and CA's banks, parked between vcm and vcmi by the reset hold, are charged before the
-   ramp. With a ramping input, vcm's divider must charge its decoupling capacitor and the
-   banks after the ramp.
+   settle later. In the testbench the input already sits at VDD/2 when the supply starts, so at
+   t = 0 vcm and CA's banks (which the reset hold parks between vcm and vcmi) already hold most
+   of their charge from the input. With a ramping input, vcm's divider must charge its
+   decoupling capacitor and the banks after the ramp.
 2. Release `rst_n`. For 34 cycles after the release BALF holds its calibration configuration
    (summing nodes on vcmi, outputs shorted) while the bias and the common-mode loops settle.
 3. Raise `cal_req`. A request during the 34-cycle hold, including one at the release itself, is
