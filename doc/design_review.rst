@@ -360,11 +360,10 @@ one; a status names the sign-off run it was read from.
        ``whole`` over the mismatch samples. Status: budget met with the measured comparator.
    * - F7
      - An input common mode ramping with the supply leaves vcm's divider to charge CA's parked
-       banks, so start-up is slower than the documents stated.
+       banks, so start-up is slower than stated.
      - moderate
-     - The documents state the input condition.
-     - None yet (``whole`` drives its input before the ramp). Status: open, listed in
-       ``signoff/pending``.
+     - Documents state the input condition.
+     - None yet. Status: open (``signoff/pending``).
    * - G1
      - With the half-LSB cell kept as a bit of the code and no smaller cell, the last LMS
        decision compares at the SAR code itself, so the step always adds a half LSB and the
