@@ -262,6 +262,16 @@ The offset row (200 uV, five mismatch samples a corner) took three attempts at t
   (`runs/f4_options.txt`); `step` got the KLU solver (`runs/f4_step_klu.txt`), and the `ota`
   bench's mismatch samples now measure the offset alone.
 
+- **CI did not finish within its 7200 s on a slower machine.** Every `whole` run took 2160 s or
+  more, against 917 to 1020 s before, and five of the 15 passed their 40-minute time-out (the
+  clean-clone run of commit 90acdf9 took 7702 s). Looser settings on the drawn core were tried
+  again: xtrtol=14 with chgtol=1e-13 halved a `whole` run's CPU time, but moved trim codes by up
+  to four steps and took tt sample 2 to 264 uV against the offset row's 200 uV
+  (`runs/f4_options_drawn.txt`). Not used. CI now starts the filter's sign-off first and runs
+  the tests and the drawn blocks' sign-offs beside it on two cores, where they had run ahead of
+  it for about 600 s; the time-outs of `whole` and `ranges` are now about 1.5 times their
+  longest runs on that machine (60 and 90 minutes).
+
 ## Ranges and step benches
 
 - **The 40 Hz half of `ranges` ran with dead logic.** The bench ran a second `tran` in the same
