@@ -310,9 +310,15 @@ one; a status names the sign-off run it was read from.
        faults at 1937 s), and that of commit 765f694 (review mends, the same figures) 2107 s
        with 15,156. The run of commit 37907f3, the first with the drawn comparator and core and
        four configurations, took 2850 s with 19,807 CPU-seconds, ``whole`` about 40% more a run
-       than before for a reason not found. Status: wall time met in one of the eleven
-       clean-clone runs named here (c6aa052), CPU over the budget in five of them (e3fb820,
-       5cf1640, ccf28c0, 765f694 and 37907f3) (G8).
+       than before for a reason not found. On a machine about 2.3 times slower a run, the run
+       of commit 90acdf9 took 7702 s and failed when five ``whole`` runs passed their 40-minute
+       time-out; xtrtol=14 with chgtol=1e-13 halved a ``whole`` run but moved trim codes by up
+       to four steps (``runs/f4_options_drawn.txt``). With the filter's sign-off started first,
+       the tests and the drawn blocks' sign-offs beside it, and time-outs at 60 minutes for
+       ``whole`` and 90 for ``ranges``, the run of commit 5804d59 on such a machine passed in
+       6303 s with 48,706 CPU-seconds and the same figures. Status: wall time met in one of the
+       thirteen clean-clone runs named here (c6aa052), CPU over the budget in seven of them
+       (e3fb820, 5cf1640, ccf28c0, 765f694, 37907f3, 90acdf9 and 5804d59) (G8).
    * - F5
      - Flicker noise seen by one 244 us decision is frozen into the trim code, and its variance
        falls only logarithmically with a longer decision, so repeats or longer decisions do not

@@ -131,9 +131,11 @@ Not met, or not built yet:
 - CI's wall time is over its 30-minute aim: 2850 and 3156 s with 19,807 and 21,789
   CPU-seconds in the clean-clone runs of commits 37907f3 and 26650cd, the first with the drawn comparator and core, against 2008 and 2107 s
   with 14,500 and 15,156 CPU-seconds before them (commits ccf28c0 and 765f694) and a budget of
-  14,400 (Continuous integration, below). On a machine 2.3 to 4 times slower a thread, the
-  clean-clone run of commit 90acdf9 took 7702 s with 40,561 CPU-seconds and failed, because one
-  `whole` run passed signoff's 40-minute time-out.
+  14,400 (Continuous integration, below). On a machine about 2.3 times slower a run, the
+  clean-clone run of commit 90acdf9 took 7702 s and failed, because five `whole` runs passed
+  signoff's 40-minute time-out; with the filter's sign-off started first and longer time-outs,
+  that of commit 5804d59 passed in 6303 s with 48,706 CPU-seconds, about 900 s inside the
+  7200 s that the project's CI allows.
 - No bench covers a start-up with an input common mode that ramps with the supply (design
   review, F7), so the start-up figure holds only for an input present before the ramp.
 
@@ -449,10 +451,14 @@ fresh clone, and signoff's post scripts and command benches run `.venv/bin/pytho
 
 ## Continuous integration
 
-`.ci/run` installs what it uses, runs `make test` from the fresh clone (which makes `.venv`
-first, as on a new machine), builds the logic, the three layouts and the merged netlist of the
-core, runs the sign-off of all four configurations (the drawn OTA, comparator and core, then the
-filter), prints the CPU time of every bench (`runs/cpu_table.py`) and prints `signoff/pending`.
+`.ci/run` installs what it uses, runs `make all` in the fresh clone (which makes `.venv` first,
+as on a new machine, then the logic, the three layouts and the merged netlist of the core),
+starts the filter's sign-off, runs `make test` and the sign-offs of the drawn OTA, comparator
+and core beside it on two cores, waits for the filter's, prints the four sign-off logs, the CPU
+time of every bench (`runs/cpu_table.py`, which lists apart any deck run that ngspice did not
+close, such as one killed at its time-out) and `signoff/pending`. Until commit 1216a0a the tests
+and the three drawn blocks' sign-offs ran first, one after another, and the filter's started
+about 600 s later.
 In the clean-clone run of commit 37907f3 (25 December 2026, empty HOME, nothing else on the
 machine) it took 2850 s of wall time on 8 cores with 19,807 CPU-seconds, far over the 30-minute
 aim and the 14,400 CPU-seconds it gives. `signoff/balf_ota.toml` and
@@ -474,10 +480,22 @@ the longest run at each corner, against 752), although one nominal run at tt wit
 core took what the schematic core did (`runs/g8_extraction_cost.txt`); the cause is not found.
 The seconds are each run's time from its folder, which moves from run to run on the same
 machine. On a machine 2.3 to 4 times slower a thread, the clean-clone run of commit 90acdf9
-(26 December 2026, a change to documents alone) took 7702 s with 40,561 CPU-seconds. `whole` at
-tt sample 2 passed signoff's 40-minute time-out, so five of the filter's rows got no value from
-it and `signoff/balf.toml` ended in `SIGNOFF FAIL`. Every row that got a value was met with the
-figures of the results table, and the other three configurations ended as before.
+(26 December 2026, a change to documents alone) took 7702 s with 40,534 CPU-seconds in the runs
+that finished. Five of the 15 `whole` runs passed signoff's 40-minute time-out (about 12,000
+CPU-seconds more; the table of that run counted them as a few seconds each), so five of the
+filter's rows got no value from them and `signoff/balf.toml` ended in `SIGNOFF FAIL`. Every row that got a value was met with the
+figures of the results table, and the other three configurations ended as before. On a machine
+as slow (the longest `whole` run at a corner 2122 to 2655 s), the clean-clone run of commit
+5804d59 (26 December 2026, empty HOME, nothing else on the machine), the first with the
+filter's sign-off started first and the `whole` and `ranges` time-outs at 60 and 90 minutes,
+passed in 6303 s with 48,706 CPU-seconds and no unfinished run: `SIGNOFF PASS` for the filter
+(38 of 38 rows, 4 of 4 faults), the OTA and the comparator, `SIGNOFF OPEN` for the core, exit
+code 0, every figure of the results table and every `whole` sample's codes and offsets as in
+the runs of commits 37907f3 and 26650cd. That leaves about 900 s of the 7200 s that the
+project's CI allows on such a machine. `whole` took 31,652 of the CPU-seconds, and the project's
+`early` rows, which start after every locked row, were the last rows to end, at 5821 s from the
+first run's start, 44 s after the last `whole` run, and the faults ran until 6160 s. Looser simulator settings were tried again on the drawn core and wrecked the
+calibration (`runs/f4_options_drawn.txt`).
 
 CPU time of each bench and corner in the run of commit 37907f3 (from the run folders,
 `runs/cpu_table.py`; seconds, one thread a run; "ends at" is seconds from the first start of the

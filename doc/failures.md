@@ -270,7 +270,9 @@ The offset row (200 uV, five mismatch samples a corner) took three attempts at t
   (`runs/f4_options_drawn.txt`). Not used. CI now starts the filter's sign-off first and runs
   the tests and the drawn blocks' sign-offs beside it on two cores, where they had run ahead of
   it for about 600 s; the time-outs of `whole` and `ranges` are now about 1.5 times their
-  longest runs on that machine (60 and 90 minutes).
+  longest runs on that machine (60 and 90 minutes). On a machine as slow, the clean-clone run of
+  commit 5804d59 passed in 6303 s with the same figures; its longest `whole` run took 2655 s,
+  past the old time-out.
 
 ## Ranges and step benches
 
