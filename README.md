@@ -456,7 +456,7 @@ as on a new machine, then the logic, the three layouts and the merged netlist of
 starts the filter's sign-off, runs `make test` and the sign-offs of the drawn OTA, comparator
 and core beside it on two cores, waits for the filter's, prints the four sign-off logs, the CPU
 time of every bench (`runs/cpu_table.py`, which lists apart any deck run that ngspice did not
-close, such as one killed at its time-out) and `signoff/pending`. Until commit 1216a0a the tests
+close, such as one killed at its time-out) and `signoff/pending`. Before commit 1216a0a the tests
 and the three drawn blocks' sign-offs ran first, one after another, and the filter's started
 about 600 s later.
 In the clean-clone run of commit 37907f3 (25 December 2026, empty HOME, nothing else on the
