@@ -487,7 +487,7 @@ filter's rows got no value from them and `signoff/balf.toml` ended in `SIGNOFF F
 figures of the results table, and the other three configurations ended as before. On a machine
 as slow (the longest `whole` run at a corner 2122 to 2655 s), the clean-clone run of commit
 5804d59 (26 December 2026, empty HOME; two ngspice runs of the simulator-settings tests shared
-the machine at the lowest priority for its first 21 minutes, and one short one later), the first with the
+the machine at the lowest priority for its first 21 minutes, and two short ones later), the first with the
 filter's sign-off started first and the `whole` and `ranges` time-outs at 60 and 90 minutes,
 passed in 6303 s with 48,706 CPU-seconds and no unfinished run: `SIGNOFF PASS` for the filter
 (38 of 38 rows, 4 of 4 faults), the OTA and the comparator, `SIGNOFF OPEN` for the core, exit
