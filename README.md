@@ -495,8 +495,9 @@ code 0, every figure of the results table and every `whole` sample's codes and o
 the runs of commits 37907f3 and 26650cd. That leaves about 900 s of the 7200 s that the
 project's CI allows on such a machine. `whole` took 31,652 of the CPU-seconds, and the project's
 `early` rows, which start after every locked row, were the last rows to end, at 5821 s from the
-first run's start, 44 s after the last `whole` run, and the faults ran until 6160 s. Looser simulator settings were tried again on the drawn core and wrecked the
-calibration (`runs/f4_options_drawn.txt`).
+first run's start, 44 s after the last `whole` run, and the faults ran until 6160 s. One looser simulator setting (xtrtol=14 with chgtol=1e-13) was run in full on the drawn core
+and wrecked the calibration; milder ones were run only on a 45-cycle cut without calibration
+(`runs/f4_options_drawn.txt`).
 
 CPU time of each bench and corner in the run of commit 37907f3 (from the run folders,
 `runs/cpu_table.py`; seconds, one thread a run; "ends at" is seconds from the first start of the
